@@ -17,9 +17,42 @@ schematics: $(NETLISTS)
 
 $(BUILD)/xschem/%.spice: design/%.sch design/%.sym
 	@mkdir -p $(@D) $(HOME)/.xschem
-	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set top_is_subckt 1' \
-	    --tcl 'set undo_type memory' -o $(@D) -N $(@F) $<
+	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory' \
+	    -o $(@D) -N $(@F) $<
 	@test -s $@
+
+# ---- sequencer ---------------------------------------------------------------
+
+SEQ_BUILD := $(BUILD)/seq
+SEQ_RTL   := rtl/annexbias_seq.sv
+STDCELL_V := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+KIT_CELLS := $(STDCELL_V)/sg13g2_udp.v $(STDCELL_V)/sg13g2_stdcell.v
+
+.PHONY: seqbench seqreset
+
+seq: $(SEQ_BUILD)/annexbias_seq_cosim.so
+
+# vlnggen names the library after its first argument ending in .v and writes it
+# into the current folder, so the wrapper is copied there under that name.
+$(SEQ_BUILD)/annexbias_seq_cosim.so: rtl/annexbias_seq_cosim.sv $(SEQ_RTL)
+	@mkdir -p $(@D)
+	rm -rf $@ $(@D)/annexbias_seq_cosim_obj_dir
+	cp rtl/annexbias_seq_cosim.sv $(@D)/annexbias_seq_cosim.v
+	cd $(@D) && ngspice vlnggen -- --top-module annexbias_seq_cosim -Wno-SPECIFYIGN \
+	    annexbias_seq_cosim.v $(CURDIR)/$(SEQ_RTL) $(KIT_CELLS:%=-v %)
+	@test -s $@
+
+# The kit's specify blocks give Icarus one 'sorry' line for each ifnone path.
+$(SEQ_BUILD)/%.vvp: tb/%.sv $(SEQ_RTL)
+	@mkdir -p $(@D)
+	@iverilog -g2012 -s $* -o $@ $< $(SEQ_RTL) $(KIT_CELLS:%=-l %) 2> $@.log; \
+	    status=$$?; grep -v 'sorry: ifnone' $@.log >&2; exit $$status
+
+seqbench: $(SEQ_BUILD)/annexbias_seq_tb.vvp
+	cd $(SEQ_BUILD) && vvp -n $(<F)
+
+seqreset: $(SEQ_BUILD)/annexbias_seq_reset.vvp
+	cd $(SEQ_BUILD) && vvp -n $(<F)
 
 # ---- tests -------------------------------------------------------------------
 

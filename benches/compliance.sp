@@ -1,0 +1,46 @@
+annexbias compliance testbench
+* ------------------------------------------------------------------------------
+* compliance.sp  output current against forced pin voltage
+* ------------------------------------------------------------------------------
+
+.include ../spice/annexbias.spice
+
+* ---- supplies and controls ---------------------------------------------------
+vdd   VDD 0 {vdd}
+vpin  VPIN 0 0.65
+rref  VDD SEQ_REF_ON 1k
+rdum  VDD SEQ_DUM_ON 1k
+rrun  VDD SEQ_RUN    1k
+rgood 0   SEQ_BGOOD  1k
+ren   VDD EN         1k
+
+* ---- macro with forced pins --------------------------------------------------
+xdut VDD 0 EN EN EN EN IOUT0 IOUT1 IOUT2 IOUT3
++    SEQ_REF_ON SEQ_DUM_ON SEQ_RUN SEQ_BGOOD BG BGOOD annexbias_analog
+vp0 VPIN IOUT0 0
+vp1 VPIN IOUT1 0
+vp2 VPIN IOUT2 0
+vp3 VPIN IOUT3 0
+
+.control
+dc vpin 0.4 0.9 0.01
+let worst = 0
+foreach channel 0 1 2 3
+  let current = i(vp$channel)
+  meas dc nominal find current at=0.65
+  meas dc highest max current
+  meas dc lowest min current
+  let change = (highest - lowest) / nominal * 100
+  if change > worst
+    let worst = change
+  end
+end
+let iout_change_pct = worst
+meas dc vds0 find v(xdut.xcore.xcell0.xs) at=0.4
+meas dc vds1 find v(xdut.xcore.xcell1.xs) at=0.4
+meas dc vds2 find v(xdut.xcore.xcell2.xs) at=0.4
+meas dc vds3 find v(xdut.xcore.xcell3.xs) at=0.4
+meas dc v_nc find v(xdut.nc) at=0.4
+print iout_change_pct
+.endc
+.end

@@ -1,0 +1,39 @@
+annexbias drift testbench
+* ------------------------------------------------------------------------------
+* drift.sp  output drift over temperature by the box method
+* ------------------------------------------------------------------------------
+
+.include ../spice/annexbias.spice
+.include channel_load.spice
+
+* ---- supplies and controls ---------------------------------------------------
+vdd   VDD 0 {vdd}
+vch   VCH 0 {vch}
+rref  VDD SEQ_REF_ON 1k
+rdum  VDD SEQ_DUM_ON 1k
+rrun  VDD SEQ_RUN    1k
+rgood 0   SEQ_BGOOD  1k
+ren   VDD EN         1k
+
+* ---- macro and channel loads -------------------------------------------------
+xdut VDD 0 EN EN EN EN IOUT0 IOUT1 IOUT2 IOUT3
++    SEQ_REF_ON SEQ_DUM_ON SEQ_RUN SEQ_BGOOD BG BGOOD annexbias_analog
+xl0 VCH IOUT0 channel_load
+xl1 VCH IOUT1 channel_load
+xl2 VCH IOUT2 channel_load
+xl3 VCH IOUT3 channel_load
+
+.control
+dc temp -20 85 1
+let mean = (i(v.xl0.vdiode) + i(v.xl1.vdiode) + i(v.xl2.vdiode) + i(v.xl3.vdiode)) / 4
+meas dc nominal find mean at=27
+meas dc highest max mean
+meas dc lowest min mean
+meas dc cold find mean at=-20
+meas dc hot find mean at=85
+let drift_pct_per_c = (highest - lowest) / nominal / 105 * 100
+let cold_ua = cold * 1e6
+let hot_ua = hot * 1e6
+print drift_pct_per_c cold_ua hot_ua
+.endc
+.end

@@ -1,0 +1,40 @@
+annexbias sleep testbench
+* ------------------------------------------------------------------------------
+* sleep.sp  sleep current with the clock running
+* ------------------------------------------------------------------------------
+* The sequencer runs here as a cosimulated model that draws no supply
+* current, so the figure holds the analog macro alone.
+
+.include ../spice/annexbias.spice
+.include channel_load.spice
+
+* ---- supplies ----------------------------------------------------------------
+vdd  VDD 0 {vdd}
+vch  VCH 0 {vch}
+
+* ---- inputs through 1 kOhm ---------------------------------------------------
+vclk   CLKS   0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
+vsleep SLEEPS 0 {vdd}
+ven    ENS    0 {vdd}
+rclk   CLKS   CLK   1k
+rsleep SLEEPS SLEEP 1k
+ren    ENS    EN    1k
+
+* ---- macro and channel loads -------------------------------------------------
+xdut VDD 0 SLEEP CLK EN EN EN EN IOUT0 IOUT1 IOUT2 IOUT3 BGOOD annexbias
+xl0 VCH IOUT0 channel_load
+xl1 VCH IOUT1 channel_load
+xl2 VCH IOUT2 channel_load
+xl3 VCH IOUT3 channel_load
+
+.control
+save i(vdd) i(v.xl0.vpin) i(v.xl1.vpin) i(v.xl2.vpin) i(v.xl3.vpin)
+tran 10n 60u
+let isupply = -i(vdd) + i(v.xl0.vpin) + i(v.xl1.vpin) + i(v.xl2.vpin) + i(v.xl3.vpin)
+meas tran isleep avg isupply from=50u to=60u
+meas tran idd_sleep avg i(vdd) from=50u to=60u
+let isleep_na = isleep * 1e9
+let ivdd_na = -idd_sleep * 1e9
+print isleep_na ivdd_na
+.endc
+.end

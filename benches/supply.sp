@@ -1,0 +1,38 @@
+annexbias supply testbench
+* ------------------------------------------------------------------------------
+* supply.sp  supply current awake with all channels on
+* ------------------------------------------------------------------------------
+* The channel loads hang on VCH, so the VDD current leaves the four output
+* currents out.
+
+.include ../spice/annexbias.spice
+.include channel_load.spice
+
+* ---- supplies ----------------------------------------------------------------
+vdd  VDD 0 {vdd}
+vch  VCH 0 {vch}
+
+* ---- inputs through 1 kOhm ---------------------------------------------------
+vclk   CLKS   0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
+vsleep SLEEPS 0 pwl(0 {vdd} 2.51u {vdd} 2.512u 0)
+ven    ENS    0 {vdd}
+rclk   CLKS   CLK   1k
+rsleep SLEEPS SLEEP 1k
+ren    ENS    EN    1k
+
+* ---- macro and channel loads -------------------------------------------------
+xdut VDD 0 SLEEP CLK EN EN EN EN IOUT0 IOUT1 IOUT2 IOUT3 BGOOD annexbias
+xl0 VCH IOUT0 channel_load
+xl1 VCH IOUT1 channel_load
+xl2 VCH IOUT2 channel_load
+xl3 VCH IOUT3 channel_load
+
+.control
+save i(vdd) v(BGOOD)
+tran 10n 50u
+meas tran idd avg i(vdd) from=40u to=50u
+meas tran bgood_end find v(BGOOD) at=50u
+let idd_ua = -idd * 1e6
+print idd_ua
+.endc
+.end

@@ -1,0 +1,43 @@
+annexbias wake testbench
+* ------------------------------------------------------------------------------
+* wake.sp  wake-up from sleep with all channels enabled
+* ------------------------------------------------------------------------------
+
+.include ../spice/annexbias.spice
+.include channel_load.spice
+
+* ---- supplies ----------------------------------------------------------------
+vdd  VDD 0 {vdd}
+vch  VCH 0 {vch}
+
+* ---- inputs through 1 kOhm ---------------------------------------------------
+* SLEEP falls 10 ns after a rising CLK edge, the worst phase.
+vclk   CLKS   0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
+vsleep SLEEPS 0 pwl(0 {vdd} 5.51u {vdd} 5.512u 0)
+ven    ENS    0 {vdd}
+rclk   CLKS   CLK   1k
+rsleep SLEEPS SLEEP 1k
+ren    ENS    EN    1k
+
+* ---- macro and channel loads -------------------------------------------------
+xdut VDD 0 SLEEP CLK EN EN EN EN IOUT0 IOUT1 IOUT2 IOUT3 BGOOD annexbias
+xl0 VCH IOUT0 channel_load
+xl1 VCH IOUT1 channel_load
+xl2 VCH IOUT2 channel_load
+xl3 VCH IOUT3 channel_load
+
+.control
+save v(SLEEP) v(xdut.bg) v(BGOOD) i(v.xl0.vdiode) i(v.xl1.vdiode) i(v.xl2.vdiode) i(v.xl3.vdiode)
+tran 10n 50u
+let sleep = v(SLEEP)
+let bg = v(xdut.bg)
+let iout0 = i(v.xl0.vdiode)
+let iout1 = i(v.xl1.vdiode)
+let iout2 = i(v.xl2.vdiode)
+let iout3 = i(v.xl3.vdiode)
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+wrdata wake.txt sleep bg iout0 iout1 iout2 iout3
+.endc
+.end

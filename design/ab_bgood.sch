@@ -1,0 +1,90 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {------------------------------------------------------------
+ab_bgood.sch  bias-good comparator against a gate-line replica
+------------------------------------------------------------} -400 -460 0 0 0.3 0.3 {}
+C {iopin.sym} -400 -300 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -400 -270 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -400 -240 0 0 {name=p3 lab=REF_ON}
+C {ipin.sym} -400 -210 0 0 {name=p4 lab=ZERO}
+C {ipin.sym} -400 -180 0 0 {name=p5 lab=NG}
+C {ipin.sym} -400 -150 0 0 {name=p6 lab=NC}
+C {iopin.sym} -400 -120 0 0 {name=p7 lab=IBG}
+C {opin.sym} -400 -90 0 0 {name=p8 lab=BG}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPG l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 0 0 1 {name=l1 lab=IBG}
+C {lab_pin.sym} 20 0 0 0 {name=l2 lab=VDD}
+C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=VDD}
+C {lab_pin.sym} 20 30 0 0 {name=l4 lab=IBG}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MPT l=4u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 0 0 1 {name=l5 lab=IBG}
+C {lab_pin.sym} 320 0 0 0 {name=l6 lab=VDD}
+C {lab_pin.sym} 320 -30 0 0 {name=l7 lab=VDD}
+C {lab_pin.sym} 320 30 0 0 {name=l8 lab=N}
+T {0.75 of IBG sets the 75% threshold} 240 60 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MRS l=15u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 0 0 1 {name=l9 lab=NG}
+C {lab_pin.sym} 620 0 0 0 {name=l10 lab=VSS}
+C {lab_pin.sym} 620 -30 0 0 {name=l11 lab=RX}
+C {lab_pin.sym} 620 30 0 0 {name=l12 lab=VSS}
+T {quarter source} 540 60 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MRC l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 880 0 0 1 {name=l13 lab=NC}
+C {lab_pin.sym} 920 0 0 0 {name=l14 lab=VSS}
+C {lab_pin.sym} 920 -30 0 0 {name=l15 lab=N}
+C {lab_pin.sym} 920 30 0 0 {name=l16 lab=RX}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MPK1 l=0.25u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1180 0 0 1 {name=l17 lab=REF_ON}
+C {lab_pin.sym} 1220 0 0 0 {name=l18 lab=VDD}
+C {lab_pin.sym} 1220 -30 0 0 {name=l19 lab=VDD}
+C {lab_pin.sym} 1220 30 0 0 {name=l20 lab=N}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=MPK2 l=0.25u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1480 0 0 1 {name=l21 lab=ZEROB}
+C {lab_pin.sym} 1520 0 0 0 {name=l22 lab=VDD}
+C {lab_pin.sym} 1520 -30 0 0 {name=l23 lab=VDD}
+C {lab_pin.sym} 1520 30 0 0 {name=l24 lab=N}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=MPZ l=0.25u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 260 0 1 {name=l25 lab=ZERO}
+C {lab_pin.sym} 20 260 0 0 {name=l26 lab=VDD}
+C {lab_pin.sym} 20 230 0 0 {name=l27 lab=VDD}
+C {lab_pin.sym} 20 290 0 0 {name=l28 lab=ZEROB}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 260 0 0 {name=MNZ l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 260 0 1 {name=l29 lab=ZERO}
+C {lab_pin.sym} 320 260 0 0 {name=l30 lab=VSS}
+C {lab_pin.sym} 320 230 0 0 {name=l31 lab=ZEROB}
+C {lab_pin.sym} 320 290 0 0 {name=l32 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 260 0 0 {name=MP1 l=0.25u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 580 260 0 1 {name=l33 lab=N}
+C {lab_pin.sym} 620 260 0 0 {name=l34 lab=VDD}
+C {lab_pin.sym} 620 230 0 0 {name=l35 lab=VDD}
+C {lab_pin.sym} 620 290 0 0 {name=l36 lab=N1}
+T {small first stage flips fast} 540 320 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 260 0 0 {name=MN1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 880 260 0 1 {name=l37 lab=N}
+C {lab_pin.sym} 920 260 0 0 {name=l38 lab=VSS}
+C {lab_pin.sym} 920 230 0 0 {name=l39 lab=N1}
+C {lab_pin.sym} 920 290 0 0 {name=l40 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 260 0 0 {name=MP2 l=0.25u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1180 260 0 1 {name=l41 lab=N1}
+C {lab_pin.sym} 1220 260 0 0 {name=l42 lab=VDD}
+C {lab_pin.sym} 1220 230 0 0 {name=l43 lab=VDD}
+C {lab_pin.sym} 1220 290 0 0 {name=l44 lab=N2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 260 0 0 {name=MN2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1480 260 0 1 {name=l45 lab=N1}
+C {lab_pin.sym} 1520 260 0 0 {name=l46 lab=VSS}
+C {lab_pin.sym} 1520 230 0 0 {name=l47 lab=N2}
+C {lab_pin.sym} 1520 290 0 0 {name=l48 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=MP3 l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 520 0 1 {name=l49 lab=N2}
+C {lab_pin.sym} 20 520 0 0 {name=l50 lab=VDD}
+C {lab_pin.sym} 20 490 0 0 {name=l51 lab=VDD}
+C {lab_pin.sym} 20 550 0 0 {name=l52 lab=BG}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 520 0 0 {name=MN3 l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 520 0 1 {name=l53 lab=N2}
+C {lab_pin.sym} 320 520 0 0 {name=l54 lab=VSS}
+C {lab_pin.sym} 320 490 0 0 {name=l55 lab=BG}
+C {lab_pin.sym} 320 550 0 0 {name=l56 lab=VSS}

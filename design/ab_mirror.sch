@@ -1,0 +1,53 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {------------------------------------------------------------
+ab_mirror.sch  cascode bias generator and gate-line clamps
+------------------------------------------------------------} -400 -460 0 0 0.3 0.3 {}
+C {iopin.sym} -400 -300 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -400 -270 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -400 -240 0 0 {name=p3 lab=REF_ON}
+C {ipin.sym} -400 -210 0 0 {name=p4 lab=PB}
+C {iopin.sym} -400 -180 0 0 {name=p5 lab=NG}
+C {opin.sym} -400 -150 0 0 {name=p6 lab=NC}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPC l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 0 0 1 {name=l1 lab=PB}
+C {lab_pin.sym} 20 0 0 0 {name=l2 lab=VDD}
+C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=VDD}
+C {lab_pin.sym} 20 30 0 0 {name=l4 lab=NC}
+T {half of a reference branch} -60 60 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MA l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 0 0 1 {name=l5 lab=NC}
+C {lab_pin.sym} 320 0 0 0 {name=l6 lab=VSS}
+C {lab_pin.sym} 320 -30 0 0 {name=l7 lab=NC}
+C {lab_pin.sym} 320 30 0 0 {name=l8 lab=NA}
+T {cascode replica at half current} 240 60 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MB l=24u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 0 0 1 {name=l9 lab=NC}
+C {lab_pin.sym} 620 0 0 0 {name=l10 lab=VSS}
+C {lab_pin.sym} 620 -30 0 0 {name=l11 lab=NA}
+C {lab_pin.sym} 620 30 0 0 {name=l12 lab=VSS}
+T {long L sets the sources' Vds near Vdsat + 60 mV} 540 60 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MPI l=0.25u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 880 0 0 1 {name=l13 lab=REF_ON}
+C {lab_pin.sym} 920 0 0 0 {name=l14 lab=VDD}
+C {lab_pin.sym} 920 -30 0 0 {name=l15 lab=VDD}
+C {lab_pin.sym} 920 30 0 0 {name=l16 lab=REFB}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MNI l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 0 0 1 {name=l17 lab=REF_ON}
+C {lab_pin.sym} 1220 0 0 0 {name=l18 lab=VSS}
+C {lab_pin.sym} 1220 -30 0 0 {name=l19 lab=REFB}
+C {lab_pin.sym} 1220 30 0 0 {name=l20 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=MCG l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1480 0 0 1 {name=l21 lab=REFB}
+C {lab_pin.sym} 1520 0 0 0 {name=l22 lab=VSS}
+C {lab_pin.sym} 1520 -30 0 0 {name=l23 lab=NG}
+C {lab_pin.sym} 1520 30 0 0 {name=l24 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=MCC l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 260 0 1 {name=l25 lab=REFB}
+C {lab_pin.sym} 20 260 0 0 {name=l26 lab=VSS}
+C {lab_pin.sym} 20 230 0 0 {name=l27 lab=NC}
+C {lab_pin.sym} 20 290 0 0 {name=l28 lab=VSS}

@@ -1,0 +1,168 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# post_func.py  whole-macro function checks
+# ------------------------------------------------------------------------------
+
+import os
+import sys
+
+import numpy as np
+
+import waves
+
+CHANNELS = 4
+NOMINAL = 1e-6
+
+SLEEP_LEAK = 0.01 * NOMINAL      # an output asleep carries under 1% of nominal
+FLAG_DELAY = 0.2e-6              # BGOOD must follow SLEEP within this
+WAKE_LIMIT = 20e-6
+WAKE_BAND = 0.02
+ENABLED_SHARE = 0.95             # an enabled output reaches this share of its level
+TOTAL_SPREAD = 0.02 * NOMINAL    # source current seen from VDD and the outputs
+DIVISION_BAND = 0.05
+NB_ALIVE = 0.15                  # volts on the reference's NMOS gate while awake
+REFERENCE_START = 10e-6
+NG_SHARE = 0.9                   # BG stays low while NG is below this share of final
+
+
+def sleep_spans(time, sleep, threshold):
+    rising, falling = waves.edges(time, sleep, threshold)
+    starts = ([float(time[0])] if sleep[0] > threshold else []) + rising
+    spans = []
+    for start in starts:
+        end = min([t for t in falling if t > start], default=float(time[-1]))
+        spans.append((start, end))
+    return spans, falling
+
+
+def inside(time, spans, margin=0.0):
+    mask = np.zeros(time.shape, dtype=bool)
+    for start, end in spans:
+        mask |= (time >= start + margin) & (time <= end)
+    return mask
+
+
+def measure(data, vdd):
+    time = data["time"]
+    threshold = vdd / 2
+    figures, fails = {}, 0
+
+    asleep, wakes = sleep_spans(time, data["sleep"], threshold)
+    if not asleep:
+        raise waves.DataError("no sleep interval found")
+    if not wakes:
+        raise waves.DataError("no wake found")
+    sleeping = inside(time, asleep, FLAG_DELAY)
+
+    # outputs and flags asleep
+    leak = max(abs(waves.final_value(time, data[f"iout{channel}"], start, end))
+               for start, end in asleep for channel in range(CHANNELS))
+    figures["sleep_iout_na"] = leak * 1e9
+    fails += leak > SLEEP_LEAK
+    flags_asleep = int(np.sum(sleeping & ((data["bgood"] > threshold) | (data["bg"] > threshold))))
+    figures["flags_asleep"] = flags_asleep
+    fails += flags_asleep > 0
+
+    # bias-good held low until the gate line is near its level
+    awake_spans = [(wake, min([s for s, _ in asleep if s > wake], default=float(time[-1])))
+                   for wake in wakes]
+    early = 0
+    for start, end in awake_spans:
+        level = waves.final_value(time, data["ng"], start, end)
+        window = (time >= start) & (time <= end)
+        early += int(np.sum(window & (data["ng"] < NG_SHARE * level) & (data["bg"] > threshold)))
+    figures["bg_early"] = early
+    fails += early > 0
+
+    # wake: BGOOD and every enabled output within the wake limit
+    worst_wake = 0.0
+    for wake, end in awake_spans:
+        rising, _ = waves.edges(time, data["bgood"], threshold)
+        after = [t - wake for t in rising if wake < t < end]
+        flag = after[0] if after else end - wake
+        outputs = 0.0
+        for channel in range(CHANNELS):
+            stop = min([t for t in waves.edges(time, data[f"en{channel}"], threshold)[1]
+                        if t > wake], default=end)
+            final = waves.final_value(time, data[f"iout{channel}"], wake, stop)
+            if final < 0.5 * NOMINAL:
+                outputs = end - wake
+                continue
+            outputs = max(outputs, waves.settling_time(
+                time, data[f"iout{channel}"], wake, stop, final, WAKE_BAND * final))
+        worst_wake = max(worst_wake, flag, outputs)
+    figures["wake_us"] = worst_wake * 1e6
+    fails += worst_wake > WAKE_LIMIT
+
+    # enables in RUN: level, total current and division path
+    changes = []
+    for channel in range(CHANNELS):
+        rising, falling = waves.edges(time, data[f"en{channel}"], threshold)
+        changes += [(t, channel, True) for t in rising] + [(t, channel, False) for t in falling]
+    events = sorted({t for t, _, _ in changes} | set(wakes) | {s for s, _ in asleep if s > time[0]})
+    spans = waves.intervals(time, events)
+    running = [(start, end) for start, end in spans
+               if end - start > 2 * waves.FINAL_WINDOW
+               and np.interp(end - 1e-6, time, data["bgood"]) > threshold]
+    if len(running) < 2:
+        raise waves.DataError("fewer than two intervals in RUN")
+
+    level = {}
+    for start, end in running:
+        level[start] = [waves.final_value(time, data[f"iout{channel}"], start, end)
+                        for channel in range(CHANNELS)] + [waves.final_value(time, data["idd"], start, end)]
+    references = [max(level[start][channel] for start in level) for channel in range(CHANNELS)]
+
+    wrong_level = 0
+    for start, end in running:
+        for channel in range(CHANNELS):
+            enabled = np.interp(end - 1e-6, time, data[f"en{channel}"]) > threshold
+            current = level[start][channel]
+            if enabled and current < ENABLED_SHARE * references[channel]:
+                wrong_level += 1
+            if not enabled and abs(current) > 0.01 * references[channel]:
+                wrong_level += 1
+    figures["wrong_level"] = wrong_level
+    fails += wrong_level > 0
+
+    totals = [sum(values) for values in level.values()]
+    spread = max(totals) - min(totals)
+    figures["total_spread_na"] = spread * 1e9
+    fails += spread > TOTAL_SPREAD
+
+    worst_ratio = 0.0
+    starts = sorted(level)
+    for before, after in zip(starts, starts[1:]):
+        moved = sum(level[before][:CHANNELS]) - sum(level[after][:CHANNELS])
+        if abs(moved) < 0.5 * NOMINAL:
+            continue
+        ratio = (level[after][CHANNELS] - level[before][CHANNELS]) / moved
+        worst_ratio = max(worst_ratio, abs(ratio - 1))
+    figures["division_error_pct"] = worst_ratio * 100
+    fails += worst_ratio > DIVISION_BAND
+
+    # reference never at zero while awake
+    alive = np.ones(time.shape, dtype=bool)
+    for wake, end in awake_spans:
+        window = (time >= wake + REFERENCE_START) & (time <= end)
+        alive &= ~window | (data["nb"] > NB_ALIVE)
+    awake = np.concatenate([data["nb"][(time >= wake + REFERENCE_START) & (time <= end)]
+                            for wake, end in awake_spans])
+    figures["nb_min_awake_v"] = float(np.min(awake))
+    fails += int(not np.all(alive))
+
+    figures["fails"] = int(fails)
+    return figures
+
+
+def main():
+    folder, vdd = waves.environment()
+    columns = ["sleep", "bgood", "bg", "idd", "nb", "ng"]
+    columns += [f"en{channel}" for channel in range(CHANNELS)]
+    columns += [f"iout{channel}" for channel in range(CHANNELS)]
+    data = waves.read_wrdata(os.path.join(folder, "func.txt"), columns)
+    return measure(data, vdd)
+
+
+if __name__ == "__main__":
+    sys.exit(waves.run(main))

@@ -1,0 +1,47 @@
+* ------------------------------------------------------------------------------
+* annexbias.spice  bias macro top level with its sequencer
+* ------------------------------------------------------------------------------
+
+.include ab_core.spice
+.include annexbias_seq.spice
+
+* ---- analog macro ------------------------------------------------------------
+* The reference's IB branch feeds the mirror input on NG directly.
+
+.subckt annexbias_analog VDD VSS EN0 EN1 EN2 EN3 IOUT0 IOUT1 IOUT2 IOUT3
++ SEQ_REF_ON SEQ_DUM_ON SEQ_RUN SEQ_BGOOD BG BGOOD
+
+xref    VDD VSS REF_ON PB NB NG IBG                 ab_ref
+xstart  VDD VSS REF_ON PB NB ZERO                   ab_startup
+xmirror VDD VSS REF_ON PB NG NC                     ab_mirror
+xcore   VDD VSS NG NC EN0 EN1 EN2 EN3 RUN DUM_ON
++       IOUT0 IOUT1 IOUT2 IOUT3 DUM                 ab_core
+xdummy  VDD VSS REF_ON NG DUM                       ab_dummy
+xbgood  VDD VSS REF_ON ZERO NG NC IBG BG            ab_bgood
+
+* sequencer output buffers
+xbref   VDD VSS SEQ_REF_ON REF_ON                   ab_buf
+xbdum   VDD VSS SEQ_DUM_ON DUM_ON                   ab_buf
+xbrun   VDD VSS SEQ_RUN    RUN                      ab_buf
+xbgd    VDD VSS SEQ_BGOOD  BGOOD                    ab_buf
+
+* estimated wire loads until the core is drawn
+cwng    NG    VSS 50f
+cwnc    NC    VSS 30f
+cwdum   DUM   VSS 30f
+cwout0  IOUT0 VSS 20f
+cwout1  IOUT1 VSS 20f
+cwout2  IOUT2 VSS 20f
+cwout3  IOUT3 VSS 20f
+
+.ends annexbias_analog
+
+* ---- macro with sequencer ----------------------------------------------------
+
+.subckt annexbias VDD VSS SLEEP CLK EN0 EN1 EN2 EN3 IOUT0 IOUT1 IOUT2 IOUT3 BGOOD
+
+xanalog VDD VSS EN0 EN1 EN2 EN3 IOUT0 IOUT1 IOUT2 IOUT3
++       SEQ_REF_ON SEQ_DUM_ON SEQ_RUN SEQ_BGOOD BG BGOOD annexbias_analog
+xseq    VDD VSS SLEEP CLK BG SEQ_BGOOD SEQ_RUN SEQ_DUM_ON SEQ_REF_ON annexbias_seq
+
+.ends annexbias

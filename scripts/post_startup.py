@@ -1,0 +1,68 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# post_startup.py  reference start-up time and zero-state flag
+# ------------------------------------------------------------------------------
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+import waves
+
+BAND = 0.05
+
+
+def measure(data, vdd, min_final=0.2e-6):
+    time = data["time"]
+    threshold = vdd / 2
+    ref_on = data["ref_on"]
+
+    # An interval ends at either edge of ref_on, so the final value of a
+    # release is never taken from the sleep that follows it.
+    rising, falling = waves.edges(time, ref_on, threshold)
+    events = waves.merge_events(rising + falling)
+    spans = waves.intervals(time, events)
+    releases = [waves.span_after(edge, events, spans) for edge in rising]
+    if ref_on[0] > threshold:
+        releases.insert(0, spans[0])
+    if not releases:
+        raise waves.DataError("no rising edge of ref_on found")
+
+    times = []
+    started = 1
+    for event, end in releases:
+        final = waves.final_value(time, data["iref"], event, end)
+        if final < min_final:
+            started = 0
+            times.append(end - event)
+        else:
+            times.append(waves.settling_time(
+                time, data["iref"], event, end, final, BAND * abs(final)))
+
+    # Flag while the start-up sees zero current
+    awake_at_zero = (data["zero"] > threshold) & (ref_on > threshold)
+    flag = float(np.max(data["bg"][awake_at_zero])) if awake_at_zero.any() else 0.0
+
+    return {
+        "t_worst_us":    max(times) * 1e6,
+        "started":       started,
+        "bg_while_zero": flag,
+    }
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--min-final", type=float, default=0.2e-6, metavar="AMPS",
+                        help="smallest final current of a started reference")
+    options = parser.parse_args()
+
+    folder, vdd = waves.environment()
+    columns = ["ref_on", "iref", "zero", "bg"]
+    data = waves.read_wrdata(os.path.join(folder, "startup.txt"), columns)
+    return measure(data, vdd, options.min_final)
+
+
+if __name__ == "__main__":
+    sys.exit(waves.run(main))

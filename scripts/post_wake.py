@@ -1,0 +1,66 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# post_wake.py  wake-up and bias-good times
+# ------------------------------------------------------------------------------
+
+import os
+import sys
+
+import waves
+
+CHANNELS = 4
+BAND = 0.02
+MIN_FINAL = 0.1e-6
+
+
+def measure(data, vdd):
+    time = data["time"]
+    threshold = vdd / 2
+
+    rising, falling = waves.edges(time, data["sleep"], threshold)
+    if not falling:
+        raise waves.DataError("no release of sleep found")
+    events = waves.merge_events(rising + falling)
+    spans = waves.intervals(time, events)
+    bg_rising, _ = waves.edges(time, data["bg"], threshold)
+
+    # Worst channel and worst release
+    wake_times, bg_times = [], []
+    woke = bg_rose = 1
+    for release in falling:
+        event, end = waves.span_after(release, events, spans)
+
+        for channel in range(CHANNELS):
+            current = data[f"iout{channel}"]
+            final = waves.final_value(time, current, event, end)
+            if final < MIN_FINAL:
+                woke = 0
+                wake_times.append(end - event)
+            else:
+                wake_times.append(waves.settling_time(
+                    time, current, event, end, final, BAND * abs(final)))
+
+        flags = [t for t in bg_rising if event < t <= end]
+        if flags:
+            bg_times.append(flags[0] - event)
+        else:
+            bg_rose = 0
+            bg_times.append(end - event)
+
+    return {
+        "t_wake_us": max(wake_times) * 1e6,
+        "woke":      woke,
+        "t_bg_us":   max(bg_times) * 1e6,
+        "bg_rose":   bg_rose,
+    }
+
+
+def main():
+    folder, vdd = waves.environment()
+    columns = ["sleep", "bg"] + [f"iout{channel}" for channel in range(CHANNELS)]
+    data = waves.read_wrdata(os.path.join(folder, "wake.txt"), columns)
+    return measure(data, vdd)
+
+
+if __name__ == "__main__":
+    sys.exit(waves.run(main))

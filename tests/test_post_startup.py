@@ -1,0 +1,131 @@
+# ------------------------------------------------------------------------------
+# test_post_startup.py  known answers for the start-up figures
+# ------------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+import pytest
+
+import post_startup
+from conftest import (VDD, assert_fails, figures, pulse, run_post, timebase,
+                      write_wrdata)
+
+IREF = 1e-6
+
+
+def startup_waves(releases, ref_on_edges, start_high=False, end=130e-6):
+    # releases give (delay, time constant, final current) for each rising
+    # edge of ref_on, with the data start standing for one when it is high
+    time = timebase(end)
+    ref_on = pulse(time, VDD, ref_on_edges, start_high=start_high)
+    starts = ([0.0] if start_high else []) + ref_on_edges[int(start_high)::2]
+    stops = ref_on_edges[int(not start_high)::2] + [end]
+
+    iref = np.zeros_like(time)
+    for start, stop in zip(starts, stops):
+        delay, tau, final = releases[start]
+        on = (time > start + delay) & (time <= stop)
+        iref[on] = final * (1 - np.exp(-(time[on] - start - delay) / tau))
+        off = time > stop
+        iref[off] = iref[time <= stop][-1] * np.exp(-(time[off] - stop) / 0.2e-6)
+
+    # bg sits at 30 mV while ZERO and REF_ON are both high, at 0.9 V while
+    # ZERO is high with REF_ON low, and at VDD once ZERO has fallen
+    zero = pulse(time, VDD, [10.5e-6], start_high=True)
+    bg = np.where(time < 9.6e-6, 0.9, 0.03)
+    bg[time >= 14e-6] = VDD
+    return {"time": time, "ref_on": ref_on, "iref": iref, "zero": zero, "bg": bg}
+
+
+def startup_time(delay, tau):
+    return (delay + tau * math.log(20)) * 1e6
+
+
+@pytest.mark.parametrize("releases, worst", [
+    ({10e-6: (1e-6, 0.8e-6, IREF), 80e-6: (0.5e-6, 0.4e-6, IREF)},
+     startup_time(1e-6, 0.8e-6)),
+    ({10e-6: (0.5e-6, 0.4e-6, IREF), 80e-6: (2e-6, 0.6e-6, 1.1 * IREF)},
+     startup_time(2e-6, 0.6e-6)),
+])
+def test_worst_in_either_order(releases, worst):
+    result = post_startup.measure(startup_waves(releases, [10e-6, 60e-6, 80e-6]), VDD)
+    assert result["t_worst_us"] == pytest.approx(worst, rel=1e-3)
+    assert result["started"] == 1
+    assert result["bg_while_zero"] == pytest.approx(0.03)
+
+
+def test_high_at_first_sample_is_a_release():
+    releases = {0.0: (0, 1.5e-6, IREF), 70e-6: (0.5e-6, 0.4e-6, IREF)}
+    data = startup_waves(releases, [50e-6, 70e-6], start_high=True)
+    result = post_startup.measure(data, VDD)
+    assert result["t_worst_us"] == pytest.approx(startup_time(0, 1.5e-6), rel=1e-3)
+
+
+def test_reference_that_stays_at_zero():
+    releases = {10e-6: (0.5e-6, 0.4e-6, IREF), 80e-6: (0.5e-6, 0.4e-6, 0.15 * IREF)}
+    data = startup_waves(releases, [10e-6, 60e-6, 80e-6])
+    result = post_startup.measure(data, VDD)
+    assert result["t_worst_us"] == pytest.approx(50)
+    assert result["started"] == 0
+
+    result = post_startup.measure(data, VDD, min_final=0.1e-6)
+    assert result["t_worst_us"] == pytest.approx(startup_time(0.5e-6, 0.4e-6), rel=1e-3)
+    assert result["started"] == 1
+
+
+def test_no_flag_samples_give_zero():
+    releases = {10e-6: (0.5e-6, 0.4e-6, IREF), 80e-6: (0.5e-6, 0.4e-6, IREF)}
+    data = startup_waves(releases, [10e-6, 60e-6, 80e-6])
+    data["zero"] = pulse(data["time"], VDD, [9e-6], start_high=True)
+    assert post_startup.measure(data, VDD)["bg_while_zero"] == 0
+
+
+def test_command_line(tmp_path):
+    releases = {10e-6: (0.5e-6, 0.4e-6, IREF), 80e-6: (0.5e-6, 0.4e-6, 0.15 * IREF)}
+    write_wrdata(tmp_path / "startup.txt",
+                 startup_waves(releases, [10e-6, 60e-6, 80e-6]))
+    result = run_post("post_startup.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout) == {
+        "t_worst_us": pytest.approx(50),
+        "started": 0,
+        "bg_while_zero": pytest.approx(0.03),
+    }
+
+    result = run_post("post_startup.py", tmp_path, args=["--min-final", "0.1e-6"])
+    assert figures(result.stdout)["started"] == 1
+
+
+# ------------------------------------------------------------------------------
+# Failures
+# ------------------------------------------------------------------------------
+
+def plain_waves():
+    releases = {10e-6: (0.5e-6, 0.4e-6, IREF), 80e-6: (0.5e-6, 0.4e-6, IREF)}
+    return startup_waves(releases, [10e-6, 60e-6, 80e-6])
+
+
+def test_missing_file_fails(tmp_path):
+    assert_fails(run_post("post_startup.py", tmp_path), "cannot read")
+
+
+def test_missing_column_fails(tmp_path):
+    data = plain_waves()
+    del data["zero"]
+    write_wrdata(tmp_path / "startup.txt", data)
+    assert_fails(run_post("post_startup.py", tmp_path), "missing column zero")
+
+
+def test_garbled_number_fails(tmp_path):
+    write_wrdata(tmp_path / "startup.txt", plain_waves())
+    text = (tmp_path / "startup.txt").read_text()
+    (tmp_path / "startup.txt").write_text(text.replace("e-06", "e-O6", 1))
+    assert_fails(run_post("post_startup.py", tmp_path), "not a number")
+
+
+def test_no_release_fails(tmp_path):
+    data = plain_waves()
+    data["ref_on"] = np.zeros_like(data["time"])
+    write_wrdata(tmp_path / "startup.txt", data)
+    assert_fails(run_post("post_startup.py", tmp_path), "no rising edge of ref_on")

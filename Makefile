@@ -54,6 +54,13 @@ seqbench: $(SEQ_BUILD)/annexbias_seq_tb.vvp
 seqreset: $(SEQ_BUILD)/annexbias_seq_reset.vvp
 	cd $(SEQ_BUILD) && vvp -n $(<F)
 
+# ---- flow --------------------------------------------------------------------
+
+.PHONY: flow
+
+flow:
+	flow/run.sh
+
 # ---- tests -------------------------------------------------------------------
 
 test:

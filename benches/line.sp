@@ -26,9 +26,13 @@ xl3 VCH IOUT3 channel_load
 
 .control
 dc vdd 1.08 1.32 0.01
+let current0 = i(v.xl0.vdiode)
+let current1 = i(v.xl1.vdiode)
+let current2 = i(v.xl2.vdiode)
+let current3 = i(v.xl3.vdiode)
 let worst = 0
 foreach channel 0 1 2 3
-  let current = i(v.xl$channel.vdiode)
+  let current = current$channel
   meas dc nominal find current at=1.2
   meas dc highest max current
   meas dc lowest min current

@@ -13,7 +13,7 @@ C {ipin.sym} -400 -240 0 0 {name=p3 lab=REF_ON}
 C {ipin.sym} -400 -210 0 0 {name=p4 lab=PB}
 C {iopin.sym} -400 -180 0 0 {name=p5 lab=NG}
 C {opin.sym} -400 -150 0 0 {name=p6 lab=NC}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPC l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPC l=16u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 0 0 1 {name=l1 lab=PB}
 C {lab_pin.sym} 20 0 0 0 {name=l2 lab=VDD}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=VDD}

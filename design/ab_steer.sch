@@ -79,12 +79,12 @@ C {lab_pin.sym} 1480 260 0 1 {name=l45 lab=SEL}
 C {lab_pin.sym} 1520 260 0 0 {name=l46 lab=VSS}
 C {lab_pin.sym} 1520 230 0 0 {name=l47 lab=SD1}
 C {lab_pin.sym} 1520 290 0 0 {name=l48 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=MK1 l=3u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 520 0 0 {name=MK1 l=6u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 520 0 1 {name=l49 lab=SD1}
-C {lab_pin.sym} 20 520 0 0 {name=l50 lab=VDD}
-C {lab_pin.sym} 20 490 0 0 {name=l51 lab=VDD}
-C {lab_pin.sym} 20 550 0 0 {name=l52 lab=VDD}
-T {gate capacitance sets the make-before-break overlap, biased off in sleep} -60 580 0 0 0.18 0.18 {}
+C {lab_pin.sym} 20 520 0 0 {name=l50 lab=VSS}
+C {lab_pin.sym} 20 490 0 0 {name=l51 lab=VSS}
+C {lab_pin.sym} 20 550 0 0 {name=l52 lab=VSS}
+T {thick-oxide gate capacitance sets the make-before-break overlap without gate leakage} -60 580 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 520 0 0 {name=MP5 l=0.25u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 520 0 1 {name=l53 lab=SD1}
 C {lab_pin.sym} 320 520 0 0 {name=l54 lab=VDD}
@@ -95,7 +95,7 @@ C {lab_pin.sym} 580 520 0 1 {name=l57 lab=SD1}
 C {lab_pin.sym} 620 520 0 0 {name=l58 lab=VSS}
 C {lab_pin.sym} 620 490 0 0 {name=l59 lab=SD2}
 C {lab_pin.sym} 620 550 0 0 {name=l60 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 520 0 0 {name=MK2 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 520 0 0 {name=MK2 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 880 520 0 1 {name=l61 lab=SD2}
 C {lab_pin.sym} 920 520 0 0 {name=l62 lab=VSS}
 C {lab_pin.sym} 920 490 0 0 {name=l63 lab=VSS}

@@ -83,7 +83,7 @@ def measure(data, vdd):
         outputs = 0.0
         for channel in range(CHANNELS):
             stop = min([t for t in waves.edges(time, data[f"en{channel}"], threshold)[1]
-                        if t > wake], default=end)
+                        if wake < t < end], default=end)
             final = waves.final_value(time, data[f"iout{channel}"], wake, stop)
             if final < 0.5 * NOMINAL:
                 outputs = end - wake

@@ -1,0 +1,238 @@
+# ------------------------------------------------------------------------------
+# test_post_func.py  known answers for the function checks
+# ------------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+import pytest
+
+import post_func
+from conftest import (VDD, assert_fails, figures, pulse, run_post, timebase,
+                      write_wrdata)
+
+STEP = 10e-9
+END = 240e-6
+WAKES = [10.51e-6, 200.51e-6]
+SECOND_SLEEP = 170e-6
+
+LEVELS = [1.00e-6, 1.02e-6, 0.98e-6, 1.01e-6]
+LEAKS = [2e-9, 3e-9, 4e-9, 5e-9]
+ENABLES = {0: [], 1: [50e-6, 80e-6], 2: [110e-6, 140e-6], 3: [110e-6, 140e-6]}
+
+# Wake timing and levels
+RUN_DELAY = 6e-6
+BGOOD_DELAY = 8e-6
+BG_DELAY = 4e-6
+OUTPUT_TAU = 0.2e-6
+NG_DELAY = 0.5e-6
+NG_TAU = 1e-6
+NG_LEVEL = 0.33
+NB_TAU = 0.5e-6
+NB_LEVEL = 0.35
+IDD_AWAKE = 4.3e-6
+IDD_ASLEEP = 40e-9
+
+
+def response(time, changes, tau, start=0.0):
+    # first-order response to (time, new level) changes
+    value = np.full_like(time, start)
+    level = start
+    for at, target in changes:
+        after = time > at
+        value[after] -= (target - level) * np.expm1(-(time[after] - at) / tau)
+        level = target
+    return value
+
+
+def supply(data, shares=(1, 1, 1, 1)):
+    # Sources not steered to an output run into the dummy diode from VDD, and
+    # shares below 1 lose part of that current. The supply drops only once
+    # SLEEP is past its midpoint, so a RUN interval ends at its awake level.
+    awake = data["sleep"] < 0.75 * VDD
+    dummy = sum(share * (level - data[f"iout{channel}"])
+                for channel, (level, share) in enumerate(zip(LEVELS, shares)))
+    return np.where(awake, IDD_AWAKE + dummy, IDD_ASLEEP)
+
+
+def flag(time, delays, fall):
+    edges = [WAKES[0] + delays[0], SECOND_SLEEP + fall, WAKES[1] + delays[1]]
+    return pulse(time, VDD, edges)
+
+
+def func_waves(bgood=(BGOOD_DELAY, BGOOD_DELAY), bg=(BG_DELAY, BG_DELAY),
+               leaks=(LEAKS, LEAKS), enables=ENABLES, shares=(1, 1, 1, 1)):
+    # bgood and bg give each wake's flag delay, leaks each sleep's outputs
+    time = timebase(END, STEP)
+    sleep = [WAKES[0], SECOND_SLEEP, WAKES[1]]
+    data = {"time":  time,
+            "sleep": pulse(time, VDD, sleep, start_high=True),
+            "bgood": flag(time, bgood, 50e-9),
+            "bg":    flag(time, bg, 100e-9)}
+
+    for channel, level in enumerate(LEVELS):
+        edges = enables[channel]
+        data[f"en{channel}"] = pulse(time, VDD, edges, start_high=True)
+        changes = [(WAKES[0] + RUN_DELAY, level), (SECOND_SLEEP, leaks[1][channel]),
+                   (WAKES[1] + RUN_DELAY, level)]
+        changes += [(at, level if index % 2 else 0.0) for index, at in enumerate(edges)]
+        data[f"iout{channel}"] = response(time, sorted(changes), OUTPUT_TAU,
+                                          leaks[0][channel])
+
+    data["idd"] = supply(data, shares)
+    data["ng"] = response(time, [(WAKES[0] + NG_DELAY, NG_LEVEL), (SECOND_SLEEP, 0.0),
+                                 (WAKES[1] + NG_DELAY, NG_LEVEL)], NG_TAU)
+    data["nb"] = response(time, [(WAKES[0], NB_LEVEL), (SECOND_SLEEP, 0.0),
+                                 (WAKES[1], NB_LEVEL)], NB_TAU)
+    return data
+
+
+def window(data, start, end):
+    return (data["time"] >= start) & (data["time"] <= end)
+
+
+HEALTHY = {
+    "sleep_iout_na":      max(LEAKS) * 1e9,
+    "flags_asleep":       0,
+    "bg_early":           0,
+    "wake_us":            BGOOD_DELAY * 1e6,
+    "wrong_level":        0,
+    "total_spread_na":    0.0,
+    "division_error_pct": 0.0,
+    "nb_min_awake_v":     NB_LEVEL,
+    "fails":              0,
+}
+
+
+# crossings to within a sample step, and sample counts to within one
+TOLERANCES = {"wake_us": STEP * 1e6, "bg_early": 1}
+
+
+def expect(result, **moved):
+    # every figure at its healthy value except the ones named
+    wanted = dict(HEALTHY, **moved)
+    assert list(result) == list(wanted)
+    for name, value in wanted.items():
+        tolerance = TOLERANCES.get(name, 1e-6)
+        assert result[name] == pytest.approx(value, rel=1e-6, abs=tolerance), name
+
+
+# ------------------------------------------------------------------------------
+# Healthy macro
+# ------------------------------------------------------------------------------
+
+def test_healthy():
+    expect(post_func.measure(func_waves(), VDD))
+
+
+def test_late_enable_stays_in_its_wake():
+    # EN1 falls only after the second wake, which must not stretch the first
+    enables = {**ENABLES, 1: [215e-6, 235e-6]}
+    expect(post_func.measure(func_waves(enables=enables), VDD))
+
+
+def test_command_line(tmp_path):
+    write_wrdata(tmp_path / "func.txt", func_waves())
+    result = run_post("post_func.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    expect(figures(result.stdout))
+
+
+# ------------------------------------------------------------------------------
+# One fault each
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("sleep, channel", [(0, 0), (1, 3)])
+def test_sleep_leak(sleep, channel):
+    leaks = [list(LEAKS), list(LEAKS)]
+    leaks[sleep][channel] = 20e-9
+    result = post_func.measure(func_waves(leaks=leaks), VDD)
+    expect(result, sleep_iout_na=20.0, fails=1)
+
+
+@pytest.mark.parametrize("name, start", [("bgood", 1.005e-6), ("bg", 172.005e-6)])
+def test_flag_high_asleep(name, start):
+    data = func_waves()
+    data[name] = np.maximum(data[name], pulse(data["time"], VDD, [start, start + 3e-6]))
+    expect(post_func.measure(data, VDD), flags_asleep=300, fails=1)
+
+
+def test_bg_before_gate_line():
+    # BG rises with NG at half its level and stays early until NG reaches 90%
+    half = NG_DELAY + NG_TAU * math.log(2)
+    result = post_func.measure(func_waves(bg=(BG_DELAY, half)), VDD)
+    expect(result, bg_early=NG_TAU * math.log(5) / STEP, fails=1)
+
+
+@pytest.mark.parametrize("bgood", [(25e-6, BGOOD_DELAY), (BGOOD_DELAY, 25e-6)])
+def test_late_bgood(bgood):
+    expect(post_func.measure(func_waves(bgood=bgood), VDD), wake_us=25.0, fails=1)
+
+
+@pytest.mark.parametrize("channel, start, end, current", [
+    (1, 50e-6, 80e-6, LEVELS[1]),
+    (3, 110e-6, 140e-6, LEVELS[3]),
+    (1, 80e-6, 110e-6, 1e-9),
+    (2, 140e-6, 170e-6, 1e-9),
+    (3, 140e-6, 170e-6, 0.9 * LEVELS[3]),
+])
+def test_channel_against_enable(channel, start, end, current):
+    data = func_waves()
+    data[f"iout{channel}"][window(data, start, end)] = current
+    data["idd"] = supply(data)
+    expect(post_func.measure(data, VDD), wrong_level=1, fails=1)
+
+
+@pytest.mark.parametrize("start, end", [(WAKES[0], SECOND_SLEEP), (WAKES[1], END)])
+def test_total_jump(start, end):
+    data = func_waves()
+    data["idd"][window(data, start, end)] += 50e-9
+    expect(post_func.measure(data, VDD), total_spread_na=50.0, fails=1)
+
+
+@pytest.mark.parametrize("shares, lost", [
+    ((1, 0.8, 1, 1), 0.2 * LEVELS[1]),
+    ((1, 1, 0.8, 0.8), 0.2 * (LEVELS[2] + LEVELS[3])),
+])
+def test_division_loss(shares, lost):
+    # Current lost from the division path also lowers the total by the same
+    # amount, so the total check fails beside the division check.
+    result = post_func.measure(func_waves(shares=shares), VDD)
+    expect(result, division_error_pct=20.0, total_spread_na=lost * 1e9, fails=2)
+
+
+@pytest.mark.parametrize("start", [60e-6, 220e-6])
+def test_reference_at_zero(start):
+    data = func_waves()
+    data["nb"][window(data, start, start + 2e-6)] = 0.05
+    expect(post_func.measure(data, VDD), nb_min_awake_v=0.05, fails=1)
+
+
+# ------------------------------------------------------------------------------
+# Failures
+# ------------------------------------------------------------------------------
+
+def test_missing_file_fails(tmp_path):
+    assert_fails(run_post("post_func.py", tmp_path), "cannot read")
+
+
+def test_missing_column_fails(tmp_path):
+    data = func_waves()
+    del data["ng"]
+    write_wrdata(tmp_path / "func.txt", data)
+    assert_fails(run_post("post_func.py", tmp_path), "missing column ng")
+
+
+def test_garbled_number_fails(tmp_path):
+    write_wrdata(tmp_path / "func.txt", func_waves())
+    lines = (tmp_path / "func.txt").read_text().splitlines()
+    lines[9000] = lines[9000].replace("e-", "x-", 1)
+    (tmp_path / "func.txt").write_text("\n".join(lines) + "\n")
+    assert_fails(run_post("post_func.py", tmp_path), "not a number")
+
+
+def test_no_wake_fails(tmp_path):
+    data = func_waves()
+    data["sleep"] = np.full_like(data["time"], VDD)
+    write_wrdata(tmp_path / "func.txt", data)
+    assert_fails(run_post("post_func.py", tmp_path), "no wake found")

@@ -7,7 +7,7 @@ BUILD    := build
 LEAVES   := $(basename $(notdir $(wildcard design/*.sch)))
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all schematics seq test clean
+.PHONY: all schematics seq test check clean
 
 all: schematics seq
 
@@ -61,10 +61,35 @@ seqreset: $(SEQ_BUILD)/annexbias_seq_reset.vvp
 flow:
 	flow/run.sh
 
+# ---- model -------------------------------------------------------------------
+
+MODEL_BUILD := $(BUILD)/model
+
+.PHONY: model model-duty
+
+model: $(MODEL_BUILD)/annexbias_model.osdi
+
+$(MODEL_BUILD)/annexbias_model.osdi: model/annexbias_model.va
+	@mkdir -p $(@D)
+	openvaf -o $@ $<
+	@test -s $@
+
+# Twenty sleep and wake cycles on the model at DUTY_CORNER, too long for CI.
+DUTY_CORNER ?= tt
+
+model-duty: model seq $(NETLISTS)
+	@mkdir -p $(MODEL_BUILD)/duty
+	cat $(NETLISTS) > $(MODEL_BUILD)/duty/cells.spice
+	python3 scripts/model_bench.py --duty --corner $(DUTY_CORNER) \
+	    --folder $(MODEL_BUILD)/duty --netlist $(MODEL_BUILD)/duty/cells.spice
+
 # ---- tests -------------------------------------------------------------------
 
 test:
 	python3 -m pytest -q tests
+
+check: test
+	signoff run signoff/annexbias.toml
 
 clean:
 	rm -rf $(BUILD)

@@ -1,0 +1,119 @@
+.. ------------------------------------------------------------------------------
+.. design_review.rst  findings of the plan review and their tests
+.. ------------------------------------------------------------------------------
+
+====================================
+annexbias design review
+====================================
+
+1 Scope
+=======
+
+The plan was reviewed against the specification before any circuit was drawn.
+The reviews worked concrete cases through it (headroom, range, stability and
+start-up at the worst corner, the sequencer's sequences, the CPU time of the
+longest run) and reported only faults that could be shown. Severity is high
+where the fault would fail a locked row or stop the macro working, medium
+where it would leave a row without margin, and low otherwise. A second reading
+of the plan added case R2.1. No limit was eased for any finding.
+
+2 Findings
+==========
+
+The table below lists each finding with the test or run that covers it. A test
+marked pending is named in signoff/pending until it exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 6 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - Comparator node pulled up by the reference copy and down by the
+       replica, then two inverters. BG rose while NG was low and fell once NG
+       settled. With both currents at zero, leakage decided the flag.
+     - high
+     - Node N low means good, three inversions to BG. N is clamped high while
+       REF_ON is low or ZERO is high.
+     - func prints flags_asleep and bg_early (BG low in sleep and while NG is
+       under 90% of its level). startup prints bg_while_zero. The planted
+       fault no_startup_injection must fail the startup row.
+   * - DR2
+     - Enable bench judged against the final value of the whole run, which
+       is 0 after the channel is disabled again.
+     - high
+     - Final value per interval (mean of its last 5 us), settling judged to
+       the end of that interval, each state held 40 us.
+     - tests/test_waves.py and tests/test_post_enable.py (synthetic on-then-off
+       waveform with known settling times).
+   * - DR3
+     - Enable at slow: the load's node slews at 0.75 uA into 1.05 pF and then
+       settles with the load's own gm, about 1.1 us against 1 us.
+     - high
+     - Budget from the load's gm at slow. Margin from a flatter reference
+       slope first, then a slew assist, then a parked output.
+     - enable at every corner, from a channel disabled 60 us. It prints
+       gm_load_us, v_idle3 and vsg_on3.
+   * - DR4
+     - The cascode bias generator had no current, so every cascode was off.
+     - high
+     - ab_mirror takes PB. Its NC branch is a PMOS copy on PB, turned off by
+       the sleep clamp of PB.
+     - iout prints v_nc at every corner. compliance at slow prints v_nc and
+       each source's drain voltage (vds0 to vds3).
+   * - DR5
+     - Eight flip-flops clocked in reset at fast and 85 C draw 150 to 200 nA
+       in sleep.
+     - high
+     - The kit's latch-based clock gate stops CLK while SLEEP is high.
+     - Clock gate in rtl/annexbias_seq.sv, checked by seqbench (no gated
+       clock pulse in sleep). The sleep bench holds the analog macro alone
+       until the synthesised sequencer is added as kit-cell transistors
+       (pending).
+   * - DR6
+     - VDD ramp with SLEEP low leaves the flip-flops in any state, RUN
+       included.
+     - high
+     - SLEEP must be high while VDD ramps. Unused state codes go to SLEEP and
+       outputs come from registers.
+     - seqbench starts from eight random states and shows SLEEP recovers each.
+       startup ramps VDD fast and slow with SLEEP high and then releases it.
+   * - DR7
+     - Wake budget missed the comparator's flip and the slow slew of NG.
+     - medium
+     - REF_ON follows SLEEP at once, threshold at 75%, small first stage.
+     - wake prints t_bg_us beside t_wake_us at every corner.
+   * - DR8
+     - A loss of BG in RUN toggled RUN and BGOOD every few microseconds, and
+       BGOOD rose while outputs still slewed.
+     - high
+     - DUMMY is left only after BG is high for three cycles in a row. BGOOD
+       rises two cycles after RUN and falls at once.
+     - seqbench drops BG for 1, 2, 5 and 20 cycles in RUN and for 1 and 6
+       cycles in DUMMY and checks every output cycle by cycle.
+   * - DR9
+     - At slow and -20 C the source, cascode and switch need 0.37 V of the
+       0.4 V compliance, and more source area slows NG.
+     - medium
+     - Sources fixed at 4 um by 15 um (60 um2). The NC generator is a
+       self-cascode whose lower device tracks the source's saturation voltage.
+     - compliance at slow with v_nc and vds0 to vds3. mismatch at typical.
+       wake at slow.
+   * - DR10
+     - Ninety mismatch runs and four long transients took 25 to 40 minutes.
+     - low
+     - Mismatch samples are operating points. Long transients only in func,
+       wake and enable.
+     - The README records the wall time of the whole CI run.
+   * - R2.1
+     - A shared slew assist of one source split four ways when EN0 to EN3 rise
+       together, giving about 1.03 us at slow.
+     - medium
+     - No shared assist is built. An assist, if added, gets a source and a
+       timer in each cell.
+     - enable raises all four enables together after 40 us off and reports
+       the worst settling of that event and of EN3 alone in t_settle_us.

@@ -21,6 +21,23 @@ $(BUILD)/xschem/%.spice: design/%.sch design/%.sym
 	    -o $(@D) -N $(@F) $<
 	@test -s $@
 
+# ---- open reference loop -----------------------------------------------------
+
+# The loop bench breaks the reference at the gate of MP2, brought out of a copy
+# of ab_ref as the extra port PBX. The rule fails unless exactly one terminal
+# is renamed.
+all: $(BUILD)/loop/ab_ref_open.spice
+
+$(BUILD)/loop/ab_ref_open.spice: $(BUILD)/xschem/ab_ref.spice
+	@mkdir -p $(@D)
+	awk 'toupper($$1) == ".SUBCKT" && $$2 == "ab_ref" { $$2 = "ab_ref_open"; $$0 = $$0 " PBX"; headers++ } \
+	    toupper($$1) == "XMP2" && $$3 == "PB" { $$3 = "PBX"; changes++ } \
+	    { print } \
+	    END { if (headers != 1 || changes != 1) { \
+	        print "ab_ref_open: " changes + 0 " gate changes, " headers + 0 " headers" > "/dev/stderr"; exit 1 } }' \
+	    $< > $@.tmp || { rm -f $@.tmp; exit 1; }
+	mv $@.tmp $@
+
 # ---- sequencer ---------------------------------------------------------------
 
 SEQ_BUILD := $(BUILD)/seq
@@ -74,7 +91,8 @@ $(MODEL_BUILD)/annexbias_model.osdi: model/annexbias_model.va
 	openvaf -o $@ $<
 	@test -s $@
 
-# Twenty sleep and wake cycles on the model at DUTY_CORNER, too long for CI.
+# Twenty sleep and wake cycles on the model, too long for CI. DUTY_CORNER is
+# one of the corners of the locked limits (tt, slow, fast).
 DUTY_CORNER ?= tt
 
 model-duty: model seq $(NETLISTS)

@@ -118,10 +118,13 @@ def span_after(edge, events, spans):
 # ------------------------------------------------------------------------------
 
 def segment(time, values, start, end):
+    # The end is held at the last sample before it, because a sample after an
+    # event already belongs to the next interval.
     inside = (time > start) & (time < end)
-    ends = np.interp([start, end], time, values)
+    first = np.interp(start, time, values)
+    last = values[max(int(np.searchsorted(time, end, side="right")) - 1, 0)]
     t = np.concatenate(([start], time[inside], [end]))
-    v = np.concatenate(([ends[0]], values[inside], [ends[1]]))
+    v = np.concatenate(([first], values[inside], [last]))
     return t, v
 
 

@@ -1,0 +1,68 @@
+annexbias reference start-up testbench
+* ------------------------------------------------------------------------------
+* startup.sp  reference start-up from supply ramps and sleep
+* ------------------------------------------------------------------------------
+
+* ---- supply ------------------------------------------------------------------
+* Fast ramp, supply off at 151 us, then a 500 us ramp.
+vdd   VDD 0 pwl(0 0  1u {vdd}  151u {vdd}  152u 0  162u 0  662u {vdd})
+
+* ---- REF_ON through 1 kOhm ---------------------------------------------------
+* The command is a 0 to 1 level scaled by the supply, so the high level
+* follows the ramps. Releases at 11 us, 101 us (from sleep) and 672 us.
+* Falling edges are centred on a 10 ns row of the written data, so the end of
+* each release is read before the reference starts to shut down.
+vcmd  COMMAND 0 pwl(0 0  11u 0  11.002u 1  60.999u 1  61.001u 0  101u 0  101.002u 1
++                   150.999u 1  151.001u 0  672u 0  672.002u 1)
+bref  REF_SOURCE 0 v = v(VDD) * v(COMMAND)
+rref  REF_SOURCE REF_ON 1k
+
+.include ../spice/ab_core.spice
+
+* ---- reference and start-up --------------------------------------------------
+vpref   VDD VDD_REF   0
+vpstart VDD VDD_START 0
+xref    VDD_REF   0 REF_ON PB NB IB IBG  ab_ref
+xstart  VDD_START 0 REF_ON PB NB ZERO    ab_startup
+
+* ---- next stages -------------------------------------------------------------
+* IB feeds the mirror input through the probe, and IBG the comparator, which
+* flags the line. The steering cells are idle and their outputs held.
+vib      IB  NG 0
+xmirror  VDD 0 REF_ON PB NG NC                      ab_mirror
+xcore    VDD 0 NG NC 0 0 0 0 0 0 HOLD HOLD HOLD HOLD DUM ab_core
+xdummy   VDD 0 REF_ON NG DUM                        ab_dummy
+xbgood   VDD 0 REF_ON ZERO NG NC IBG BG             ab_bgood
+vhold    HOLD 0 0.7
+cwng     NG  0 50f
+cwnc     NC  0 30f
+cwdum    DUM 0 30f
+
+.control
+save v(REF_ON) v(ZERO) v(BG) i(vib) i(vpref) i(vpstart)
+tran 10n 722u
+
+* block supply currents, running before the sleep and 30 us into it
+meas tran start_awake avg i(vpstart) from=56u to=61u
+meas tran start_sleep avg i(vpstart) from=91u to=101u
+meas tran ref_awake   avg i(vpref)   from=56u to=61u
+meas tran ref_sleep   avg i(vpref)   from=91u to=101u
+let startup_awake_na = start_awake * 1e9
+let startup_sleep_na = start_sleep * 1e9
+let ref_awake_ua     = ref_awake * 1e6
+let ref_sleep_na     = ref_sleep * 1e9
+print startup_awake_na startup_sleep_na ref_awake_ua ref_sleep_na
+
+* Rows are resampled every 10 ns, since time points closer than the printed
+* digits would repeat a time value.
+linearize v(REF_ON) v(ZERO) v(BG) i(vib)
+let ref_on = v(REF_ON)
+let iref   = i(vib)
+let zero   = v(ZERO)
+let bg     = v(BG)
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+wrdata startup.txt ref_on iref zero bg
+.endc
+.end

@@ -9,7 +9,7 @@ NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
 .PHONY: all schematics seq test check clean
 
-all: schematics seq
+all: schematics seq model
 
 # ---- xschem leaves -----------------------------------------------------------
 

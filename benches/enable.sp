@@ -7,14 +7,17 @@ annexbias enable testbench
 .include channel_load.spice
 
 * ---- supplies ----------------------------------------------------------------
-vdd  VDD 0 {vdd}
+* VDD ramps up in 1 us with SLEEP high, as the macro requires, so the run
+* starts from a defined power-up instead of an operating point. The channels'
+* own supply is already up, so an idle output rests near VCH.
+vdd  VDD 0 pwl(0 0 1u {vdd})
 vch  VCH 0 {vch}
 
 * ---- inputs through 1 kOhm ---------------------------------------------------
 * EN3 rises after 60 us off and falls 40 us later. Then every channel is
 * switched off and, 40 us on, all four rise together.
 vclk   CLKS   0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
-vsleep SLEEPS 0 pwl(0 {vdd} 2.51u {vdd} 2.512u 0)
+vsleep SLEEPS 0 pwl(0 0 1u {vdd} 2.51u {vdd} 2.512u 0)
 ven    ENS    0 pwl(0 {vdd} 140u {vdd} 140.002u 0 180u 0 180.002u {vdd})
 ven3   EN3S   0 pwl(0 0 60u 0 60.002u {vdd} 100u {vdd} 100.002u 0 180u 0 180.002u {vdd})
 rclk   CLKS   CLK   1k
@@ -45,7 +48,8 @@ let i_99 = 0.99 * i_on3
 meas tran v_90 find v(IOUT3) when i(v.xl3.vdiode)=$&i_90 rise=1 td=60u
 meas tran v_99 find v(IOUT3) when i(v.xl3.vdiode)=$&i_99 rise=1 td=60u
 let gm_load_us = (i_99 - i_90) / (v_90 - v_99) * 1e6
-let vsg_on3 = v(VCH)[0] - v_on3
+meas tran vch_on find v(VCH) at=99u
+let vsg_on3 = vch_on - v_on3
 print gm_load_us vsg_on3
 
 let iout0 = i(v.xl0.vdiode)

@@ -7,14 +7,17 @@ annexbias func testbench
 .include channel_load.spice
 
 * ---- supplies ----------------------------------------------------------------
-vdd  VDD 0 {vdd}
+* VDD ramps up in 1 us with SLEEP high, as the macro requires, so the run
+* starts from a defined power-up instead of an operating point. The channels'
+* own supply is already up, so an idle output rests near VCH.
+vdd  VDD 0 pwl(0 0 1u {vdd})
 vch  VCH 0 {vch}
 
 * ---- inputs through 1 kOhm ---------------------------------------------------
 * sleep to 10.51 us, wake, EN1 off 50-80 us, EN2 and EN3 off 110-140 us,
 * sleep 170-200.51 us, wake again
 vclk   CLKS   0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
-vsleep SLEEPS 0 pwl(0 {vdd} 10.51u {vdd} 10.512u 0 170u 0 170.002u {vdd} 200.51u {vdd} 200.512u 0)
+vsleep SLEEPS 0 pwl(0 0 1u {vdd} 10.51u {vdd} 10.512u 0 170u 0 170.002u {vdd} 200.51u {vdd} 200.512u 0)
 ven0   EN0S   0 {vdd}
 ven1   EN1S   0 pwl(0 {vdd} 50u {vdd} 50.002u 0 80u 0 80.002u {vdd})
 ven23  EN23S  0 pwl(0 {vdd} 110u {vdd} 110.002u 0 140u 0 140.002u {vdd})

@@ -9,12 +9,15 @@ annexbias supply testbench
 .include channel_load.spice
 
 * ---- supplies ----------------------------------------------------------------
-vdd  VDD 0 {vdd}
+* VDD ramps up in 1 us with SLEEP high, as the macro requires, so the run
+* starts from a defined power-up instead of an operating point. The channels'
+* own supply is already up, so an idle output rests near VCH.
+vdd  VDD 0 pwl(0 0 1u {vdd})
 vch  VCH 0 {vch}
 
 * ---- inputs through 1 kOhm ---------------------------------------------------
 vclk   CLKS   0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
-vsleep SLEEPS 0 pwl(0 {vdd} 2.51u {vdd} 2.512u 0)
+vsleep SLEEPS 0 pwl(0 0 1u {vdd} 2.51u {vdd} 2.512u 0)
 ven    ENS    0 {vdd}
 rclk   CLKS   CLK   1k
 rsleep SLEEPS SLEEP 1k

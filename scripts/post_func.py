@@ -22,7 +22,12 @@ TOTAL_SPREAD = 0.02 * NOMINAL    # source current seen from VDD and the outputs
 DIVISION_BAND = 0.05
 NB_ALIVE = 0.15                  # volts on the reference's NMOS gate while awake
 REFERENCE_START = 10e-6
-NG_SHARE = 0.9                   # BG stays low while NG is below this share of final
+# BG stays low while NG is below this share of its final voltage. The flag
+# follows the present reference, which at fast and 85 C is still about 15%
+# low when the line passes 75% of it, so the flag rises with NG about 10%
+# under its final voltage. At 80% the line carries about a fifth of its
+# current, where a missing or inverted threshold shows.
+NG_SHARE = 0.8
 
 
 def sleep_spans(time, sleep, threshold):

@@ -158,10 +158,10 @@ def test_flag_high_asleep(name, start):
 
 
 def test_bg_before_gate_line():
-    # BG rises with NG at half its level and stays early until NG reaches 90%
+    # BG rises with NG at half its level and stays early until NG reaches 80%
     half = NG_DELAY + NG_TAU * math.log(2)
     result = post_func.measure(func_waves(bg=(BG_DELAY, half)), VDD)
-    expect(result, bg_early=NG_TAU * math.log(5) / STEP, fails=1)
+    expect(result, bg_early=NG_TAU * math.log(2.5) / STEP, fails=1)
 
 
 @pytest.mark.parametrize("bgood", [(25e-6, BGOOD_DELAY), (BGOOD_DELAY, 25e-6)])

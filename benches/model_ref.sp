@@ -1,0 +1,37 @@
+annexbias model extraction: reference start-up
+* ------------------------------------------------------------------------------
+* model_ref.sp  reference current and start-up after REF_ON
+* ------------------------------------------------------------------------------
+* The model command defines v_ng and v_ibg, the voltages that the line and the
+* bias-good diode hold on the two copies.
+
+* ---- supplies and controls ---------------------------------------------------
+vdd   VDD  0 {vdd}
+vref  REFS 0 pwl(0 0 1u 0 1.002u {vdd})
+rref  REFS REF_ON 1k
+
+* ---- reference with its start-up ---------------------------------------------
+xref    VDD 0 REF_ON PB NB IB IBG                 ab_ref
+xstart  VDD 0 REF_ON PB NB ZERO                   ab_startup
+vib     IB  LINE 0
+vline   LINE 0 {v_ng}
+vibg    IBGS IBG 0
+vbgood  IBGS 0 {v_ibg}
+
+.control
+tran 5n 21u
+let supply = v(vdd)
+let half = supply[0] / 2
+meas tran t_on when v(ref_on)=$&half rise=1
+meas tran i_ref avg i(vib) from=16u to=21u
+let i_10 = 0.1 * i_ref
+let i_63 = (1 - exp(-1)) * i_ref
+meas tran t_10 when i(vib)=$&i_10 rise=1
+meas tran t_63 when i(vib)=$&i_63 rise=1
+let rise_10 = t_10 - t_on
+let rise_63 = t_63 - t_on
+echo "i_ref = $&i_ref"
+echo "rise_10 = $&rise_10"
+echo "rise_63 = $&rise_63"
+.endc
+.end

@@ -1,0 +1,227 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# model_bench.py  model wake-up against the transistors
+# ------------------------------------------------------------------------------
+
+import argparse
+import os
+import re
+import sys
+import time
+import tomllib
+from pathlib import Path
+
+import model_params
+import post_wake
+import waves
+
+ROOT = model_params.ROOT
+BENCHES = model_params.BENCHES
+WRAPPER = ROOT / "model" / "annexbias_model.spice"
+OSDI = ROOT / "build" / "model" / "annexbias_model.osdi"
+LIMITS = ROOT / "signoff" / "annexbias.limits.toml"
+CONFIGURATION = ROOT / "signoff" / "annexbias.toml"
+KIT_INIT = Path("ihp-sg13g2/libs.tech/ngspice/.spiceinit")
+MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
+
+ANALOG = "annexbias_analog"
+COLUMNS = ["sleep", "bg"] + [f"iout{channel}" for channel in range(post_wake.CHANNELS)]
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+def ports(text, name):
+    lines, start, end = model_params.subckt_span(text, name)
+    block = re.sub(r"\n\s*\+", " ", "\n".join(lines[start:end]))
+    return [port.upper() for port in block.split("\n", 1)[0].split()[2:]]
+
+
+def with_model(text, wrapper=WRAPPER):
+    # The transistor level of the analog macro is cut out and the model's
+    # subcircuit of the same name and ports is put in its place.
+    model = model_params.expand(wrapper)
+    if ports(model, ANALOG) != ports(text, ANALOG):
+        raise waves.DataError(f"the model's ports {' '.join(ports(model, ANALOG))} differ from "
+                              f"{' '.join(ports(text, ANALOG))}")
+    lines, start, end = model_params.subckt_span(text, ANALOG)
+    return "\n".join(lines[:start] + [model] + lines[end + 1:])
+
+
+def run_wake(template, folder, header, netlist, parameters=None, data="wake.txt"):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    edit = with_model if parameters is not None else None
+    deck = model_params.write_deck(template, folder, header, netlist, parameters or {},
+                                   edit=edit)
+    (folder / data).unlink(missing_ok=True)
+    model_params.simulate(deck)
+    return waves.read_wrdata(folder / data, COLUMNS)
+
+
+# ------------------------------------------------------------------------------
+# Measurements
+# ------------------------------------------------------------------------------
+
+def wake_figures(data, vdd, what):
+    result = post_wake.measure(data, vdd)
+    if not result["woke"]:
+        raise waves.DataError(f"{what}: an output never settled after a release of sleep")
+    if not result["bg_rose"]:
+        raise waves.DataError(f"{what}: bias-good never rose after a release of sleep")
+    return result
+
+
+def compare(model, transistor):
+    if transistor["t_wake_us"] <= 0:
+        raise waves.DataError("transistor wake-up time is not positive")
+    error = abs(model["t_wake_us"] - transistor["t_wake_us"]) / transistor["t_wake_us"] * 100
+    return {
+        "t_wake_model_us":      model["t_wake_us"],
+        "t_wake_transistor_us": transistor["t_wake_us"],
+        "wake_err_pct":         error,
+        "t_bg_model_us":        model["t_bg_us"],
+        "t_bg_transistor_us":   transistor["t_bg_us"],
+    }
+
+
+def cycle_wake_times(data, vdd):
+    # Wake-up time of every release of sleep, worst channel, None for a cycle
+    # in which an output never came up
+    time = data["time"]
+    rising, falling = waves.edges(time, data["sleep"], vdd / 2)
+    if not falling:
+        raise waves.DataError("no release of sleep found")
+    events = waves.merge_events(rising + falling)
+    spans = waves.intervals(time, events)
+
+    cycles = []
+    for release in falling:
+        event, end = waves.span_after(release, events, spans)
+        worst = 0.0
+        for channel in range(post_wake.CHANNELS):
+            current = data[f"iout{channel}"]
+            final = waves.final_value(time, current, event, end)
+            if final < post_wake.MIN_FINAL:
+                worst = None
+                break
+            worst = max(worst, waves.settling_time(time, current, event, end, final,
+                                                   post_wake.BAND * abs(final)))
+        cycles.append(None if worst is None else worst * 1e6)
+    return cycles
+
+
+# ------------------------------------------------------------------------------
+# Model bench
+# ------------------------------------------------------------------------------
+
+def bench():
+    folder, vdd = waves.environment()
+    folder = Path(folder).resolve()
+    header, netlist = model_params.corner_files()
+
+    parameters = model_params.extract(folder, header, netlist, model_params.temperature())
+    model = run_wake(BENCHES / "wake.sp", folder / "model_wake", header, netlist, parameters)
+    transistor = run_wake(BENCHES / "wake.sp", folder / "transistor_wake", header, netlist)
+
+    figures = compare(wake_figures(model, vdd, "model"),
+                      wake_figures(transistor, vdd, "transistors"))
+    return figures | model_params.figures(parameters)
+
+
+# ------------------------------------------------------------------------------
+# Duty-cycle record
+# ------------------------------------------------------------------------------
+
+def corner(name):
+    with open(LIMITS, "rb") as handle:
+        corners = {entry["name"]: entry for entry in tomllib.load(handle).get("corner", [])}
+    if name not in corners:
+        raise waves.DataError(f"no corner {name} in {LIMITS.name}: {', '.join(corners)}")
+    return corners[name]
+
+
+def kit_root():
+    kit = os.environ.get("PDK_ROOT")
+    if not kit:
+        raise waves.DataError("PDK_ROOT is not set")
+    return Path(kit)
+
+
+def write_header(path, entry):
+    with open(CONFIGURATION, "rb") as handle:
+        options = tomllib.load(handle).get("spice", {}).get("options", "")
+    models = kit_root() / MODELS
+    lines = [
+        f"* {entry['name']} corner",
+        f".lib {models}/cornerMOSlv.lib mos_{entry['process']}",
+        f".lib {models}/cornerMOShv.lib mos_{entry['process']}",
+        f".lib {models}/cornerRES.lib res_{entry.get('res', 'typ')}",
+        f".options {options}",
+        f".temp {entry['temp']}",
+        f".param vdd={entry['vdd']}",
+    ]
+    lines += [f".param {key}={value}" for key, value in entry.get("params", {}).items()]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def write_init(folder):
+    if not OSDI.is_file():
+        raise waves.DataError(f"{OSDI} is missing, run make model")
+    text = (kit_root() / KIT_INIT).read_text()
+    text += f"set num_threads=1\nosdi '{OSDI}'\n"
+    (Path(folder) / ".spiceinit").write_text(text)
+
+
+def duty(corner_name, folder, netlist):
+    started = time.monotonic()
+    folder = Path(folder).resolve()
+    init = folder / "init"
+    init.mkdir(parents=True, exist_ok=True)
+
+    entry = corner(corner_name)
+    header = folder / "header.spice"
+    write_header(header, entry)
+    write_init(init)
+    os.environ["SPICE_USERINIT_DIR"] = str(init)
+    netlist = Path(netlist).resolve()
+    if not netlist.is_file():
+        raise waves.DataError(f"cannot read {netlist}")
+
+    parameters = model_params.extract(folder, header, netlist, float(entry["temp"]))
+    data = run_wake(BENCHES / "model_duty.sp", folder / "duty", header, netlist, parameters)
+    cycles = cycle_wake_times(data, float(entry["vdd"]))
+
+    print(f"{'cycle':>5}  {'t_wake_us':>9}")
+    for number, wake in enumerate(cycles, start=1):
+        print(f"{number:5d}  " + ("never woke" if wake is None else f"{wake:9.4f}"))
+    woke = [wake for wake in cycles if wake is not None]
+    figures = {"cycles": len(cycles), "failed_cycles": len(cycles) - len(woke)}
+    if woke:
+        figures |= {"t_wake_min_us": min(woke), "t_wake_max_us": max(woke)}
+    figures["run_time_s"] = time.monotonic() - started
+    waves.report(figures)
+    if len(woke) != len(cycles):
+        raise waves.DataError(f"{len(cycles) - len(woke)} cycles never woke")
+    return {}
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def main():
+    parser = argparse.ArgumentParser(description="model wake-up against the transistors")
+    parser.add_argument("--duty", action="store_true", help="long sleep and wake record on the model")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--folder", default="build/model/duty")
+    parser.add_argument("--netlist", default="build/model/duty/cells.spice")
+    arguments = parser.parse_args()
+    if arguments.duty:
+        return waves.run(lambda: duty(arguments.corner, arguments.folder, arguments.netlist))
+    return waves.run(bench)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,277 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# model_params.py  model parameters from block simulations
+# ------------------------------------------------------------------------------
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import waves
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+TOP = ROOT / "spice" / "annexbias.spice"
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+ZERO_CELSIUS = 273.15
+
+# The slope factor is fitted from 75% to all of the line current, the span
+# that holds the bias-good threshold. model_line.sp measures at the same point.
+SLOPE_FRACTION = 0.75
+
+INCLUDE = re.compile(r"""^\s*\.inc(?:lude)?\s+['"]?([^'"\s]+)['"]?\s*$""", re.I)
+RESULT = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
+FAILURE = re.compile(r"^[ \t]*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
+                     r"no such vector|unable to open|failed!|interrupted due to error",
+                     re.I | re.M)
+SUFFIXES = [("meg", 1e6), ("t", 1e12), ("g", 1e9), ("k", 1e3), ("m", 1e-3),
+            ("u", 1e-6), ("n", 1e-9), ("p", 1e-12), ("f", 1e-15)]
+
+# Model parameter, printed name and scale
+PARAMETERS = [
+    ("iref",    "iref_ua",    1e6),
+    ("t_start", "t_start_us", 1e6),
+    ("tau_ref", "tau_ref_us", 1e6),
+    ("c_ng",    "c_ng_pf",    1e12),
+    ("n_ng",    "n_ng",       1),
+    ("v_ng",    "v_ng_mv",    1e3),
+    ("k_out",   "k_out",      1),
+    ("v_knee",  "v_knee_mv",  1e3),
+    ("f_bg",    "f_bg",       1),
+    ("tau_bg",  "tau_bg_us",  1e6),
+    ("i_sleep", "i_sleep_na", 1e9),
+]
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+def spice_number(text):
+    match = re.fullmatch(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)([a-zA-Z]*)", text.strip())
+    if not match:
+        raise waves.DataError(f"not a SPICE value '{text}'")
+    value, unit = float(match[1]), match[2].lower()
+    for suffix, scale in SUFFIXES:
+        if unit.startswith(suffix):
+            return value * scale
+    return value
+
+
+def expand(path, root=ROOT, parents=()):
+    # Includes of project files are read in, with $ROOT written out, so a deck
+    # runs from any folder.
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise waves.DataError(f"cannot read {path}: {error.strerror}") from None
+    text = re.sub(r"\$ROOT\b|\$\{ROOT\}", str(root), text)
+
+    lines = []
+    for line in text.splitlines():
+        match = INCLUDE.match(line)
+        other = path.parent / match[1] if match else None
+        if other is None or not other.is_file():
+            lines.append(line)
+        elif other.resolve() in parents:
+            raise waves.DataError(f"{path} includes {other} within itself")
+        else:
+            lines.append(expand(other, root, parents + (path.resolve(),)))
+    return "\n".join(lines)
+
+
+def subckt_span(text, name):
+    lines = text.splitlines()
+    start = next((index for index, line in enumerate(lines)
+                  if re.match(rf"\s*\.subckt\s+{re.escape(name)}(\s|$)", line, re.I)), None)
+    if start is None:
+        raise waves.DataError(f"no subcircuit {name}")
+    end = next((index for index in range(start + 1, len(lines))
+                if re.match(r"\s*\.ends\b", lines[index], re.I)), None)
+    if end is None:
+        raise waves.DataError(f"subcircuit {name} has no .ends")
+    return lines, start, end
+
+
+def wire_capacitance(text, subckt, net, ground="VSS"):
+    lines, start, end = subckt_span(text, subckt)
+    total = 0.0
+    for line in lines[start + 1:end]:
+        fields = line.split()
+        if len(fields) >= 4 and fields[0][0].lower() == "c":
+            if {fields[1].upper(), fields[2].upper()} == {net.upper(), ground.upper()}:
+                total += spice_number(fields[3])
+    return total
+
+
+def write_deck(template, folder, header, netlist, parameters=(), name=None, edit=None):
+    text = expand(template)
+    if edit:
+        text = edit(text)
+    title, _, body = text.partition("\n")
+    lines = [title, f'.include "{header}"', f'.include "{netlist}"']
+    lines += [f".param {key}={value:.8g}" for key, value in dict(parameters).items()]
+    deck = Path(folder) / (name or Path(template).name)
+    deck.write_text("\n".join(lines) + "\n" + body + "\n")
+    return deck
+
+
+# ------------------------------------------------------------------------------
+# Simulation
+# ------------------------------------------------------------------------------
+
+def check_log(text, what):
+    failure = FAILURE.search(text)
+    if failure:
+        # "Error on line N:" names its cause on the lines that follow
+        lines = text[text.rfind("\n", 0, failure.start()) + 1:].split("\n")
+        message = lines[0].strip()
+        if message.endswith(":"):
+            message += " " + " ".join(line.strip() for line in lines[1:3] if line.strip())
+        raise waves.DataError(f"{what}: {message}")
+
+
+def simulate(deck):
+    deck = Path(deck)
+    log = deck.with_suffix(".log")
+    environment = dict(os.environ, PDK="ihp-sg13g2")
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, env=environment,
+                              stdout=handle, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    check_log(text, deck.name)
+    if done.returncode != 0:
+        raise waves.DataError(f"{deck.name}: ngspice exit code {done.returncode}, see {log}")
+    return text
+
+
+def results(text, names, what):
+    found = {}
+    for line in text.splitlines():
+        match = RESULT.match(line)
+        if match:
+            found[match[1].lower()] = match[2]
+    values = {}
+    for name in names:
+        if name not in found:
+            raise waves.DataError(f"{what}: no value for {name}")
+        if not waves.NUMBER.match(found[name]) or not math.isfinite(float(found[name])):
+            raise waves.DataError(f"{what}: {name} is not a number '{found[name]}'")
+        values[name] = float(found[name])
+    return values
+
+
+# ------------------------------------------------------------------------------
+# Parameters
+# ------------------------------------------------------------------------------
+
+def thermal_voltage(celsius):
+    return BOLTZMANN * (celsius + ZERO_CELSIUS) / CHARGE
+
+
+def derive(line, charge, reference, comparator, sleep, celsius):
+    if not line["v_ng"] > line["v_75"]:
+        raise waves.DataError(f"gate line at 75% ({line['v_75']:.4g} V) is not below "
+                              f"its working voltage ({line['v_ng']:.4g} V)")
+    slope = (line["v_ng"] - line["v_75"]) / (thermal_voltage(celsius) * math.log(1 / SLOPE_FRACTION))
+
+    # A dead time and then a first-order rise, fitted at 10% and 63%
+    tenth = math.log(10 / 9)
+    tau_ref = (reference["rise_63"] - reference["rise_10"]) / (1 - tenth)
+    t_start = reference["rise_10"] - tenth * tau_ref
+
+    parameters = {
+        "iref":    reference["i_ref"],
+        "t_start": t_start,
+        "tau_ref": tau_ref,
+        "c_ng":    charge["q_line"] / line["v_ng"],
+        "n_ng":    slope,
+        "v_ng":    line["v_ng"],
+        "k_out":   line["k_out"],
+        "v_knee":  line["v_90"] / math.sqrt(math.log(10)),
+        "f_bg":    line["f_bg"],
+        "tau_bg":  comparator["t_bg"] / math.log(2),
+        "i_sleep": sleep["i_sleep"],
+    }
+
+    for name, value in parameters.items():
+        if name not in ("t_start", "i_sleep") and not value > 0:
+            raise waves.DataError(f"{name} is not positive: {value:.6g}")
+    for name in ("t_start", "i_sleep"):
+        if parameters[name] < 0:
+            raise waves.DataError(f"{name} is negative: {parameters[name]:.6g}")
+    if not 1 <= parameters["n_ng"] < 10:
+        raise waves.DataError(f"slope factor out of range: {parameters['n_ng']:.6g}")
+    if not 0 < parameters["f_bg"] < 1:
+        raise waves.DataError(f"bias-good threshold out of range: {parameters['f_bg']:.6g}")
+    return parameters
+
+
+def step_voltage(line):
+    # Gate voltage of a line current halfway between the bias-good threshold
+    # and the full current, on the same exponential law as the model
+    slope = (line["v_ng"] - line["v_75"]) / math.log(1 / SLOPE_FRACTION)
+    return line["v_ng"] + slope * math.log((1 + line["f_bg"]) / 2)
+
+
+def extract(folder, header, netlist, celsius):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    def run(name, parameters, names):
+        deck = write_deck(BENCHES / f"{name}.sp", folder, header, netlist, parameters)
+        return results(simulate(deck), names, deck.name)
+
+    c_wire = wire_capacitance(expand(TOP), "annexbias_analog", "NG")
+    line = run("model_line", {"c_wire": c_wire},
+               ["i_line", "v_ng", "v_nc", "i_bg", "v_ibg", "k_out", "v_75", "f_bg", "v_90"])
+    charge = run("model_charge", {"c_wire": c_wire, "v_ng": line["v_ng"]}, ["q_line"])
+    reference = run("model_ref", {"v_ng": line["v_ng"], "v_ibg": line["v_ibg"]},
+                    ["i_ref", "rise_10", "rise_63"])
+    comparator = run("model_bgood", {"v_step": step_voltage(line), "v_nc": line["v_nc"],
+                                     "i_bg": line["i_bg"]}, ["t_bg"])
+    sleep = run("model_sleep", {}, ["i_sleep"])
+    return derive(line, charge, reference, comparator, sleep, celsius)
+
+
+def figures(parameters):
+    return {printed: parameters[name] * scale for name, printed, scale in PARAMETERS}
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def corner_files():
+    files = []
+    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        value = os.environ.get(variable)
+        if not value:
+            raise waves.DataError(f"{variable} is not set")
+        if not Path(value).is_file():
+            raise waves.DataError(f"{variable} names no file: {value}")
+        files.append(Path(value).resolve())
+    return files
+
+
+def temperature():
+    text = os.environ.get("SIGNOFF_TEMP", "")
+    if not waves.NUMBER.match(text.strip()):
+        raise waves.DataError(f"SIGNOFF_TEMP is not a temperature: '{text}'")
+    return float(text)
+
+
+def main():
+    folder, _ = waves.environment()
+    header, netlist = corner_files()
+    return figures(extract(Path(folder).resolve(), header, netlist, temperature()))
+
+
+if __name__ == "__main__":
+    sys.exit(waves.run(main))

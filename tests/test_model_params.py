@@ -1,0 +1,331 @@
+# ------------------------------------------------------------------------------
+# test_model_params.py  known answers for the model parameter extraction
+# ------------------------------------------------------------------------------
+
+import json
+import math
+import os
+import stat
+import sys
+
+import pytest
+
+import model_params
+import waves
+from conftest import assert_fails, run_post
+
+UT_27 = 1.380649e-23 * 300.15 / 1.602176634e-19
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("text, value", [
+    ("50f", 50e-15), ("1.5meg", 1.5e6), ("2u", 2e-6), ("3.3", 3.3),
+    ("1e-12", 1e-12), ("4.7kOhm", 4.7e3), ("10mV", 10e-3),
+])
+def test_spice_number(text, value):
+    assert model_params.spice_number(text) == pytest.approx(value)
+
+
+def test_spice_number_garbled():
+    with pytest.raises(waves.DataError, match="not a SPICE value"):
+        model_params.spice_number("f50")
+
+
+def test_expand_reads_project_includes(tmp_path):
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / "leaf.spice").write_text(".subckt leaf A\nr1 A 0 1k\n.ends\n")
+    (tmp_path / "spice" / "top.spice").write_text(
+        "* top\n.include leaf.spice\n.model m d_cosim simulation=\"$ROOT/lib.so\"\n")
+    (tmp_path / "deck.sp").write_text(
+        "title\n.include spice/top.spice\n.lib /kit/models.lib mos_tt\n.end\n")
+
+    text = model_params.expand(tmp_path / "deck.sp", root="/project")
+    assert text.splitlines()[0] == "title"
+    assert "r1 A 0 1k" in text
+    assert 'simulation="/project/lib.so"' in text
+    assert ".lib /kit/models.lib mos_tt" in text
+    assert ".include" not in text
+
+
+def test_expand_include_loop_fails(tmp_path):
+    (tmp_path / "a.spice").write_text(".include b.spice\n")
+    (tmp_path / "b.spice").write_text(".include a.spice\n")
+    with pytest.raises(waves.DataError, match="within itself"):
+        model_params.expand(tmp_path / "a.spice")
+
+
+def test_expand_missing_file_fails(tmp_path):
+    with pytest.raises(waves.DataError, match="cannot read"):
+        model_params.expand(tmp_path / "none.sp")
+
+
+TOP = """\
+.subckt other VDD VSS NG
+cbig NG VSS 1p
+.ends other
+.subckt macro VDD VSS
++ OUT
+cw1 NG  VSS 50f
+cw2 VSS NG  0.02p
+cw3 NC  VSS 30f
+rng NG  VSS 1meg
+.ends macro
+"""
+
+
+def test_wire_capacitance():
+    assert model_params.wire_capacitance(TOP, "macro", "NG") == pytest.approx(70e-15)
+    assert model_params.wire_capacitance(TOP, "macro", "NC") == pytest.approx(30e-15)
+    assert model_params.wire_capacitance(TOP, "macro", "DUM") == 0
+
+
+def test_wire_capacitance_missing_subckt():
+    with pytest.raises(waves.DataError, match="no subcircuit nomacro"):
+        model_params.wire_capacitance(TOP, "nomacro", "NG")
+
+
+def test_top_level_wire_load_on_ng():
+    text = model_params.expand(model_params.TOP)
+    assert model_params.wire_capacitance(text, "annexbias_analog", "NG") > 0
+
+
+def test_write_deck(tmp_path):
+    template = tmp_path / "bench.sp"
+    template.write_text("bench title\n* comment\nvdd VDD 0 {vdd}\n.end\n")
+    deck = model_params.write_deck(template, tmp_path, "/h.spice", "/n.spice",
+                                   {"v_ng": 0.3267851234, "c_wire": 5e-14}, name="out.sp")
+    lines = deck.read_text().splitlines()
+    assert lines[:5] == ["bench title", '.include "/h.spice"', '.include "/n.spice"',
+                         ".param v_ng=0.32678512", ".param c_wire=5e-14"]
+    assert lines[5:] == ["* comment", "vdd VDD 0 {vdd}", ".end"]
+
+
+# ------------------------------------------------------------------------------
+# Logs
+# ------------------------------------------------------------------------------
+
+LOG = """\
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+v_75                =  3.031833e-01
+i_line = 1.01925E-06
+k_out = 1.00257
+"""
+
+
+def test_results():
+    values = model_params.results(LOG, ["i_line", "k_out", "v_75"], "line")
+    assert values == {"i_line": pytest.approx(1.01925e-6), "k_out": pytest.approx(1.00257),
+                      "v_75": pytest.approx(0.3031833)}
+
+
+def test_results_missing_value():
+    with pytest.raises(waves.DataError, match="line: no value for v_90"):
+        model_params.results(LOG, ["i_line", "v_90"], "line")
+
+
+@pytest.mark.parametrize("garbled", ["v_90 = ", "v_90 = nan", "v_90 = 1.2.3", "v_90 = inf"])
+def test_results_garbled_value(garbled):
+    with pytest.raises(waves.DataError, match="v_90"):
+        model_params.results(LOG + garbled + "\n", ["v_90"], "line")
+
+
+@pytest.mark.parametrize("line", [
+    "Error: measure  v_90  when(WHEN) : out of interval",
+    " meas dc i_top find i_dev at=0 failed!",
+    "doAnalyses: TRAN:  Timestep too small; time = 1e-06, timestep = 1e-21",
+    "Error: no such vector ng",
+    "ERROR: (internal)  unable to open file",
+])
+def test_log_with_failure(line):
+    with pytest.raises(waves.DataError, match="deck.sp"):
+        model_params.check_log(LOG + line + "\n", "deck.sp")
+
+
+def test_log_names_the_cause():
+    text = ("Circuit: wake\n\nError on line 3 or its substitute:\n  nmacro vdd 0 annexbias_fit\n"
+            "Unable to find definition of model annexbias_fit\n")
+    with pytest.raises(waves.DataError, match="nmacro vdd 0 annexbias_fit Unable to find"):
+        model_params.check_log(text, "wake.sp")
+
+
+def test_clean_log():
+    model_params.check_log(LOG + "Warning: upper limit 250 should be 249\n", "deck.sp")
+
+
+# ------------------------------------------------------------------------------
+# Parameters
+# ------------------------------------------------------------------------------
+
+def test_thermal_voltage():
+    assert model_params.thermal_voltage(27) == pytest.approx(25.865e-3, rel=1e-4)
+    assert model_params.thermal_voltage(-20) == pytest.approx(21.815e-3, rel=1e-4)
+
+
+def block_results(slope=3.0, celsius=27):
+    ut = model_params.thermal_voltage(celsius)
+    line = {"v_ng": 0.33, "v_75": 0.33 - slope * ut * math.log(4 / 3), "k_out": 1.01,
+            "v_90": 0.2, "f_bg": 0.74}
+    # dead time 2 us and time constant 0.3 us
+    reference = {"i_ref": 1.1e-6, "rise_10": 2e-6 + 0.3e-6 * math.log(10 / 9),
+                 "rise_63": 2.3e-6}
+    return line, {"q_line": 0.66e-12}, reference, {"t_bg": 0.5e-6}, {"i_sleep": 5e-9}
+
+
+@pytest.mark.parametrize("slope, celsius", [(3.0, 27), (1.4, -20), (2.2, 85)])
+def test_derive(slope, celsius):
+    parameters = model_params.derive(*block_results(slope, celsius), celsius)
+    assert parameters == {
+        "iref": pytest.approx(1.1e-6), "t_start": pytest.approx(2e-6),
+        "tau_ref": pytest.approx(0.3e-6),
+        "c_ng": pytest.approx(2e-12), "n_ng": pytest.approx(slope),
+        "v_ng": pytest.approx(0.33), "k_out": pytest.approx(1.01),
+        "v_knee": pytest.approx(0.2 / 1.5174, rel=1e-4), "f_bg": pytest.approx(0.74),
+        "tau_bg": pytest.approx(0.5e-6 / 0.693147, rel=1e-5), "i_sleep": pytest.approx(5e-9),
+    }
+
+
+def test_derive_line_upside_down():
+    line, charge, reference, comparator, sleep = block_results()
+    line["v_75"] = line["v_ng"] + 0.01
+    with pytest.raises(waves.DataError, match="not below"):
+        model_params.derive(line, charge, reference, comparator, sleep, 27)
+
+
+@pytest.mark.parametrize("part, name, value, reason", [
+    (2, "rise_63", 1.0e-6, "tau_ref is not positive"),
+    (2, "rise_10", 0.01e-6, "t_start is negative"),
+    (1, "q_line", 0.0, "c_ng is not positive"),
+    (0, "f_bg", 1.3, "threshold out of range"),
+    (4, "i_sleep", -1e-9, "i_sleep is negative"),
+    (0, "v_75", 0.33 - 0.9 * UT_27 * math.log(4 / 3), "slope factor out of range"),
+])
+def test_derive_rejects(part, name, value, reason):
+    parts = list(block_results())
+    parts[part][name] = value
+    with pytest.raises(waves.DataError, match=reason):
+        model_params.derive(*parts, 27)
+
+
+@pytest.mark.parametrize("f_bg", [0.75, 0.6])
+def test_step_voltage(f_bg):
+    line = block_results(slope=3.0)[0]
+    line["f_bg"] = f_bg
+    ut = model_params.thermal_voltage(27)
+    # the line current on the model's law at the step voltage
+    current = math.exp((model_params.step_voltage(line) - line["v_ng"]) / (3.0 * ut))
+    assert current == pytest.approx((1 + f_bg) / 2)
+
+
+def test_figures_scale():
+    parameters = model_params.derive(*block_results(), 27)
+    shown = model_params.figures(parameters)
+    assert shown["iref_ua"] == pytest.approx(1.1)
+    assert shown["c_ng_pf"] == pytest.approx(2.0)
+    assert shown["v_ng_mv"] == pytest.approx(330)
+    assert shown["i_sleep_na"] == pytest.approx(5)
+    assert len(shown) == len(model_params.PARAMETERS)
+
+
+# ------------------------------------------------------------------------------
+# Extraction with a stand-in simulator
+# ------------------------------------------------------------------------------
+
+ANSWERS = {
+    "model_line.sp": {"i_line": 1.0e-6, "v_ng": 0.33, "v_nc": 0.48, "i_bg": 0.25e-6,
+                      "v_ibg": 0.7, "k_out": 1.0, "v_75": 0.33 - 3 * UT_27 * math.log(4 / 3),
+                      "f_bg": 0.75, "v_90": 0.15},
+    "model_charge.sp": {"q_line": 0.495e-12},
+    "model_ref.sp": {"i_ref": 1.02e-6, "rise_10": 0.5e-6, "rise_63": 0.8e-6},
+    "model_bgood.sp": {"t_bg": 0.1e-6},
+    "model_sleep.sp": {"i_sleep": 4e-9},
+}
+
+FAKE_NGSPICE = """\
+#!{python}
+import json, os, sys
+answers = json.load(open(os.environ["FAKE_ANSWERS"]))
+deck = sys.argv[-1]
+text = open(deck).read()
+assert text.splitlines()[1].startswith(".include"), "header not included"
+for name, value in answers.get(deck, {{}}).items():
+    print(f"{{name}} = {{value}}")
+sys.exit(int(os.environ.get("FAKE_STATUS", "0")))
+"""
+
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    program = tools / "ngspice"
+    program.write_text(FAKE_NGSPICE.format(python=sys.executable))
+    program.chmod(program.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+
+    def answer(answers, status=0):
+        path = tmp_path / "answers.json"
+        path.write_text(json.dumps(answers))
+        monkeypatch.setenv("FAKE_ANSWERS", str(path))
+        monkeypatch.setenv("FAKE_STATUS", str(status))
+    return answer
+
+
+def test_extract(tmp_path, fake_ngspice):
+    fake_ngspice(ANSWERS)
+    parameters = model_params.extract(tmp_path / "run", "/h.spice", "/n.spice", 27)
+    assert parameters["iref"] == pytest.approx(1.02e-6)
+    assert parameters["c_ng"] == pytest.approx(1.5e-12)
+    assert parameters["n_ng"] == pytest.approx(3.0)
+    assert parameters["tau_bg"] == pytest.approx(0.1e-6 / math.log(2))
+    assert parameters["tau_ref"] == pytest.approx(0.3e-6 / (1 - math.log(10 / 9)))
+    deck = (tmp_path / "run" / "model_bgood.sp").read_text()
+    assert ".param v_nc=0.48" in deck and ".param i_bg=2.5e-07" in deck
+    step = 0.33 + 3 * UT_27 * math.log(0.875)
+    assert f".param v_step={step:.8g}" in deck
+
+
+def test_extract_missing_value(tmp_path, fake_ngspice):
+    answers = json.loads(json.dumps(ANSWERS))
+    del answers["model_ref.sp"]["rise_63"]
+    fake_ngspice(answers)
+    with pytest.raises(waves.DataError, match="model_ref.sp: no value for rise_63"):
+        model_params.extract(tmp_path / "run", "/h.spice", "/n.spice", 27)
+
+
+def test_extract_simulator_fails(tmp_path, fake_ngspice):
+    fake_ngspice(ANSWERS, status=1)
+    with pytest.raises(waves.DataError, match="model_line.sp: ngspice exit code 1"):
+        model_params.extract(tmp_path / "run", "/h.spice", "/n.spice", 27)
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def test_command_line(tmp_path, fake_ngspice, monkeypatch):
+    fake_ngspice(ANSWERS)
+    for name in ("header", "netlist"):
+        (tmp_path / f"{name}.spice").write_text("* empty\n")
+        monkeypatch.setenv(f"SIGNOFF_{name.upper()}", str(tmp_path / f"{name}.spice"))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    result = run_post("model_params.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "n_ng = 3\n" in result.stdout
+    assert "c_ng_pf = 1.5\n" in result.stdout
+
+
+def test_command_line_without_header(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    assert_fails(run_post("model_params.py", tmp_path), "SIGNOFF_HEADER is not set")
+
+
+def test_command_line_garbled_temperature(tmp_path, monkeypatch):
+    for name in ("header", "netlist"):
+        (tmp_path / f"{name}.spice").write_text("* empty\n")
+        monkeypatch.setenv(f"SIGNOFF_{name.upper()}", str(tmp_path / f"{name}.spice"))
+    monkeypatch.setenv("SIGNOFF_TEMP", "hot")
+    assert_fails(run_post("model_params.py", tmp_path), "SIGNOFF_TEMP is not a temperature")

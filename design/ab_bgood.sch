@@ -15,23 +15,24 @@ C {ipin.sym} -400 -180 0 0 {name=p5 lab=NG}
 C {ipin.sym} -400 -150 0 0 {name=p6 lab=NC}
 C {iopin.sym} -400 -120 0 0 {name=p7 lab=IBG}
 C {opin.sym} -400 -90 0 0 {name=p8 lab=BG}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPG l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPG l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 0 0 1 {name=l1 lab=IBG}
 C {lab_pin.sym} 20 0 0 0 {name=l2 lab=VDD}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 30 0 0 {name=l4 lab=IBG}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MPT1 l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {small units, so the threshold copy settles well ahead of NG} -60 60 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MPT1 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 0 0 1 {name=l5 lab=IBG}
 C {lab_pin.sym} 320 0 0 0 {name=l6 lab=VDD}
 C {lab_pin.sym} 320 -30 0 0 {name=l7 lab=VDD}
 C {lab_pin.sym} 320 30 0 0 {name=l8 lab=N}
 T {three units of the IBG diode give 0.75 of the reference} 240 60 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MPT2 l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MPT2 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 0 0 1 {name=l9 lab=IBG}
 C {lab_pin.sym} 620 0 0 0 {name=l10 lab=VDD}
 C {lab_pin.sym} 620 -30 0 0 {name=l11 lab=VDD}
 C {lab_pin.sym} 620 30 0 0 {name=l12 lab=N}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MPT3 l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MPT3 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 880 0 0 1 {name=l13 lab=IBG}
 C {lab_pin.sym} 920 0 0 0 {name=l14 lab=VDD}
 C {lab_pin.sym} 920 -30 0 0 {name=l15 lab=VDD}

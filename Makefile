@@ -71,6 +71,27 @@ seqbench: $(SEQ_BUILD)/annexbias_seq_tb.vvp
 seqreset: $(SEQ_BUILD)/annexbias_seq_reset.vvp
 	cd $(SEQ_BUILD) && vvp -n $(<F)
 
+# ---- gate-level sequencer ----------------------------------------------------
+
+GATES_BUILD   := $(BUILD)/gates
+STDCELL_REF   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+STDCELL_LIB   := $(STDCELL_REF)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+STDCELL_SPICE := $(STDCELL_REF)/spice/sg13g2_stdcell.spice
+
+.PHONY: gates
+
+all: gates
+
+gates: $(GATES_BUILD)/annexbias_seq_gates.spice
+
+# Yosys's abc hangs when TMPDIR is long.
+$(GATES_BUILD)/annexbias_seq_gates.spice: flow/synth_spice.tcl $(SEQ_RTL)
+	@mkdir -p $(@D)
+	rm -f $@
+	TMPDIR=/tmp LIBERTY=$(STDCELL_LIB) CELL_SPICE=$(STDCELL_SPICE) GATES_DIR=$(@D) \
+	    yosys -q -l $(@D)/yosys.log -c flow/synth_spice.tcl
+	@test -s $@
+
 # ---- flow --------------------------------------------------------------------
 
 .PHONY: flow

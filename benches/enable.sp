@@ -62,7 +62,7 @@ let en2 = v(EN2)
 let en3 = v(EN3)
 set wr_singlescale
 set wr_vecnames
-option numdgt=8
+option numdgt=12
 wrdata enable.txt iout0 iout1 iout2 iout3 en0 en1 en2 en3
 .endc
 .end

@@ -56,7 +56,7 @@ let nb = v(xdut.xanalog.nb)
 let ng = v(xdut.xanalog.ng)
 set wr_singlescale
 set wr_vecnames
-option numdgt=8
+option numdgt=12
 wrdata func.txt sleep bgood bg en0 en1 en2 en3 iout0 iout1 iout2 iout3 idd nb ng
 .endc
 .end

@@ -2,10 +2,10 @@ annexbias sleep testbench
 * ------------------------------------------------------------------------------
 * sleep.sp  sleep current with the clock running
 * ------------------------------------------------------------------------------
-* The sequencer runs here as a cosimulated model that draws no supply
-* current, so the figure holds the analog macro alone.
+* The sequencer is its synthesised netlist of kit cells, so the figure
+* includes its leakage and the clock gate's own switching.
 
-.include ../spice/annexbias.spice
+.include ../spice/annexbias_gates.spice
 .include channel_load.spice
 
 * ---- supplies ----------------------------------------------------------------
@@ -24,7 +24,7 @@ rsleep SLEEPS SLEEP 1k
 ren    ENS    EN    1k
 
 * ---- macro and channel loads -------------------------------------------------
-xdut VDD 0 SLEEP CLK EN EN EN EN IOUT0 IOUT1 IOUT2 IOUT3 BGOOD annexbias
+xdut VDD 0 SLEEP CLK EN EN EN EN IOUT0 IOUT1 IOUT2 IOUT3 BGOOD annexbias_gates
 xl0 VCH IOUT0 channel_load
 xl1 VCH IOUT1 channel_load
 xl2 VCH IOUT2 channel_load
@@ -32,7 +32,9 @@ xl3 VCH IOUT3 channel_load
 
 .control
 save i(vdd) i(v.xl0.vpin) i(v.xl1.vpin) i(v.xl2.vpin) i(v.xl3.vpin)
-tran 10n 60u
+* Steps are held to 5 ns because the flip-flops resolve near 0.5 V on the ramp,
+* where 10 ns steps stopped the run at slow with a timestep too small.
+tran 10n 60u 0 5n
 let isupply = -i(vdd) + i(v.xl0.vpin) + i(v.xl1.vpin) + i(v.xl2.vpin) + i(v.xl3.vpin)
 meas tran isleep avg isupply from=50u to=60u
 meas tran idd_sleep avg i(vdd) from=50u to=60u

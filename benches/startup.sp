@@ -62,7 +62,7 @@ let zero   = v(ZERO)
 let bg     = v(BG)
 set wr_singlescale
 set wr_vecnames
-option numdgt=8
+option numdgt=12
 wrdata startup.txt ref_on iref zero bg
 .endc
 .end

@@ -40,7 +40,7 @@ let iout2 = i(v.xl2.vdiode)
 let iout3 = i(v.xl3.vdiode)
 set wr_singlescale
 set wr_vecnames
-option numdgt=8
+option numdgt=12
 wrdata wake.txt sleep bg iout0 iout1 iout2 iout3
 .endc
 .end

@@ -88,3 +88,26 @@ passes 75% of it. The flag therefore rises as designed. The check was first
 set at 90% of the final NG voltage and failed by one sample. It is set at
 80%, where the line carries about a fifth of its current and where an
 inverted or missing threshold (the case of review finding DR1) shows.
+
+7 Sequencer leakage in sleep
+============================
+
+With the synthesised sequencer (23 kit cells, ten of them sg13g2_dfrbpq_1)
+in the sleep bench, the sleep current at ff, 1.32 V and 85 C is 351 nA
+against the 100 nA limit, and 24 nA at typical against the 20 nA stretch
+row. The analog macro alone draws 35 nA at fast. Scratch runs with the
+sequencer on its own supply probe gave 316 nA with CLK running and 265 nA
+with CLK stopped, so the clock gate saves about 50 nA and the rest is
+leakage. One flip-flop held in reset leaks 19.8 nA at fast, and the clock
+gate itself 17 to 22 nA. The plan had budgeted 30 nA for a clock-gated
+sequencer, which holds only if the flip-flops barely leak. No fix is built
+yet. The sequencer's supply must be switched off in sleep, with its reset
+held until the supply is back and its outputs clamped low meanwhile. That
+changes the architecture and needs its own review, so the sleep row stays
+open.
+
+At slow the bench with kit cells first stopped at 0.46 us with a time step
+too small on the clock pin, while the flip-flops settle on the VDD ramp. A
+maximum step of 5 ns fixed it (10.25 nA, and 10.24 nA with 2 ns). The
+benches also print time with 12 digits now, because 8 digits repeated a time
+stamp at slow and the measurement scripts reject such a file.

@@ -71,9 +71,11 @@ marked pending is named in signoff/pending until it exists.
      - high
      - The kit's latch-based clock gate stops CLK while SLEEP is high.
      - Clock gate in rtl/annexbias_seq.sv, checked by seqbench (no gated
-       clock pulse in sleep). The sleep bench holds the analog macro alone
-       until the synthesised sequencer is added as kit-cell transistors
-       (pending).
+       clock pulse in sleep). The sleep bench holds the synthesised sequencer
+       as kit-cell transistors with CLK running. It shows the fix is not
+       enough: the flip-flops leak about 316 nA in reset at fast, so the
+       sleep row is open until the sequencer's supply is switched off in
+       sleep.
    * - DR6
      - VDD ramp with SLEEP low leaves the flip-flops in any state, RUN
        included.

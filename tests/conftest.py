@@ -28,6 +28,13 @@ def write_wrdata(path, columns):
             handle.write("".join(f"{value: .8e} " for value in row) + "\n")
 
 
+def garble(path, row):
+    # Spoils one number of a written row, so that it no longer parses.
+    lines = path.read_text().splitlines()
+    lines[row] = lines[row].replace("e-", "x-", 1)
+    path.write_text("\n".join(lines) + "\n")
+
+
 def pulse(time, level, edges, start_high=False, edge=20e-9):
     # Each edge toggles the level, crossing its midpoint exactly at the
     # given time.

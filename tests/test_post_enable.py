@@ -8,8 +8,8 @@ import numpy as np
 import pytest
 
 import post_enable
-from conftest import (VDD, assert_fails, figures, pulse, run_post, timebase,
-                      write_wrdata)
+from conftest import (VDD, assert_fails, figures, garble, pulse, run_post,
+                      timebase, write_wrdata)
 
 LEVELS = [1.00e-6, 1.02e-6, 0.98e-6, 1.01e-6]
 KICK_TAU = 0.1e-6
@@ -112,9 +112,7 @@ def test_missing_column_fails(tmp_path):
 
 def test_garbled_number_fails(tmp_path):
     write_wrdata(tmp_path / "enable.txt", quiet_waves())
-    lines = (tmp_path / "enable.txt").read_text().splitlines()
-    lines[500] = lines[500].replace("e-", "x-", 1)
-    (tmp_path / "enable.txt").write_text("\n".join(lines) + "\n")
+    garble(tmp_path / "enable.txt", 500)
     assert_fails(run_post("post_enable.py", tmp_path), "not a number")
 
 

@@ -8,8 +8,8 @@ import numpy as np
 import pytest
 
 import post_func
-from conftest import (VDD, assert_fails, figures, pulse, run_post, timebase,
-                      write_wrdata)
+from conftest import (VDD, assert_fails, figures, garble, pulse, run_post,
+                      timebase, write_wrdata)
 
 STEP = 10e-9
 END = 240e-6
@@ -225,9 +225,7 @@ def test_missing_column_fails(tmp_path):
 
 def test_garbled_number_fails(tmp_path):
     write_wrdata(tmp_path / "func.txt", func_waves())
-    lines = (tmp_path / "func.txt").read_text().splitlines()
-    lines[9000] = lines[9000].replace("e-", "x-", 1)
-    (tmp_path / "func.txt").write_text("\n".join(lines) + "\n")
+    garble(tmp_path / "func.txt", 9000)
     assert_fails(run_post("post_func.py", tmp_path), "not a number")
 
 

@@ -81,7 +81,9 @@ once while the macro runs and are ignored otherwise.
 =================
 
 The figures below come from the schematic netlists with estimated wire loads
-(simulated by `signoff run`, clean baseline of its fault check, 2026-12-20).
+(simulated by `signoff run` in the CI run of commit 7f6bc2b, 2026-12-20,
+except the analog-only sleep current, which comes from the same bench with
+the cosimulated sequencer in an earlier run of commit 1338596).
 The core is not drawn yet, so no figure is extracted. Typical is tt, 1.2 V,
 27 C. Slow is ss, 1.08 V, -20 C with rppd at its high corner. Fast is ff,
 1.32 V, 85 C with rppd at its low corner.

@@ -44,9 +44,9 @@ The table below holds every locked row of the specification with its figure
 at each corner that was run. Every figure comes from the schematic netlists
 (transistors, with the estimated wire loads of the top level), since the core
 is not drawn yet, except the model row, which compares the Verilog-A model
-with the schematic. The figures were made by `signoff run` on the commit that
-added this table (the clean baseline of its fault check, 2026-12-20). The
-corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, rppd wcs) and fast
+with the schematic. The figures were made by the CI run (`bash .ci/run` in a
+clean clone of commit 7f6bc2b, 2026-12-20), which ended SIGNOFF OPEN with the
+sleep row on the pending list. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, rppd wcs) and fast
 (ff, 1.32 V, 85 C, rppd bcs).
 
 | row | limit | tt | slow | fast | source |
@@ -99,4 +99,5 @@ this repository. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the pending list. No package was
 replaced by another.
 
-The whole CI run (`bash .ci/run` in a clean clone, 8 cores) took WALLTIME.
+The whole CI run (`bash .ci/run` in a clean clone, 8 cores) took about 13.5
+minutes, 796 s of it in `make all` and `make check`.

@@ -17,16 +17,17 @@ flag, runs every source into the dummy diode until the line has settled, and
 only then steers the enabled sources to their outputs.
 
 ```
- +------------+ PB,NB +----------+  IB  +--------------+ NG,NC +--------------------+
+ +------------+ PB,NB +----------+  PB  +--------------+  NC   +--------------------+
  | ab_startup +------>| ab_ref   +----->| ab_mirror    +------>| ab_core            |
- | sleep sw.  |<------+ beta-mult|      | NC generator,|       |  input diode (IB)  +--> IOUT0..3
- | level sense|  NB   | on rppd  |      | sleep clamps |       |  4 x ab_steer      |
- +-----+------+       +----+-----+      +--------------+       +---------+----------+
-       |ZERO               |IBG                                       DUM |
- +-----v-------------------v-+                 +--------------+          |
- | ab_bgood                  |                 | ab_dummy     |<---------+
- | replica on NG, NC vs IBG  +--BG--+          | PMOS diode   |
- +---------------------------+      v          +--------------+
+ | sleep sw.  |<------+ beta-mult|      | NC generator,|  NG   |  input diode on NG +--> IOUT0..3
+ | level sense|  NB   | on rppd  |      | sleep clamps |<----->|  4 x ab_steer      |
+ +-----+------+       +--+----+--+      +--------------+       +----+---------+-----+
+       |ZERO             |IBG |IB (into NG)                          ^         | DUM
+       |                 |    +---------------------------------------+         v
+ +-----v-----------------v---+                                        +--------------+
+ | ab_bgood                  |                                        | ab_dummy     |
+ | replica on NG, NC vs IBG  +--BG--+                                 | PMOS diode   |
+ +---------------------------+      v                                 +--------------+
  SLEEP, CLK --------------> annexbias_seq --> REF_ON, DUM_ON, RUN, BGOOD
  EN0..EN3 ------------------------------------> ab_steer (acts at once while RUN is high)
 ```
@@ -34,7 +35,9 @@ only then steers the enabled sources to their outputs.
 The leaves are xschem schematics in design/. The levels above them are
 hand-written SPICE in spice/ (ab_core.spice, annexbias.spice), the sequencer
 is SystemVerilog in rtl/ and runs in ngspice through d_cosim and Verilator,
-and the Verilog-A model of the analog macro is in model/. Benches are plain
+and the Verilog-A model of the analog macro is in model/. The sleep bench
+uses the sequencer synthesised onto kit cells (spice/annexbias_gates.spice,
+built by `make gates`), so that its leakage is counted. Benches are plain
 ngspice decks in benches/, and the measurement scripts are Python in
 scripts/, with their tests in tests/.
 

@@ -111,3 +111,22 @@ too small on the clock pin, while the flip-flops settle on the VDD ramp. A
 maximum step of 5 ns fixed it (10.25 nA, and 10.24 nA with 2 ns). The
 benches also print time with 12 digits now, because 8 digits repeated a time
 stamp at slow and the measurement scripts reject such a file.
+
+8 Model wake-up with one time constant
+======================================
+
+The first model let the reference rise with one time constant fitted at 63%
+of its final current. At slow it missed the transistors' wake-up by 13.6%,
+because the real start-up holds the reference off for about 2.4 us and then
+rises in about 0.2 us, and the fitted tail was still settling when RUN rose.
+The model now has a dead time and a time constant, both fitted at the 10% and
+63% points.
+
+9 Gate-line capacitance for the model
+=====================================
+
+The small-signal capacitance of NG at its working point is about 2.9 pF at
+typical, twice the 1.48 pF that the line takes from 0 V to its level. The
+first value made the model's line too slow for a wake-up. The model takes the
+large-signal value from a charge measurement (NG ramped up and down) made in
+the same run.

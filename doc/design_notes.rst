@@ -126,7 +126,7 @@ The model now has a dead time and a time constant, both fitted at the 10% and
 =====================================
 
 The small-signal capacitance of NG at its working point is about 2.9 pF at
-typical, twice the 1.48 pF that the line takes from 0 V to its level. The
-first value made the model's line too slow for a wake-up. The model takes the
-large-signal value from a charge measurement (NG ramped up and down) made in
-the same run.
+typical, twice the 1.48 pF that the line takes from 0 V to its level, so an
+AC measurement would make the model's line twice too slow on a wake-up. The
+model takes the large-signal value from a charge measurement (NG ramped up
+and down) made in the same run.

@@ -89,26 +89,10 @@ def compare(model, transistor):
 def cycle_wake_times(data, vdd):
     # Wake-up time of every release of sleep, worst channel, None for a cycle
     # in which an output never came up
-    time = data["time"]
-    rising, falling = waves.edges(time, data["sleep"], vdd / 2)
-    if not falling:
-        raise waves.DataError("no release of sleep found")
-    events = waves.merge_events(rising + falling)
-    spans = waves.intervals(time, events)
-
     cycles = []
-    for release in falling:
-        event, end = waves.span_after(release, events, spans)
-        worst = 0.0
-        for channel in range(post_wake.CHANNELS):
-            current = data[f"iout{channel}"]
-            final = waves.final_value(time, current, event, end)
-            if final < post_wake.MIN_FINAL:
-                worst = None
-                break
-            worst = max(worst, waves.settling_time(time, current, event, end, final,
-                                                   post_wake.BAND * abs(final)))
-        cycles.append(None if worst is None else worst * 1e6)
+    for event, end in post_wake.releases(data, vdd):
+        times = post_wake.channel_settling(data, event, end)
+        cycles.append(None if None in times else max(times) * 1e6)
     return cycles
 
 

@@ -80,15 +80,15 @@ def measure(data, vdd):
     fails += early > 0
 
     # wake: BGOOD and every enabled output within the wake limit
+    enable_edges = [waves.edges(time, data[f"en{channel}"], threshold) for channel in range(CHANNELS)]
+    bgood_rising, _ = waves.edges(time, data["bgood"], threshold)
     worst_wake = 0.0
     for wake, end in awake_spans:
-        rising, _ = waves.edges(time, data["bgood"], threshold)
-        after = [t - wake for t in rising if wake < t < end]
+        after = [t - wake for t in bgood_rising if wake < t < end]
         flag = after[0] if after else end - wake
         outputs = 0.0
         for channel in range(CHANNELS):
-            stop = min([t for t in waves.edges(time, data[f"en{channel}"], threshold)[1]
-                        if wake < t < end], default=end)
+            stop = min([t for t in enable_edges[channel][1] if wake < t < end], default=end)
             final = waves.final_value(time, data[f"iout{channel}"], wake, stop)
             if final < 0.5 * NOMINAL:
                 outputs = end - wake
@@ -101,8 +101,7 @@ def measure(data, vdd):
 
     # enables in RUN: level, total current and division path
     changes = []
-    for channel in range(CHANNELS):
-        rising, falling = waves.edges(time, data[f"en{channel}"], threshold)
+    for channel, (rising, falling) in enumerate(enable_edges):
         changes += [(t, channel, True) for t in rising] + [(t, channel, False) for t in falling]
     events = sorted({t for t, _, _ in changes} | set(wakes) | {s for s, _ in asleep if s > time[0]})
     spans = waves.intervals(time, events)

@@ -13,32 +13,46 @@ BAND = 0.02
 MIN_FINAL = 0.1e-6
 
 
-def measure(data, vdd):
+def releases(data, vdd):
+    # Each release of sleep with the end of the interval that follows it
     time = data["time"]
-    threshold = vdd / 2
-
-    rising, falling = waves.edges(time, data["sleep"], threshold)
+    rising, falling = waves.edges(time, data["sleep"], vdd / 2)
     if not falling:
         raise waves.DataError("no release of sleep found")
     events = waves.merge_events(rising + falling)
     spans = waves.intervals(time, events)
-    bg_rising, _ = waves.edges(time, data["bg"], threshold)
+    return [waves.span_after(release, events, spans) for release in falling]
+
+
+def channel_settling(data, event, end):
+    # Settling time of each output after a release, None for one that never
+    # came up
+    time = data["time"]
+    times = []
+    for channel in range(CHANNELS):
+        current = data[f"iout{channel}"]
+        final = waves.final_value(time, current, event, end)
+        if final < MIN_FINAL:
+            times.append(None)
+        else:
+            times.append(waves.settling_time(
+                time, current, event, end, final, BAND * abs(final)))
+    return times
+
+
+def measure(data, vdd):
+    bg_rising, _ = waves.edges(data["time"], data["bg"], vdd / 2)
 
     # Worst channel and worst release
     wake_times, bg_times = [], []
     woke = bg_rose = 1
-    for release in falling:
-        event, end = waves.span_after(release, events, spans)
-
-        for channel in range(CHANNELS):
-            current = data[f"iout{channel}"]
-            final = waves.final_value(time, current, event, end)
-            if final < MIN_FINAL:
+    for event, end in releases(data, vdd):
+        for settle in channel_settling(data, event, end):
+            if settle is None:
                 woke = 0
                 wake_times.append(end - event)
             else:
-                wake_times.append(waves.settling_time(
-                    time, current, event, end, final, BAND * abs(final)))
+                wake_times.append(settle)
 
         flags = [t for t in bg_rising if event < t <= end]
         if flags:

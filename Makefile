@@ -122,13 +122,37 @@ model-duty: model seq $(NETLISTS)
 	python3 scripts/model_bench.py --duty --corner $(DUTY_CORNER) \
 	    --folder $(MODEL_BUILD)/duty --netlist $(MODEL_BUILD)/duty/cells.spice
 
+# ---- sweeps outside CI -------------------------------------------------------
+
+# Each writes its table to build/sweeps/NAME/spec/table.md. A run that misses
+# a row still ends with its table, so the misses can be recorded.
+SWEEP_JOBS ?= 6
+
+.PHONY: crossed mismatch-corners enable-samples
+
+crossed: all
+	signoff sim sweeps/crossed.toml loop startup compliance iout enable wake power -j $(SWEEP_JOBS) \
+	    --corner ss_hot_low,ss_hot_high,ff_cold_low,ff_hot_low,ss_rppd_low,ff_rppd_high \
+	    --out $(BUILD)/sweeps/crossed
+
+mismatch-corners: all
+	signoff sim signoff/annexbias.toml mismatch -j $(SWEEP_JOBS) --corner slow,fast --samples 30 \
+	    --out $(BUILD)/sweeps/mismatch
+
+enable-samples: all
+	signoff sim sweeps/enable_samples.toml enable -j $(SWEEP_JOBS) --corner slow --samples 30 \
+	    --out $(BUILD)/sweeps/enable
+
 # ---- tests -------------------------------------------------------------------
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 test:
 	python3 -m pytest -q tests
 
+# Every configuration runs, and the target fails if any of them failed.
 check: test
-	signoff run signoff/annexbias.toml
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf $(BUILD)

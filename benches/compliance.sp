@@ -8,15 +8,14 @@ annexbias compliance testbench
 * ---- supplies and controls ---------------------------------------------------
 vdd   VDD 0 {vdd}
 vpin  VPIN 0 0.65
-rref  VDD SEQ_REF_ON 1k
-rdum  VDD SEQ_DUM_ON 1k
-rrun  VDD SEQ_RUN    1k
-rgood 0   SEQ_BGOOD  1k
-ren   VDD EN         1k
+rref  VDD REF_ON 1k
+rdum  VDD DUM_ON 1k
+rrun  VDD RUN    1k
+ren   VDD EN     1k
 
 * ---- macro with forced pins --------------------------------------------------
 xdut VDD 0 EN EN EN EN IOUT0 IOUT1 IOUT2 IOUT3
-+    SEQ_REF_ON SEQ_DUM_ON SEQ_RUN SEQ_BGOOD BG BGOOD annexbias_analog
++    REF_ON DUM_ON RUN BG annexbias_analog
 vp0 VPIN IOUT0 0
 vp1 VPIN IOUT1 0
 vp2 VPIN IOUT2 0

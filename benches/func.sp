@@ -15,9 +15,10 @@ vch  VCH 0 {vch}
 
 * ---- inputs through 1 kOhm ---------------------------------------------------
 * sleep to 10.51 us, wake, EN1 off 50-80 us, EN2 and EN3 off 110-140 us,
-* sleep 170-200.51 us, wake again
+* sleep 170-200.51 us, wake again, a 300 ns sleep pulse at 240 us in RUN
 vclk   CLKS   0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
-vsleep SLEEPS 0 pwl(0 0 1u {vdd} 10.51u {vdd} 10.512u 0 170u 0 170.002u {vdd} 200.51u {vdd} 200.512u 0)
+vsleep SLEEPS 0 pwl(0 0 1u {vdd} 10.51u {vdd} 10.512u 0 170u 0 170.002u {vdd} 200.51u {vdd}
++                   200.512u 0 240u 0 240.002u {vdd} 240.3u {vdd} 240.302u 0)
 ven0   EN0S   0 {vdd}
 ven1   EN1S   0 pwl(0 {vdd} 50u {vdd} 50.002u 0 80u 0 80.002u {vdd})
 ven23  EN23S  0 pwl(0 {vdd} 110u {vdd} 110.002u 0 140u 0 140.002u {vdd})
@@ -38,8 +39,8 @@ xl3 VCH IOUT3 channel_load
 .control
 save v(SLEEP) v(BGOOD) v(xdut.bg) v(EN0) v(EN1) v(EN2) v(EN3) i(vdd)
 +    i(v.xl0.vdiode) i(v.xl1.vdiode) i(v.xl2.vdiode) i(v.xl3.vdiode)
-+    v(xdut.xanalog.nb) v(xdut.xanalog.ng)
-tran 10n 240u
++    v(xdut.xanalog.nb) v(xdut.xanalog.ng) v(xdut.dum_on) v(xdut.run)
+tran 10n 275u
 let sleep = v(SLEEP)
 let bgood = v(BGOOD)
 let bg = v(xdut.bg)
@@ -54,9 +55,11 @@ let iout3 = i(v.xl3.vdiode)
 let idd = -i(vdd)
 let nb = v(xdut.xanalog.nb)
 let ng = v(xdut.xanalog.ng)
+let dum_on = v(xdut.dum_on)
+let run = v(xdut.run)
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata func.txt sleep bgood bg en0 en1 en2 en3 iout0 iout1 iout2 iout3 idd nb ng
+wrdata func.txt sleep bgood bg en0 en1 en2 en3 iout0 iout1 iout2 iout3 idd nb ng dum_on run
 .endc
 .end

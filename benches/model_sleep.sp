@@ -10,15 +10,14 @@ annexbias model extraction: supply current asleep
 * Every sequencer output is held low through 1 kOhm.
 vdd   VDD 0 {vdd}
 vch   VCH 0 {vch}
-rref  0   SEQ_REF_ON 1k
-rdum  0   SEQ_DUM_ON 1k
-rrun  0   SEQ_RUN    1k
-rgood 0   SEQ_BGOOD  1k
-ren   VDD EN         1k
+rref  0   REF_ON 1k
+rdum  0   DUM_ON 1k
+rrun  0   RUN    1k
+ren   VDD EN     1k
 
 * ---- macro and channel loads -------------------------------------------------
 xdut VDD 0 EN EN EN EN IOUT0 IOUT1 IOUT2 IOUT3
-+    SEQ_REF_ON SEQ_DUM_ON SEQ_RUN SEQ_BGOOD BG BGOOD annexbias_analog
++    REF_ON DUM_ON RUN BG annexbias_analog
 xl0 VCH IOUT0 channel_load
 xl1 VCH IOUT1 channel_load
 xl2 VCH IOUT2 channel_load

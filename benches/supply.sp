@@ -3,9 +3,10 @@ annexbias supply testbench
 * supply.sp  supply current awake with all channels on
 * ------------------------------------------------------------------------------
 * The channel loads hang on VCH, so the VDD current leaves the four output
-* currents out.
+* currents out. The sequencer is its synthesised netlist of kit cells, so its
+* own current at 1 MHz is counted.
 
-.include ../spice/annexbias.spice
+.include ../spice/annexbias_gates.spice
 .include channel_load.spice
 
 * ---- supplies ----------------------------------------------------------------
@@ -24,7 +25,7 @@ rsleep SLEEPS SLEEP 1k
 ren    ENS    EN    1k
 
 * ---- macro and channel loads -------------------------------------------------
-xdut VDD 0 SLEEP CLK EN EN EN EN IOUT0 IOUT1 IOUT2 IOUT3 BGOOD annexbias
+xdut VDD 0 SLEEP CLK EN EN EN EN IOUT0 IOUT1 IOUT2 IOUT3 BGOOD annexbias_gates
 xl0 VCH IOUT0 channel_load
 xl1 VCH IOUT1 channel_load
 xl2 VCH IOUT2 channel_load
@@ -32,7 +33,7 @@ xl3 VCH IOUT3 channel_load
 
 .control
 save i(vdd) v(BGOOD)
-tran 10n 50u
+tran 10n 50u 0 5n
 meas tran idd avg i(vdd) from=40u to=50u
 meas tran bgood_end find v(BGOOD) at=50u
 let idd_ua = -idd * 1e6

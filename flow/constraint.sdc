@@ -20,8 +20,8 @@ set_load 0.01 [all_outputs]
 set_input_delay  $io_delay -clock clk [get_ports BG]
 set_output_delay $io_delay -clock clk [get_ports {DUM_ON RUN BGOOD}]
 
-# SLEEP is asynchronous to CLK. It sets the reset synchroniser, opens the clock
-# gate and drives REF_ON, so its paths are bounded at a tenth of the period
-# from the pin instead of being timed against CLK, and have no hold check.
-set_max_delay [expr {0.1 * $clk_period}] -ignore_clock_latency -from [get_ports SLEEP]
-set_false_path -hold -from [get_ports SLEEP]
+# SLEEP_INT is asynchronous to CLK and only sets the reset synchroniser, so
+# its paths are bounded at a tenth of the period from the pin instead of being
+# timed against CLK, and have no hold check.
+set_max_delay [expr {0.1 * $clk_period}] -ignore_clock_latency -from [get_ports SLEEP_INT]
+set_false_path -hold -from [get_ports SLEEP_INT]

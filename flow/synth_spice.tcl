@@ -43,30 +43,27 @@ set wrapper [open $folder/$top.v w]
 puts $wrapper "module $top (
     inout  VDD,
     inout  VSS,
-    input  SLEEP,
+    input  SLEEP_INT,
     input  CLK,
     input  BG,
     output BGOOD,
     output RUN,
-    output DUM_ON,
-    output REF_ON
+    output DUM_ON
 );
     annexbias_seq sequencer (
-        .SLEEP  (SLEEP),
-        .CLK    (CLK),
-        .BG     (BG),
-        .REF_ON (REF_ON),
-        .DUM_ON (DUM_ON),
-        .RUN    (RUN),
-        .BGOOD  (BGOOD)
+        .SLEEP_INT (SLEEP_INT),
+        .CLK       (CLK),
+        .BG        (BG),
+        .DUM_ON    (DUM_ON),
+        .RUN       (RUN),
+        .BGOOD     (BGOOD)
     );
 endmodule"
 close $wrapper
 
 # ---- synthesis ---------------------------------------------------------------
 
-# The mapper leaves out the cells that the kit's flow avoids. The clock gate is
-# instantiated in the RTL, so it stays.
+# The mapper leaves out the cells that the kit's flow avoids.
 set dont_use {}
 foreach cell {sg13g2_lgcp_1 sg13g2_sighold sg13g2_slgcp_1 sg13g2_dfrbp_2} {
     lappend dont_use -dont_use $cell
@@ -93,10 +90,6 @@ insbuf -buf sg13g2_buf_1 A X
 opt_clean -purge
 check -assert -mapped
 tee -o $folder/stat.txt stat -liberty $liberty
-
-if {[llength [tee -q -s result.string select -list t:sg13g2_lgcp_1]] != 1} {
-    error "the clock gate sg13g2_lgcp_1 was not kept"
-}
 
 # ---- power pins and netlist --------------------------------------------------
 

@@ -6,10 +6,10 @@
 * the simulator's init file.
 
 .subckt annexbias_analog VDD VSS EN0 EN1 EN2 EN3 IOUT0 IOUT1 IOUT2 IOUT3
-+ SEQ_REF_ON SEQ_DUM_ON SEQ_RUN SEQ_BGOOD BG BGOOD
++ REF_ON DUM_ON RUN BG
 
 nmacro VDD VSS EN0 EN1 EN2 EN3 IOUT0 IOUT1 IOUT2 IOUT3
-+      SEQ_REF_ON SEQ_DUM_ON SEQ_RUN SEQ_BGOOD BG BGOOD annexbias_fit
++      REF_ON DUM_ON RUN BG annexbias_fit
 
 .model annexbias_fit annexbias_model
 + iref    = {iref}

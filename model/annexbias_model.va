@@ -6,13 +6,13 @@
 `include "disciplines.vams"
 
 module annexbias_model(VDD, VSS, EN0, EN1, EN2, EN3, IOUT0, IOUT1, IOUT2, IOUT3,
-                       SEQ_REF_ON, SEQ_DUM_ON, SEQ_RUN, SEQ_BGOOD, BG, BGOOD);
+                       REF_ON, DUM_ON, RUN, BG);
 
     inout  VDD, VSS, IOUT0, IOUT1, IOUT2, IOUT3;
-    input  EN0, EN1, EN2, EN3, SEQ_REF_ON, SEQ_DUM_ON, SEQ_RUN, SEQ_BGOOD;
-    output BG, BGOOD;
+    input  EN0, EN1, EN2, EN3, REF_ON, DUM_ON, RUN;
+    output BG;
     electrical VDD, VSS, EN0, EN1, EN2, EN3, IOUT0, IOUT1, IOUT2, IOUT3;
-    electrical SEQ_REF_ON, SEQ_DUM_ON, SEQ_RUN, SEQ_BGOOD, BG, BGOOD;
+    electrical REF_ON, DUM_ON, RUN, BG;
 
     // start-up sense, reference state, gate line, comparator state
     electrical sense, reference, ng, flag;
@@ -40,7 +40,7 @@ module annexbias_model(VDD, VSS, EN0, EN1, EN2, EN3, IOUT0, IOUT1, IOUT2, IOUT3,
     (* units = "Ohm" *) parameter real r_clamp = 10e3    from (0:inf);  // gate line clamp asleep
     (* units = "Ohm" *) parameter real r_drive = 10e3    from (0:inf);  // flag output resistance
 
-    real supply, ref_on, dum_on, run, bgood_in, steer;
+    real supply, ref_on, dum_on, run, steer;
     real running, i_line, good;
 
     // logic level seen by a gate at half the supply
@@ -63,13 +63,12 @@ module annexbias_model(VDD, VSS, EN0, EN1, EN2, EN3, IOUT0, IOUT1, IOUT2, IOUT3,
 
     analog begin
 
-        // ---- sequencer inputs ------------------------------------------------
+        // ---- control inputs --------------------------------------------------
 
-        supply   = V(VDD, VSS);
-        ref_on   = high(V(SEQ_REF_ON, VSS), supply, w_logic);
-        dum_on   = high(V(SEQ_DUM_ON, VSS), supply, w_logic);
-        run      = high(V(SEQ_RUN,    VSS), supply, w_logic);
-        bgood_in = high(V(SEQ_BGOOD,  VSS), supply, w_logic);
+        supply = V(VDD, VSS);
+        ref_on = high(V(REF_ON, VSS), supply, w_logic);
+        dum_on = high(V(DUM_ON, VSS), supply, w_logic);
+        run    = high(V(RUN,    VSS), supply, w_logic);
 
         // ---- reference start-up ----------------------------------------------
 
@@ -96,8 +95,7 @@ module annexbias_model(VDD, VSS, EN0, EN1, EN2, EN3, IOUT0, IOUT1, IOUT2, IOUT3,
         good = ref_on * 0.5 * (1 + tanh((i_line / iref - f_bg) / w_bg));
         I(flag, VSS) <+ V(flag, VSS) - good;
         I(flag, VSS) <+ tau_bg * ddt(V(flag, VSS));
-        I(BG, VSS)    <+ (V(BG, VSS)    - supply * V(flag, VSS)) / r_drive;
-        I(BGOOD, VSS) <+ (V(BGOOD, VSS) - supply * bgood_in)     / r_drive;
+        I(BG, VSS) <+ (V(BG, VSS) - supply * V(flag, VSS)) / r_drive;
 
         // ---- steered outputs -------------------------------------------------
 

@@ -8,10 +8,9 @@ module annexbias_seq #(
     parameter int unsigned N_SETTLE    = 3,
     parameter int unsigned BGOOD_DELAY = 2
 ) (
-    input  logic SLEEP,
+    input  logic SLEEP_INT,
     input  logic CLK,
     input  logic BG,
-    output logic REF_ON,
     output logic DUM_ON,
     output logic RUN,
     output logic BGOOD
@@ -25,31 +24,16 @@ module annexbias_seq #(
     localparam logic [2:0] S_DUMMY = 3'b011;
     localparam logic [2:0] S_RUN   = 3'b010;
 
-    // ---- clock gate ----------------------------------------------------------
-
-    // The gate is opened by SLEEP itself and never by the synchronised release,
-    // because the reset synchroniser needs clock edges to let go. A release
-    // close to a rising CLK edge can give a runt pulse, which only the
-    // synchroniser sees while every other flop is still held in reset.
-    logic clock_enable;
-    logic gated_clock;
-
-    assign clock_enable = ~SLEEP;
-
-    sg13g2_lgcp_1 clock_gate (
-        .GCLK (gated_clock),
-        .CLK  (CLK),
-        .GATE (clock_enable)
-    );
-
     // ---- reset synchroniser --------------------------------------------------
 
     logic [1:0] wake_sync;
     logic       reset_n;
 
-    always_ff @(posedge gated_clock or posedge SLEEP) begin
-        if (SLEEP) wake_sync <= '0;
-        else       wake_sync <= {wake_sync[0], 1'b1};
+    // SLEEP_INT stays high until the switched supply is up, so every flop
+    // starts from reset after each release.
+    always_ff @(posedge CLK or posedge SLEEP_INT) begin
+        if (SLEEP_INT) wake_sync <= '0;
+        else           wake_sync <= {wake_sync[0], 1'b1};
     end
 
     assign reset_n = wake_sync[1];
@@ -59,7 +43,7 @@ module annexbias_seq #(
     logic [1:0] bg_sync;
     logic       bias_good;
 
-    always_ff @(posedge gated_clock or negedge reset_n) begin
+    always_ff @(posedge CLK or negedge reset_n) begin
         if (!reset_n) bg_sync <= '0;
         else          bg_sync <= {bg_sync[0], BG};
     end
@@ -103,7 +87,7 @@ module annexbias_seq #(
 
     // ---- state and output registers ------------------------------------------
 
-    always_ff @(posedge gated_clock or negedge reset_n) begin
+    always_ff @(posedge CLK or negedge reset_n) begin
         if (!reset_n) begin
             state  <= S_SLEEP;
             count  <= '0;
@@ -118,7 +102,5 @@ module annexbias_seq #(
             BGOOD  <= (state_next == S_RUN) && (count_next >= COUNT_WIDTH'(BGOOD_DELAY));
         end
     end
-
-    assign REF_ON = ~SLEEP;
 
 endmodule

@@ -7,18 +7,17 @@
 // vlnggen orders scalar ports as it likes, so the pins travel as one vector
 // each way. d_cosim maps the first node of a vector to its most significant bit.
 module annexbias_seq_cosim (
-    input  logic [2:0] inputs,   // {BG, SLEEP, CLK}
-    output logic [3:0] outputs   // {BGOOD, RUN, DUM_ON, REF_ON}
+    input  logic [2:0] inputs,   // {BG, SLEEP_INT, CLK}
+    output logic [2:0] outputs   // {BGOOD, RUN, DUM_ON}
 );
 
     annexbias_seq sequencer (
-        .SLEEP  (inputs[1]),
-        .CLK    (inputs[0]),
-        .BG     (inputs[2]),
-        .REF_ON (outputs[0]),
-        .DUM_ON (outputs[1]),
-        .RUN    (outputs[2]),
-        .BGOOD  (outputs[3])
+        .SLEEP_INT (inputs[1]),
+        .CLK       (inputs[0]),
+        .BG        (inputs[2]),
+        .DUM_ON    (outputs[0]),
+        .RUN       (outputs[1]),
+        .BGOOD     (outputs[2])
     );
 
 endmodule

@@ -15,6 +15,8 @@ NOMINAL = 1e-6
 
 SLEEP_LEAK = 0.01 * NOMINAL      # an output asleep carries under 1% of nominal
 FLAG_DELAY = 0.2e-6              # BGOOD must follow SLEEP within this
+SHORT_SLEEP = 10e-6              # outputs are not judged in a shorter sleep
+STEP_WINDOW = 0.5e-6             # gate-line step read across this after an edge
 WAKE_LIMIT = 20e-6
 WAKE_BAND = 0.02
 ENABLED_SHARE = 0.95             # an enabled output reaches this share of its level
@@ -59,9 +61,13 @@ def measure(data, vdd):
         raise waves.DataError("no wake found")
     sleeping = inside(time, asleep, FLAG_DELAY)
 
-    # outputs and flags asleep
+    # outputs and flags asleep; a short pulse leaves the channel nodes no time
+    # to discharge, so only its flags are judged
+    long_sleeps = [(start, end) for start, end in asleep if end - start >= SHORT_SLEEP]
+    if not long_sleeps:
+        raise waves.DataError("no sleep interval long enough to judge the outputs")
     leak = max(abs(waves.final_value(time, data[f"iout{channel}"], start, end))
-               for start, end in asleep for channel in range(CHANNELS))
+               for start, end in long_sleeps for channel in range(CHANNELS))
     figures["sleep_iout_na"] = leak * 1e9
     fails += leak > SLEEP_LEAK
     flags_asleep = int(np.sum(sleeping & ((data["bgood"] > threshold) | (data["bg"] > threshold))))
@@ -78,6 +84,18 @@ def measure(data, vdd):
         early += int(np.sum(window & (data["ng"] < NG_SHARE * level) & (data["bg"] > threshold)))
     figures["bg_early"] = early
     fails += early > 0
+
+    # gate-line step across each steering edge while awake
+    step = 0.0
+    for start, end in awake_spans:
+        level = waves.final_value(time, data["ng"], start, end)
+        for name in ("dum_on", "run"):
+            rising, falling = waves.edges(time, data[name], threshold)
+            for at in rising + falling:
+                if start < at < end - STEP_WINDOW:
+                    values = np.interp(at + np.linspace(0, STEP_WINDOW, 11), time, data["ng"])
+                    step = max(step, float(np.max(np.abs(values - values[0]))) / level)
+    figures["ng_step_pct"] = step * 100
 
     # wake: BGOOD and every enabled output within the wake limit
     enable_edges = [waves.edges(time, data[f"en{channel}"], threshold) for channel in range(CHANNELS)]
@@ -161,7 +179,7 @@ def measure(data, vdd):
 
 def main():
     folder, vdd = waves.environment()
-    columns = ["sleep", "bgood", "bg", "idd", "nb", "ng"]
+    columns = ["sleep", "bgood", "bg", "idd", "nb", "ng", "dum_on", "run"]
     columns += [f"en{channel}" for channel in range(CHANNELS)]
     columns += [f"iout{channel}" for channel in range(CHANNELS)]
     data = waves.read_wrdata(os.path.join(folder, "func.txt"), columns)

@@ -9,7 +9,7 @@
 * The reference's IB branch feeds the mirror input on NG directly.
 
 .subckt annexbias_analog VDD VSS EN0 EN1 EN2 EN3 IOUT0 IOUT1 IOUT2 IOUT3
-+ SEQ_REF_ON SEQ_DUM_ON SEQ_RUN SEQ_BGOOD BG BGOOD
++ REF_ON DUM_ON RUN BG
 
 xref    VDD VSS REF_ON PB NB NG IBG                 ab_ref
 xstart  VDD VSS REF_ON PB NB ZERO                   ab_startup
@@ -18,12 +18,6 @@ xcore   VDD VSS NG NC EN0 EN1 EN2 EN3 RUN DUM_ON
 +       IOUT0 IOUT1 IOUT2 IOUT3 DUM                 ab_core
 xdummy  VDD VSS REF_ON NG DUM                       ab_dummy
 xbgood  VDD VSS REF_ON ZERO NG NC IBG BG            ab_bgood
-
-* sequencer output buffers
-xbref   VDD VSS SEQ_REF_ON REF_ON                   ab_buf
-xbdum   VDD VSS SEQ_DUM_ON DUM_ON                   ab_buf
-xbrun   VDD VSS SEQ_RUN    RUN                      ab_buf
-xbgd    VDD VSS SEQ_BGOOD  BGOOD                    ab_buf
 
 * estimated wire loads until the core is drawn
 cwng    NG    VSS 50f
@@ -37,11 +31,15 @@ cwout3  IOUT3 VSS 20f
 .ends annexbias_analog
 
 * ---- macro with sequencer ----------------------------------------------------
+* The sequencer sits on the switched supply VSEQ behind ab_power.
 
 .subckt annexbias VDD VSS SLEEP CLK EN0 EN1 EN2 EN3 IOUT0 IOUT1 IOUT2 IOUT3 BGOOD
 
 xanalog VDD VSS EN0 EN1 EN2 EN3 IOUT0 IOUT1 IOUT2 IOUT3
-+       SEQ_REF_ON SEQ_DUM_ON SEQ_RUN SEQ_BGOOD BG BGOOD annexbias_analog
-xseq    VDD VSS SLEEP CLK BG SEQ_BGOOD SEQ_RUN SEQ_DUM_ON SEQ_REF_ON annexbias_seq
++       REF_ON DUM_ON RUN BG                        annexbias_analog
+xpower  VDD VSS SLEEP BG SEQ_DUM_ON SEQ_RUN SEQ_BGOOD
++       VSEQ SLEEP_INT REF_ON DUM_ON RUN BGOOD      ab_power
+xseq    VSEQ VSS SLEEP_INT CLK BG
++       SEQ_BGOOD SEQ_RUN SEQ_DUM_ON                annexbias_seq
 
 .ends annexbias

@@ -8,10 +8,9 @@ module annexbias_seq_reset;
 
     localparam int PERIOD = 1000;   // ns, 1 MHz
 
-    logic SLEEP = 1'bx;
-    logic CLK   = 1'bx;
-    logic BG    = 1'bx;
-    logic REF_ON;
+    logic SLEEP_INT = 1'bx;
+    logic CLK       = 1'bx;
+    logic BG        = 1'bx;
     logic DUM_ON;
     logic RUN;
     logic BGOOD;
@@ -20,23 +19,22 @@ module annexbias_seq_reset;
     int unknown_outputs = 0;
 
     annexbias_seq dut (
-        .SLEEP  (SLEEP),
-        .CLK    (CLK),
-        .BG     (BG),
-        .REF_ON (REF_ON),
-        .DUM_ON (DUM_ON),
-        .RUN    (RUN),
-        .BGOOD  (BGOOD)
+        .SLEEP_INT (SLEEP_INT),
+        .CLK       (CLK),
+        .BG        (BG),
+        .DUM_ON    (DUM_ON),
+        .RUN       (RUN),
+        .BGOOD     (BGOOD)
     );
 
     task automatic sample(input string label);
-        logic [3:0] outputs;
+        logic [2:0] outputs;
 
-        outputs = {REF_ON, DUM_ON, RUN, BGOOD};
+        outputs = {DUM_ON, RUN, BGOOD};
         samples++;
         if ($isunknown(outputs)) begin
             unknown_outputs++;
-            $display("UNKNOWN %0t ns: %s: REF_ON DUM_ON RUN BGOOD %b", $time, label, outputs);
+            $display("UNKNOWN %0t ns: %s: DUM_ON RUN BGOOD %b", $time, label, outputs);
         end
     endtask
 
@@ -54,8 +52,8 @@ module annexbias_seq_reset;
 
     initial begin
         // SLEEP from unknown with every input and register unknown
-        #100 SLEEP = 1'b1;
-        #10 sample("SLEEP applied, clock unknown");
+        #100 SLEEP_INT = 1'b1;
+        #10 sample("SLEEP_INT applied, clock unknown");
 
         // clock starts while BG stays unknown
         #390 CLK = 1'b0;
@@ -64,15 +62,15 @@ module annexbias_seq_reset;
 
         // release with BG known and low, then BG high
         BG = 1'b0;
-        #100 SLEEP = 1'b0;
-        #10 sample("SLEEP released");
+        #100 SLEEP_INT = 1'b0;
+        #10 sample("SLEEP_INT released");
         half_cycles("awake, BG low", 12);
         BG = 1'b1;
         half_cycles("awake, BG high", 24);
 
         // SLEEP again from RUN
-        #100 SLEEP = 1'b1;
-        #10 sample("SLEEP from RUN");
+        #100 SLEEP_INT = 1'b1;
+        #10 sample("SLEEP_INT from RUN");
         half_cycles("asleep again", 4);
 
         $display("samples = %0d", samples);

@@ -16,22 +16,20 @@ module annexbias_seq_tb;
     localparam logic [2:0] S_SLEEP = 3'b000;
     localparam logic [2:0] S_REF   = 3'b001;
 
-    logic SLEEP = 1'b0;
-    logic CLK   = 1'b0;
-    logic BG    = 1'b0;
-    logic REF_ON;
+    logic SLEEP_INT = 1'b0;
+    logic CLK       = 1'b0;
+    logic BG        = 1'b0;
     logic DUM_ON;
     logic RUN;
     logic BGOOD;
 
     annexbias_seq dut (
-        .SLEEP  (SLEEP),
-        .CLK    (CLK),
-        .BG     (BG),
-        .REF_ON (REF_ON),
-        .DUM_ON (DUM_ON),
-        .RUN    (RUN),
-        .BGOOD  (BGOOD)
+        .SLEEP_INT (SLEEP_INT),
+        .CLK       (CLK),
+        .BG        (BG),
+        .DUM_ON    (DUM_ON),
+        .RUN       (RUN),
+        .BGOOD     (BGOOD)
     );
 
     always #(PERIOD / 2) CLK = ~CLK;
@@ -82,7 +80,7 @@ module annexbias_seq_tb;
     bit           model_run   = 1'b0;
     bit           model_bgood = 1'b0;
 
-    always @(posedge SLEEP) begin
+    always @(posedge SLEEP_INT) begin
         model_state = M_SLEEP;
         model_wake  = 0;
         model_count = 0;
@@ -97,7 +95,7 @@ module annexbias_seq_tb;
         bit good;
 
         last_clock_rise = $realtime;
-        if (!SLEEP) begin
+        if (!SLEEP_INT) begin
             model_wake++;
             if (model_wake > 2) begin
                 good     = model_bg[1];
@@ -135,29 +133,20 @@ module annexbias_seq_tb;
 
     // ---- monitors ------------------------------------------------------------
 
-    always @(SLEEP) begin
-        #1;
-        check(REF_ON === ~SLEEP, "REF_ON does not follow SLEEP at once");
-        if (SLEEP)
-            check({DUM_ON, RUN, BGOOD} === 3'b000, "outputs not cleared at once by SLEEP");
+    always @(posedge SLEEP_INT) begin
+        #1 check({DUM_ON, RUN, BGOOD} === 3'b000, "outputs not cleared at once by SLEEP_INT");
     end
 
     // Registered outputs move only on a rising CLK edge, or fall on SLEEP.
     always @(DUM_ON or RUN or BGOOD) begin
         if (monitor_on)
-            check($realtime == last_clock_rise || (SLEEP && {DUM_ON, RUN, BGOOD} == 3'b000),
+            check($realtime == last_clock_rise || (SLEEP_INT && {DUM_ON, RUN, BGOOD} == 3'b000),
                   "output changed away from a clock edge");
-    end
-
-    always @(posedge dut.gated_clock) begin
-        if (monitor_on)
-            check(!SLEEP, "gated clock pulsed during SLEEP");
     end
 
     // ---- stimulus helpers ----------------------------------------------------
 
     task automatic compare_model(input string label);
-        check(REF_ON === ~SLEEP, $sformatf("%s: REF_ON %b with SLEEP %b", label, REF_ON, SLEEP));
         check(!RUN || DUM_ON,    $sformatf("%s: RUN without DUM_ON", label));
         check(!BGOOD || RUN,     $sformatf("%s: BGOOD without RUN", label));
         if (model_valid)
@@ -183,7 +172,7 @@ module annexbias_seq_tb;
 
     // Enter SLEEP in mid-cycle and hold it, with BG toggling.
     task automatic enter_sleep(input string label, input int edges);
-        #300 SLEEP = 1'b1;
+        #300 SLEEP_INT = 1'b1;
         for (int i = 0; i < edges; i++) begin
             BG = ~BG;
             step_and_check($sformatf("%s, asleep e%0d", label, i), 1'b0, 1'b0, 1'b0);
@@ -193,7 +182,7 @@ module annexbias_seq_tb;
     // Release SLEEP just after a rising edge and check the wake with BG high.
     task automatic wake_with_bg(input string label);
         BG = 1'b1;
-        #90 SLEEP = 1'b0;
+        #90 SLEEP_INT = 1'b0;
         for (int i = 1; i <= 12; i++)
             step_and_check($sformatf("%s e%0d", label, i), i >= 5, i >= 8, i >= 10);
     endtask
@@ -249,7 +238,7 @@ module annexbias_seq_tb;
 
     initial begin
         // asleep from the start
-        #1 SLEEP = 1'b1;
+        #1 SLEEP_INT = 1'b1;
         for (int i = 0; i < 4; i++) begin
             BG = ~BG;
             step_and_check($sformatf("power-up sleep e%0d", i), 1'b0, 1'b0, 1'b0);
@@ -267,7 +256,7 @@ module annexbias_seq_tb;
         // sleep in RUN, then REF waits for BG
         enter_sleep("sleep in run", 4);
         BG = 1'b0;
-        #90 SLEEP = 1'b0;
+        #90 SLEEP_INT = 1'b0;
         for (int i = 1; i <= 10; i++)
             step_and_check($sformatf("ref wait e%0d", i), 1'b0, 1'b0, 1'b0);
         check(dut.state === S_REF, "not in REF while BG is low");
@@ -299,7 +288,7 @@ module annexbias_seq_tb;
         // losses of BG in DUMMY with the count at its last step
         enter_sleep("sleep before dummy drops", 3);
         BG = 1'b0;
-        #90 SLEEP = 1'b0;
+        #90 SLEEP_INT = 1'b0;
         step(4);
         for (int length = 1; length <= 6; length += 5) begin
             // BG first sampled at edge k, DUMMY from k+2, dropped at m = k+3
@@ -315,7 +304,7 @@ module annexbias_seq_tb;
             end
             enter_sleep($sformatf("after dummy drop %0d", length), 2);
             BG = 1'b0;
-            #90 SLEEP = 1'b0;
+            #90 SLEEP_INT = 1'b0;
             step(4);
         end
 
@@ -324,16 +313,16 @@ module annexbias_seq_tb;
         wake_with_bg("wake after ref");
         enter_sleep("sleep in dummy", 2);
         BG = 1'b1;
-        #90 SLEEP = 1'b0;
+        #90 SLEEP_INT = 1'b0;
         step(6);
         check(DUM_ON === 1'b1 && RUN === 1'b0, "not in DUMMY before the sleep test");
-        #300 SLEEP = 1'b1;
-        #100 SLEEP = 1'b0;
+        #300 SLEEP_INT = 1'b1;
+        #100 SLEEP_INT = 1'b0;
         // the pulse sits between edges, so the wake counts from the edge before
         for (int i = 1; i <= 12; i++)
             step_and_check($sformatf("short sleep in dummy e%0d", i), i >= 5, i >= 8, i >= 10);
-        #300 SLEEP = 1'b1;
-        #100 SLEEP = 1'b0;
+        #300 SLEEP_INT = 1'b1;
+        #100 SLEEP_INT = 1'b0;
         for (int i = 1; i <= 12; i++)
             step_and_check($sformatf("short sleep in run e%0d", i), i >= 5, i >= 8, i >= 10);
 
@@ -347,9 +336,9 @@ module annexbias_seq_tb;
             force dut.state = force_state;
             #1 release dut.state;
             step_and_check($sformatf("unused %03b u", code), 1'b0, 1'b0, 1'b0);
-            check(dut.state === S_SLEEP, $sformatf("unused %03b did not go to SLEEP", code));
+            check(dut.state === S_SLEEP, $sformatf("unused %03b did not go to SLEEP_INT", code));
             step_and_check($sformatf("unused %03b u+1", code), 1'b0, 1'b0, 1'b0);
-            check(dut.state === S_REF, $sformatf("unused %03b: no REF after SLEEP", code));
+            check(dut.state === S_REF, $sformatf("unused %03b: no REF after SLEEP_INT", code));
             for (int j = 2; j <= 8; j++)
                 step_and_check($sformatf("unused %03b u+%0d", code, j), 1'b1, j >= 5, j >= 7);
         end
@@ -360,7 +349,7 @@ module annexbias_seq_tb;
 
             failures_before = failures;
             seed = run;
-            SLEEP = 1'b0;
+            SLEEP_INT = 1'b0;
             BG = draw(0, 1);
             #300 scramble(run);
 
@@ -374,7 +363,7 @@ module annexbias_seq_tb;
             #200 monitor_on = 1'b1;
             enter_sleep($sformatf("seed %0d", run), 3);
             check(dut.state === S_SLEEP && dut.wake_sync === 2'b00,
-                  $sformatf("seed %0d: SLEEP did not reset the state", run));
+                  $sformatf("seed %0d: SLEEP_INT did not reset the state", run));
             wake_with_bg($sformatf("seed %0d wake", run));
             if (failures == failures_before)
                 recovered++;
@@ -384,15 +373,15 @@ module annexbias_seq_tb;
         for (int run = 1; run <= RANDOM_RUNS; run++) begin
             seed = 100 + run;
             enter_sleep($sformatf("random %0d", run), 2);
-            #90 SLEEP = 1'b0;
+            #90 SLEEP_INT = 1'b0;
             for (int i = 0; i < RANDOM_EDGES; i++) begin
                 @(posedge CLK);
                 #10 compare_model($sformatf("random %0d e%0d", run, i));
                 if (draw(0, 3) == 0)
                     #(draw(50, 900)) BG = ~BG;
                 else if (draw(0, 150) == 0) begin
-                    #(draw(50, 400)) SLEEP = 1'b1;
-                    #(draw(50, 400)) SLEEP = 1'b0;
+                    #(draw(50, 400)) SLEEP_INT = 1'b1;
+                    #(draw(50, 400)) SLEEP_INT = 1'b0;
                 end
             end
         end

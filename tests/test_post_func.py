@@ -24,6 +24,7 @@ ENABLES = {0: [], 1: [50e-6, 80e-6], 2: [110e-6, 140e-6], 3: [110e-6, 140e-6]}
 RUN_DELAY = 6e-6
 BGOOD_DELAY = 8e-6
 BG_DELAY = 4e-6
+DUM_DELAY = 4.5e-6
 OUTPUT_TAU = 0.2e-6
 NG_DELAY = 0.5e-6
 NG_TAU = 1e-6
@@ -79,6 +80,10 @@ def func_waves(bgood=(BGOOD_DELAY, BGOOD_DELAY), bg=(BG_DELAY, BG_DELAY),
         data[f"iout{channel}"] = response(time, sorted(changes), OUTPUT_TAU,
                                           leaks[0][channel])
 
+    steering = [WAKES[0] + DUM_DELAY, SECOND_SLEEP + 50e-9, WAKES[1] + DUM_DELAY]
+    data["dum_on"] = pulse(time, VDD, steering)
+    data["run"] = pulse(time, VDD, [WAKES[0] + RUN_DELAY, SECOND_SLEEP + 50e-9,
+                                    WAKES[1] + RUN_DELAY])
     data["idd"] = supply(data, shares)
     data["ng"] = response(time, [(WAKES[0] + NG_DELAY, NG_LEVEL), (SECOND_SLEEP, 0.0),
                                  (WAKES[1] + NG_DELAY, NG_LEVEL)], NG_TAU)
@@ -95,6 +100,7 @@ HEALTHY = {
     "sleep_iout_na":      max(LEAKS) * 1e9,
     "flags_asleep":       0,
     "bg_early":           0,
+    "ng_step_pct":        100 * math.exp(-(DUM_DELAY - NG_DELAY) / NG_TAU) * -math.expm1(-0.5e-6 / NG_TAU),
     "wake_us":            BGOOD_DELAY * 1e6,
     "wrong_level":        0,
     "total_spread_na":    0.0,
@@ -105,7 +111,7 @@ HEALTHY = {
 
 
 # crossings to within a sample step, and sample counts to within one
-TOLERANCES = {"wake_us": STEP * 1e6, "bg_early": 1}
+TOLERANCES = {"wake_us": STEP * 1e6, "bg_early": 1, "ng_step_pct": 0.01}
 
 
 def expect(result, **moved):
@@ -162,6 +168,42 @@ def test_bg_before_gate_line():
     half = NG_DELAY + NG_TAU * math.log(2)
     result = post_func.measure(func_waves(bg=(BG_DELAY, half)), VDD)
     expect(result, bg_early=NG_TAU * math.log(2.5) / STEP, fails=1)
+
+
+@pytest.mark.parametrize("big, small", [(WAKES[0] + DUM_DELAY, WAKES[1] + RUN_DELAY),
+                                        (WAKES[1] + RUN_DELAY, WAKES[0] + DUM_DELAY)])
+def test_gate_line_step(big, small):
+    # 1 us pulses on NG after two steering edges; the larger one is read with
+    # the line's own rise over the 0.5 us window after its edge
+    data = func_waves()
+    for at, share in ((big, 0.10), (small, 0.05)):
+        data["ng"][window(data, at + STEP / 2, at + 1e-6)] += share * NG_LEVEL
+    rise = math.exp(-(big - WAKES[big > WAKES[1]] - NG_DELAY) / NG_TAU) * -math.expm1(-0.5e-6 / NG_TAU)
+    result = post_func.measure(data, VDD)
+    assert result["ng_step_pct"] == pytest.approx(100 * (0.10 + rise), abs=0.01)
+    assert result["fails"] == 0
+
+
+def short_sleep_waves(bgood_low=True):
+    # a 300 ns SLEEP pulse in RUN; BG and BGOOD fall 50 ns into it and rise
+    # again 7.7 us after it, while the outputs stay up
+    data = func_waves()
+    start, end = 225e-6, 225.3e-6
+    data["sleep"] = np.maximum(data["sleep"], pulse(data["time"], VDD, [start, end]))
+    for name in ("bgood", "bg") if bgood_low else ("bg",):
+        data[name] = np.minimum(data[name], pulse(data["time"], VDD, [start + 50e-9, 233e-6],
+                                                  start_high=True))
+    data["idd"] = supply(data)
+    return data
+
+
+def test_short_sleep_outputs_not_judged():
+    expect(post_func.measure(short_sleep_waves(), VDD))
+
+
+def test_bgood_held_in_short_sleep():
+    expect(post_func.measure(short_sleep_waves(bgood_low=False), VDD), flags_asleep=11,
+           wake_us=(END - 225.3e-6) * 1e6, fails=1)
 
 
 @pytest.mark.parametrize("bgood", [(25e-6, BGOOD_DELAY), (BGOOD_DELAY, 25e-6)])

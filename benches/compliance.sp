@@ -42,5 +42,35 @@ meas dc vds2 find v(xdut.xcore.xcell2.xs) at=0.4
 meas dc vds3 find v(xdut.xcore.xcell3.xs) at=0.4
 meas dc v_nc find v(xdut.nc) at=0.4
 print iout_change_pct
+
+* ---- saturation margins at 0.4 V ---------------------------------------------
+* Each kit MOS is a subcircuit around one PSP instance, nsg13_lv_nmos, whose
+* operating-point output vsat is Vds - Vdsat. It is read after an operating
+* point at the lowest pin voltage, as @n.<instance path>.nsg13_lv_nmos[vsat].
+alter vpin dc = 0.4
+op
+let source_margin = @n.xdut.xcore.xmin.nsg13_lv_nmos[vsat]
+let cascode_margin = @n.xdut.xcore.xmcin.nsg13_lv_nmos[vsat]
+let source0 = @n.xdut.xcore.xcell0.xms.nsg13_lv_nmos[vsat]
+let source1 = @n.xdut.xcore.xcell1.xms.nsg13_lv_nmos[vsat]
+let source2 = @n.xdut.xcore.xcell2.xms.nsg13_lv_nmos[vsat]
+let source3 = @n.xdut.xcore.xcell3.xms.nsg13_lv_nmos[vsat]
+let cascode0 = @n.xdut.xcore.xcell0.xmc.nsg13_lv_nmos[vsat]
+let cascode1 = @n.xdut.xcore.xcell1.xmc.nsg13_lv_nmos[vsat]
+let cascode2 = @n.xdut.xcore.xcell2.xmc.nsg13_lv_nmos[vsat]
+let cascode3 = @n.xdut.xcore.xcell3.xmc.nsg13_lv_nmos[vsat]
+
+* The cell index is not substituted inside @ names, hence the copies above.
+foreach cell 0 1 2 3
+  if source$cell < source_margin
+    let source_margin = source$cell
+  end
+  if cascode$cell < cascode_margin
+    let cascode_margin = cascode$cell
+  end
+end
+let input_source_margin = @n.xdut.xcore.xmin.nsg13_lv_nmos[vsat]
+let input_cascode_margin = @n.xdut.xcore.xmcin.nsg13_lv_nmos[vsat]
+print source_margin cascode_margin input_source_margin input_cascode_margin
 .endc
 .end

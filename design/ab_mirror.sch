@@ -13,24 +13,24 @@ C {ipin.sym} -400 -240 0 0 {name=p3 lab=REF_ON}
 C {ipin.sym} -400 -210 0 0 {name=p4 lab=PB}
 C {iopin.sym} -400 -180 0 0 {name=p5 lab=NG}
 C {opin.sym} -400 -150 0 0 {name=p6 lab=NC}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPC l=16u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPC l=16u w=7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 0 0 1 {name=l1 lab=PB}
 C {lab_pin.sym} 20 0 0 0 {name=l2 lab=VDD}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 30 0 0 {name=l4 lab=NC}
-T {half of a reference branch} -60 60 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MA l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {7/16 of a reference branch, about 0.5 uA} -60 60 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MA l=2u w=1.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 0 0 1 {name=l5 lab=NC}
 C {lab_pin.sym} 320 0 0 0 {name=l6 lab=VSS}
 C {lab_pin.sym} 320 -30 0 0 {name=l7 lab=NC}
 C {lab_pin.sym} 320 30 0 0 {name=l8 lab=NA}
-T {cascode replica at half current} 240 60 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MB l=24u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cascode replica at the cells' current density} 240 60 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MB l=2u w=0.875u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 0 0 1 {name=l9 lab=NC}
 C {lab_pin.sym} 620 0 0 0 {name=l10 lab=VSS}
 C {lab_pin.sym} 620 -30 0 0 {name=l11 lab=NA}
-C {lab_pin.sym} 620 30 0 0 {name=l12 lab=VSS}
-T {long L sets the sources' Vds near Vdsat + 60 mV} 540 60 0 0 0.18 0.18 {}
+C {lab_pin.sym} 620 30 0 0 {name=l12 lab=NR}
+T {MB and RN set the sources' Vds, see RN} 540 60 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MPI l=0.25u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 880 0 0 1 {name=l13 lab=REF_ON}
 C {lab_pin.sym} 920 0 0 0 {name=l14 lab=VDD}
@@ -51,3 +51,9 @@ C {lab_pin.sym} -20 260 0 1 {name=l25 lab=REFB}
 C {lab_pin.sym} 20 260 0 0 {name=l26 lab=VSS}
 C {lab_pin.sym} 20 230 0 0 {name=l27 lab=NC}
 C {lab_pin.sym} 20 290 0 0 {name=l28 lab=VSS}
+C {sg13g2_pr/rppd.sym} 620 510 0 0 {name=RN w=0.5e-6 l=515e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 620 480 0 0 {name=l29 lab=NR}
+C {lab_pin.sym} 620 540 0 0 {name=l30 lab=VSS}
+T {The drop on RN follows the reference's rppd, so it rises at slow} 560 570 0 0 0.18 0.18 {}
+T {and falls at fast as the saturation voltages need. MB in triode} 560 590 0 0 0.18 0.18 {}
+T {trims the swing so the source and cascode margins balance.} 560 610 0 0 0.18 0.18 {}

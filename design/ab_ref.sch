@@ -30,44 +30,44 @@ C {lab_pin.sym} 580 -600 0 1 {name=l9 lab=PB}
 C {lab_pin.sym} 620 -600 0 0 {name=l10 lab=VDD}
 C {lab_pin.sym} 620 -630 0 0 {name=l11 lab=VDD}
 C {lab_pin.sym} 620 -570 0 0 {name=l12 lab=IB}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=MC2 l=4u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=MC2 l=8u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 -300 0 1 {name=l13 lab=NC}
 C {lab_pin.sym} 20 -300 0 0 {name=l14 lab=VSS}
 C {lab_pin.sym} 20 -330 0 0 {name=l15 lab=PB}
 C {lab_pin.sym} 20 -270 0 0 {name=l16 lab=D2}
 T {cascode keeps the supply off M2} -60 -240 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -300 0 0 {name=MC1 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -300 0 0 {name=MC1 l=8u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 -300 0 1 {name=l17 lab=NC}
 C {lab_pin.sym} 320 -300 0 0 {name=l18 lab=VSS}
 C {lab_pin.sym} 320 -330 0 0 {name=l19 lab=NC}
 C {lab_pin.sym} 320 -270 0 0 {name=l20 lab=NB}
 T {diode sets NC for both cascodes} 240 -240 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -300 0 0 {name=MCG l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -300 0 0 {name=MCG l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 -300 0 1 {name=l21 lab=NC}
 C {lab_pin.sym} 620 -300 0 0 {name=l22 lab=VSS}
 C {lab_pin.sym} 620 -330 0 0 {name=l23 lab=IBG}
 C {lab_pin.sym} 620 -270 0 0 {name=l24 lab=DG}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M2 l=2u w=40u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M2 l=4u w=80u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 0 0 1 {name=l25 lab=NB}
 C {lab_pin.sym} 20 0 0 0 {name=l26 lab=VSS}
 C {lab_pin.sym} 20 -30 0 0 {name=l27 lab=D2}
 C {lab_pin.sym} 20 30 0 0 {name=l28 lab=R2}
-T {K = 8} -60 60 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M1 l=2u w=5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {K = 8, 4 um channels halve the offset of M1 and M2} -60 60 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M1 l=4u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 0 0 1 {name=l29 lab=NB}
 C {lab_pin.sym} 320 0 0 0 {name=l30 lab=VSS}
 C {lab_pin.sym} 320 -30 0 0 {name=l31 lab=NB}
 C {lab_pin.sym} 320 30 0 0 {name=l32 lab=S1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MG l=2u w=1.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MG l=4u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 0 0 1 {name=l33 lab=NB}
 C {lab_pin.sym} 620 0 0 0 {name=l34 lab=VSS}
 C {lab_pin.sym} 620 -30 0 0 {name=l35 lab=DG}
 C {lab_pin.sym} 620 30 0 0 {name=l36 lab=SG}
 T {MG, MCG and MSG are quarter copies of M1, MC1 and MS1} 540 60 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 20 250 0 0 {name=R1 w=0.5e-6 l=133e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 20 250 0 0 {name=R1 w=0.5e-6 l=420e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 20 220 0 0 {name=l37 lab=R2}
 C {lab_pin.sym} 20 280 0 0 {name=l38 lab=S2}
-T {266 squares give 1 uA at typical} -40 310 0 0 0.18 0.18 {}
+T {840 squares set the PTAT share, about 0.4 uA} -40 310 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=MS2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 500 0 1 {name=l39 lab=REF_ON}
 C {lab_pin.sym} 20 500 0 0 {name=l40 lab=VSS}
@@ -84,3 +84,21 @@ C {lab_pin.sym} 580 500 0 1 {name=l47 lab=REF_ON}
 C {lab_pin.sym} 620 500 0 0 {name=l48 lab=VSS}
 C {lab_pin.sym} 620 470 0 0 {name=l49 lab=SG}
 C {lab_pin.sym} 620 530 0 0 {name=l50 lab=VSS}
+T {CTAT branch} 900 -100 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MCT l=8u w=1.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 880 0 0 1 {name=l51 lab=NC}
+C {lab_pin.sym} 920 0 0 0 {name=l52 lab=VSS}
+C {lab_pin.sym} 920 -30 0 0 {name=l53 lab=PB}
+C {lab_pin.sym} 920 30 0 0 {name=l54 lab=CT}
+T {follower at the current density of MC1, so CT sits at NB} 840 60 0 0 0.18 0.18 {}
+T {and RC carries NB / RC} 840 80 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 920 250 0 0 {name=RC w=0.5e-6 l=560e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 920 220 0 0 {name=l55 lab=CT}
+C {lab_pin.sym} 920 280 0 0 {name=l56 lab=SC}
+T {1120 squares: the CTAT share, about 0.7 uA, drawn from PB} 860 310 0 0 0.18 0.18 {}
+T {so every copy of PB carries the flattened sum} 860 330 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 500 0 0 {name=MSC l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 880 500 0 1 {name=l57 lab=REF_ON}
+C {lab_pin.sym} 920 500 0 0 {name=l58 lab=VSS}
+C {lab_pin.sym} 920 470 0 0 {name=l59 lab=SC}
+C {lab_pin.sym} 920 530 0 0 {name=l60 lab=VSS}

@@ -41,7 +41,7 @@ C {lab_pin.sym} 280 -300 0 1 {name=l17 lab=NC}
 C {lab_pin.sym} 320 -300 0 0 {name=l18 lab=VSS}
 C {lab_pin.sym} 320 -330 0 0 {name=l19 lab=NC}
 C {lab_pin.sym} 320 -270 0 0 {name=l20 lab=NB}
-T {diode sets NC for both cascodes} 240 -240 0 0 0.18 0.18 {}
+T {diode sets NC for MC2, MCG and MCT} 240 -240 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -300 0 0 {name=MCG l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 -300 0 1 {name=l21 lab=NC}
 C {lab_pin.sym} 620 -300 0 0 {name=l22 lab=VSS}
@@ -90,12 +90,12 @@ C {lab_pin.sym} 880 0 0 1 {name=l51 lab=NC}
 C {lab_pin.sym} 920 0 0 0 {name=l52 lab=VSS}
 C {lab_pin.sym} 920 -30 0 0 {name=l53 lab=PB}
 C {lab_pin.sym} 920 30 0 0 {name=l54 lab=CT}
-T {follower at the current density of MC1, so CT sits at NB} 840 60 0 0 0.18 0.18 {}
-T {and RC carries NB / RC} 840 80 0 0 0.18 0.18 {}
+T {MCT runs near the current density of MC1, so CT sits near NB} 840 60 0 0 0.18 0.18 {}
+T {and RC carries about NB / RC} 840 80 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 920 250 0 0 {name=RC w=0.5e-6 l=560e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 920 220 0 0 {name=l55 lab=CT}
 C {lab_pin.sym} 920 280 0 0 {name=l56 lab=SC}
-T {1120 squares: the CTAT share, about 0.7 uA, drawn from PB} 860 310 0 0 0.18 0.18 {}
+T {1120 squares set the CTAT share, about 0.7 uA, drawn from PB} 860 310 0 0 0.18 0.18 {}
 T {so every copy of PB carries the flattened sum} 860 330 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 500 0 0 {name=MSC l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 880 500 0 1 {name=l57 lab=REF_ON}

@@ -5,7 +5,8 @@ annexbias reference loop-gain testbench
 * The loop is broken at the gate of MP2, which the Makefile brings out of a
 * copy of ab_ref as port PBX. The inductor closes the loop at DC only, so the
 * operating point is the running one, and a copy of MP2 whose drain follows NC
-* keeps the gate load on PB.
+* keeps the gate load on PB. The CTAT follower MCT takes its gate from NC,
+* so this one break opens both paths from PB back to PB.
 
 .include ../build/loop/ab_ref_open.spice
 

@@ -39,7 +39,8 @@ cwnc     NC  0 30f
 cwdum    DUM 0 30f
 
 .control
-save v(REF_ON) v(ZERO) v(BG) i(vib) i(vpref) i(vpstart)
+* N is the comparator's node, whose clamp must hold from each release.
+save v(REF_ON) v(ZERO) v(BG) v(xbgood.n) i(vib) i(vpref) i(vpstart)
 tran 10n 722u
 
 * block supply currents, running before the sleep and 30 us into it
@@ -55,14 +56,15 @@ print startup_awake_na startup_sleep_na ref_awake_ua ref_sleep_na
 
 * Rows are resampled every 10 ns, since time points closer than the printed
 * digits would repeat a time value.
-linearize v(REF_ON) v(ZERO) v(BG) i(vib)
+linearize v(REF_ON) v(ZERO) v(BG) v(xbgood.n) i(vib)
 let ref_on = v(REF_ON)
 let iref   = i(vib)
 let zero   = v(ZERO)
 let bg     = v(BG)
+let n      = v(xbgood.n)
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata startup.txt ref_on iref zero bg
+wrdata startup.txt ref_on iref zero bg n
 .endc
 .end

@@ -44,11 +44,12 @@ C {lab_pin.sym} 580 -300 0 1 {name=l21 lab=REFB}
 C {lab_pin.sym} 620 -300 0 0 {name=l22 lab=VSS}
 C {lab_pin.sym} 620 -330 0 0 {name=l23 lab=NB}
 C {lab_pin.sym} 620 -270 0 0 {name=l24 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MCS l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 0 0 1 {name=l25 lab=REFB}
-C {lab_pin.sym} 620 0 0 0 {name=l26 lab=VSS}
-C {lab_pin.sym} 620 -30 0 0 {name=l27 lab=SENSE}
-C {lab_pin.sym} 620 30 0 0 {name=l28 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MCS l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 580 0 0 1 {name=l25 lab=CLAMPB}
+C {lab_pin.sym} 620 0 0 0 {name=l26 lab=VDD}
+C {lab_pin.sym} 620 -30 0 0 {name=l27 lab=VDD}
+C {lab_pin.sym} 620 30 0 0 {name=l28 lab=SENSE}
+T {presets ZERO high in sleep, so the comparator's clamp holds from the release} 540 60 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -600 0 0 {name=MPU1 l=75u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 880 -600 0 1 {name=l29 lab=REFB}
 C {lab_pin.sym} 920 -600 0 0 {name=l30 lab=VDD}
@@ -81,8 +82,14 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -300 0 0 {name=MINJ l=10u w=0.15u ng=1 m=1 m
 C {lab_pin.sym} 1180 -300 0 1 {name=l49 lab=ZERO}
 C {lab_pin.sym} 1220 -300 0 0 {name=l50 lab=VSS}
 C {lab_pin.sym} 1220 -330 0 0 {name=l51 lab=PB}
-C {lab_pin.sym} 1220 -270 0 0 {name=l52 lab=VSS}
+C {lab_pin.sym} 1220 -270 0 0 {name=l52 lab=INJ}
 T {driven by ZERO, so ZERO is always high while it injects} 1140 -240 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MIG l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 0 0 1 {name=l69 lab=CLAMPB}
+C {lab_pin.sym} 1220 0 0 0 {name=l70 lab=VSS}
+C {lab_pin.sym} 1220 -30 0 0 {name=l71 lab=INJ}
+C {lab_pin.sym} 1220 30 0 0 {name=l72 lab=VSS}
+T {opens the injection in sleep, where ZERO is high and MCP holds PB} 1140 60 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=MB1P l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 0 0 1 {name=l53 lab=SENSE}
 C {lab_pin.sym} 1520 0 0 0 {name=l54 lab=VDD}

@@ -14,6 +14,27 @@ import waves
 BAND = 0.05
 
 
+def zero_rise(time, zero, node, event, end, threshold):
+    # ZERO's last rise before the fall that ends the release, or before the
+    # end if it stays high, and the comparator node's lowest level up to it.
+    # A dip of ZERO after the release therefore counts as a late rise.
+    t, flag = waves.segment(time, zero, event, end)
+    _, level = waves.segment(time, node, event, end)
+    high = flag > threshold
+    if not high.any():
+        return end - event, float(np.min(level))
+
+    rising, falling = waves.edges(t, flag, threshold)
+    last = end if high[-1] else falling[-1]
+    rises = [edge for edge in rising if edge < last]
+    rise = rises[-1] if rises else event
+    before = level[t < rise]
+    lowest = float(np.interp(rise, t, level))
+    if before.size:
+        lowest = min(lowest, float(np.min(before)))
+    return rise - event, lowest
+
+
 def measure(data, vdd, min_final=0.2e-6):
     time = data["time"]
     threshold = vdd / 2
@@ -30,9 +51,13 @@ def measure(data, vdd, min_final=0.2e-6):
     if not releases:
         raise waves.DataError("no rising edge of ref_on found")
 
-    times = []
+    times, zero_rises, n_lows = [], [], []
     started = 1
     for event, end in releases:
+        rise, n_low = zero_rise(time, data["zero"], data["n"], event, end, threshold)
+        zero_rises.append(rise)
+        n_lows.append(n_low)
+
         final = waves.final_value(time, data["iref"], event, end)
         if final < min_final:
             started = 0
@@ -49,6 +74,8 @@ def measure(data, vdd, min_final=0.2e-6):
         "t_worst_us":    max(times) * 1e6,
         "started":       started,
         "bg_while_zero": flag,
+        "t_zero_us":     max(zero_rises) * 1e6,
+        "n_min_v":       min(n_lows),
     }
 
 
@@ -59,7 +86,7 @@ def main():
     options = parser.parse_args()
 
     folder, vdd = waves.environment()
-    columns = ["ref_on", "iref", "zero", "bg"]
+    columns = ["ref_on", "iref", "zero", "bg", "n"]
     data = waves.read_wrdata(os.path.join(folder, "startup.txt"), columns)
     return measure(data, vdd, options.min_final)
 

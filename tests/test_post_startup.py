@@ -14,13 +14,16 @@ from conftest import (VDD, assert_fails, figures, pulse, run_post, timebase,
 IREF = 1e-6
 
 
-def startup_waves(releases, ref_on_edges, start_high=False, end=130e-6):
+def startup_waves(releases, ref_on_edges, start_high=False, end=130e-6, zeros=None):
     # releases give (delay, time constant, final current) for each rising
-    # edge of ref_on, with the data start standing for one when it is high
+    # edge of ref_on, with the data start standing for one when it is high.
+    # zeros give (rise, fall, lowest comparator node) after each release, and
+    # ZERO is preset high in sleep where none is given.
     time = timebase(end)
     ref_on = pulse(time, VDD, ref_on_edges, start_high=start_high)
     starts = ([0.0] if start_high else []) + ref_on_edges[int(start_high)::2]
     stops = ref_on_edges[int(not start_high)::2] + [end]
+    zeros = zeros or {start: (0.0, 0.5e-6, VDD) for start in starts}
 
     iref = np.zeros_like(time)
     for start, stop in zip(starts, stops):
@@ -30,12 +33,29 @@ def startup_waves(releases, ref_on_edges, start_high=False, end=130e-6):
         off = time > stop
         iref[off] = iref[time <= stop][-1] * np.exp(-(time[off] - stop) / 0.2e-6)
 
-    # bg sits at 30 mV while ZERO and REF_ON are both high, at 0.9 V while
-    # ZERO is high with REF_ON low, and at VDD once ZERO has fallen
-    zero = pulse(time, VDD, [10.5e-6], start_high=True)
-    bg = np.where(time < 9.6e-6, 0.9, 0.03)
-    bg[time >= 14e-6] = VDD
-    return {"time": time, "ref_on": ref_on, "iref": iref, "zero": zero, "bg": bg}
+    # ZERO is high in sleep unless a release starts it low, in which case it
+    # falls 1 us ahead of that release. The comparator
+    # node sags linearly to its lowest level while ZERO is low after a
+    # release, is clamped at VDD while ZERO is high and rests at 0.1 V once
+    # ZERO has fallen. bg sits at 30 mV while ZERO and REF_ON are both high,
+    # at 0.9 V while ZERO is high with REF_ON low, and at VDD once ZERO has
+    # fallen.
+    zero = np.full_like(time, VDD)
+    node = np.full_like(time, VDD)
+    for start, stop in zip(starts, stops):
+        rise, fall, lowest = zeros[start]
+        if rise > 0:
+            zero[(time >= start - 1e-6) & (time < start + rise)] = 0.0
+            sagging = (time >= start) & (time < start + rise)
+            node[sagging] = VDD - (VDD - lowest) * (time[sagging] - start) / rise
+        running = (time >= start + fall) & (time <= stop)
+        zero[running] = 0.0
+        node[running] = 0.1
+    awake = ref_on > VDD / 2
+    bg = np.where(awake, 0.03, 0.9)
+    bg[zero < VDD / 2] = VDD
+    return {"time": time, "ref_on": ref_on, "iref": iref, "zero": zero, "bg": bg,
+            "n": node}
 
 
 def startup_time(delay, tau):
@@ -91,10 +111,62 @@ def test_command_line(tmp_path):
         "t_worst_us": pytest.approx(50),
         "started": 0,
         "bg_while_zero": pytest.approx(0.03),
+        "t_zero_us": 0,
+        "n_min_v": pytest.approx(VDD),
     }
 
     result = run_post("post_startup.py", tmp_path, args=["--min-final", "0.1e-6"])
     assert figures(result.stdout)["started"] == 1
+
+
+# ------------------------------------------------------------------------------
+# ZERO after a release
+# ------------------------------------------------------------------------------
+
+# The rise is read halfway between the last low sample and the first high
+# one, 5 ns early, and the lowest node sample lies one 10 ns row before it.
+@pytest.mark.parametrize("zeros, rise, lowest", [
+    ({10e-6: (2.5e-6, 3e-6, 0.74), 80e-6: (1.2e-6, 1.7e-6, 0.95)}, 2.5, 0.74),
+    ({10e-6: (1.2e-6, 1.7e-6, 0.95), 80e-6: (2.5e-6, 3e-6, 0.74)}, 2.5, 0.74),
+    ({10e-6: (0.8e-6, 1.5e-6, 0.6), 80e-6: (2.2e-6, 3e-6, 0.9)}, 2.2, 0.6),
+])
+def test_zero_rise_worst_in_either_order(zeros, rise, lowest):
+    releases = {10e-6: (0.5e-6, 0.4e-6, IREF), 80e-6: (0.5e-6, 0.4e-6, IREF)}
+    data = startup_waves(releases, [10e-6, 60e-6, 80e-6], zeros=zeros)
+    result = post_startup.measure(data, VDD)
+    assert result["t_zero_us"] == pytest.approx(rise, abs=0.01)
+    assert result["n_min_v"] == pytest.approx(lowest, abs=5e-3)
+
+
+def test_preset_zero_rises_at_once():
+    result = post_startup.measure(plain_waves(), VDD)
+    assert result["t_zero_us"] == 0
+    assert result["n_min_v"] == pytest.approx(VDD)
+
+
+def test_dip_of_zero_counts_as_late_rise():
+    # ZERO is high at the release, drops from 0.305 to 0.905 us while the
+    # node sags to 0.8 V, and falls for good at 2 us
+    data = plain_waves()
+    time = data["time"]
+    dip = (time >= 80.305e-6) & (time < 80.905e-6)
+    data["zero"][dip] = 0.0
+    data["n"][dip] = 0.8
+    clamped = (time >= 80e-6) & (time < 82e-6) & ~dip
+    data["zero"][clamped] = VDD
+    data["n"][clamped] = VDD
+    result = post_startup.measure(data, VDD)
+    assert result["t_zero_us"] == pytest.approx(0.905, abs=2e-3)
+    assert result["n_min_v"] == pytest.approx(0.8)
+
+
+def test_zero_that_never_rises():
+    zeros = {10e-6: (0.0, 0.5e-6, VDD), 80e-6: (60e-6, 60e-6, 0.5)}
+    releases = {10e-6: (0.5e-6, 0.4e-6, IREF), 80e-6: (0.5e-6, 0.4e-6, IREF)}
+    data = startup_waves(releases, [10e-6, 60e-6, 80e-6], zeros=zeros)
+    result = post_startup.measure(data, VDD)
+    assert result["t_zero_us"] == pytest.approx(50)
+    assert result["n_min_v"] == pytest.approx(0.5 + 0.7 / 60 * 10, abs=5e-3)
 
 
 # ------------------------------------------------------------------------------
@@ -115,6 +187,22 @@ def test_missing_column_fails(tmp_path):
     del data["zero"]
     write_wrdata(tmp_path / "startup.txt", data)
     assert_fails(run_post("post_startup.py", tmp_path), "missing column zero")
+
+
+def test_missing_node_column_fails(tmp_path):
+    data = plain_waves()
+    del data["n"]
+    write_wrdata(tmp_path / "startup.txt", data)
+    assert_fails(run_post("post_startup.py", tmp_path), "missing column n")
+
+
+def test_garbled_node_level_fails(tmp_path):
+    data = plain_waves()
+    data["n"][500] = 1.234e-3
+    write_wrdata(tmp_path / "startup.txt", data)
+    text = (tmp_path / "startup.txt").read_text()
+    (tmp_path / "startup.txt").write_text(text.replace("1.23400000e-03", "1.234OO000e-03"))
+    assert_fails(run_post("post_startup.py", tmp_path), "not a number")
 
 
 def test_garbled_number_fails(tmp_path):

@@ -115,6 +115,7 @@ C {lab_pin.sym} -20 780 0 1 {name=l73 lab=DUM_ON}
 C {lab_pin.sym} 20 780 0 0 {name=l74 lab=VDD}
 C {lab_pin.sym} 20 750 0 0 {name=l75 lab=VDD}
 C {lab_pin.sym} 20 810 0 0 {name=l76 lab=GOB}
+T {DUM_ON only permits the output} -60 840 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 780 0 0 {name=MN6 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 780 0 1 {name=l77 lab=SEL}
 C {lab_pin.sym} 320 780 0 0 {name=l78 lab=VSS}
@@ -150,26 +151,17 @@ C {lab_pin.sym} 280 1040 0 1 {name=l101 lab=SD1}
 C {lab_pin.sym} 320 1040 0 0 {name=l102 lab=VDD}
 C {lab_pin.sym} 320 1010 0 0 {name=l103 lab=PD1}
 C {lab_pin.sym} 320 1070 0 0 {name=l104 lab=GDB}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1040 0 0 {name=MP12 l=0.25u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 580 1040 0 1 {name=l105 lab=DUM_ON}
-C {lab_pin.sym} 620 1040 0 0 {name=l106 lab=VDD}
-C {lab_pin.sym} 620 1010 0 0 {name=l107 lab=VDD}
-C {lab_pin.sym} 620 1070 0 0 {name=l108 lab=GDB}
+T {the dummy switch ignores DUM_ON, so every source drains into DUM while NG is up} 540 1100 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 1040 0 0 {name=MN10 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 880 1040 0 1 {name=l109 lab=SB}
 C {lab_pin.sym} 920 1040 0 0 {name=l110 lab=VSS}
 C {lab_pin.sym} 920 1010 0 0 {name=l111 lab=GDB}
-C {lab_pin.sym} 920 1070 0 0 {name=l112 lab=ND1}
+C {lab_pin.sym} 920 1070 0 0 {name=l112 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1040 0 0 {name=MN11 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 1040 0 1 {name=l113 lab=SD1}
 C {lab_pin.sym} 1220 1040 0 0 {name=l114 lab=VSS}
 C {lab_pin.sym} 1220 1010 0 0 {name=l115 lab=GDB}
-C {lab_pin.sym} 1220 1070 0 0 {name=l116 lab=ND1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1040 0 0 {name=MN12 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1480 1040 0 1 {name=l117 lab=DUM_ON}
-C {lab_pin.sym} 1520 1040 0 0 {name=l118 lab=VSS}
-C {lab_pin.sym} 1520 1010 0 0 {name=l119 lab=ND1}
-C {lab_pin.sym} 1520 1070 0 0 {name=l120 lab=VSS}
+C {lab_pin.sym} 1220 1070 0 0 {name=l116 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1300 0 0 {name=MP13 l=0.25u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 1300 0 1 {name=l121 lab=GDB}
 C {lab_pin.sym} 20 1300 0 0 {name=l122 lab=VDD}

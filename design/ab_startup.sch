@@ -71,13 +71,22 @@ C {lab_pin.sym} 1780 -600 0 1 {name=l41 lab=REFB}
 C {lab_pin.sym} 1820 -600 0 0 {name=l42 lab=VDD}
 C {lab_pin.sym} 1820 -630 0 0 {name=l43 lab=PU3}
 C {lab_pin.sym} 1820 -570 0 0 {name=l44 lab=SENSE}
-T {keeps the pull-up's channel charge off SENSE at wake} 1740 -540 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -300 0 0 {name=MSN l=2u w=0.625u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 880 -300 0 1 {name=l45 lab=NB}
 C {lab_pin.sym} 920 -300 0 0 {name=l46 lab=VSS}
 C {lab_pin.sym} 920 -330 0 0 {name=l47 lab=SENSE}
-C {lab_pin.sym} 920 -270 0 0 {name=l48 lab=VSS}
+C {lab_pin.sym} 920 -270 0 0 {name=l48 lab=SN}
 T {M1 / 8 outruns the pull-up once the reference runs} 840 -240 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=CS model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 900 -30 0 0 {name=l73 lab=SENSE}
+C {lab_pin.sym} 900 30 0 0 {name=l74 lab=VDD}
+T {150 fF hold SENSE up while the pull-up's channel draws its charge at wake} 840 60 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 300 0 0 {name=MSE l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 880 300 0 1 {name=l75 lab=CLAMPB}
+C {lab_pin.sym} 920 300 0 0 {name=l76 lab=VSS}
+C {lab_pin.sym} 920 270 0 0 {name=l77 lab=SN}
+C {lab_pin.sym} 920 330 0 0 {name=l78 lab=VSS}
+T {stops MSN leaking from the preset SENSE in sleep} 840 360 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -300 0 0 {name=MINJ l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 -300 0 1 {name=l49 lab=ZERO}
 C {lab_pin.sym} 1220 -300 0 0 {name=l50 lab=VSS}

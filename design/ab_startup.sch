@@ -44,11 +44,12 @@ C {lab_pin.sym} 580 -300 0 1 {name=l21 lab=REFB}
 C {lab_pin.sym} 620 -300 0 0 {name=l22 lab=VSS}
 C {lab_pin.sym} 620 -330 0 0 {name=l23 lab=NB}
 C {lab_pin.sym} 620 -270 0 0 {name=l24 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MCS l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 0 0 1 {name=l25 lab=REFB}
-C {lab_pin.sym} 620 0 0 0 {name=l26 lab=VSS}
-C {lab_pin.sym} 620 -30 0 0 {name=l27 lab=SENSE}
-C {lab_pin.sym} 620 30 0 0 {name=l28 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MCS l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 580 0 0 1 {name=l25 lab=CLAMPB}
+C {lab_pin.sym} 620 0 0 0 {name=l26 lab=VDD}
+C {lab_pin.sym} 620 -30 0 0 {name=l27 lab=VDD}
+C {lab_pin.sym} 620 30 0 0 {name=l28 lab=SENSE}
+T {presets ZERO high in sleep, so the comparator's clamp holds from the release} 540 60 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -600 0 0 {name=MPU1 l=75u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 880 -600 0 1 {name=l29 lab=REFB}
 C {lab_pin.sym} 920 -600 0 0 {name=l30 lab=VDD}
@@ -70,19 +71,34 @@ C {lab_pin.sym} 1780 -600 0 1 {name=l41 lab=REFB}
 C {lab_pin.sym} 1820 -600 0 0 {name=l42 lab=VDD}
 C {lab_pin.sym} 1820 -630 0 0 {name=l43 lab=PU3}
 C {lab_pin.sym} 1820 -570 0 0 {name=l44 lab=SENSE}
-T {keeps the pull-up's channel charge off SENSE at wake} 1740 -540 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -300 0 0 {name=MSN l=2u w=0.625u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 880 -300 0 1 {name=l45 lab=NB}
 C {lab_pin.sym} 920 -300 0 0 {name=l46 lab=VSS}
 C {lab_pin.sym} 920 -330 0 0 {name=l47 lab=SENSE}
-C {lab_pin.sym} 920 -270 0 0 {name=l48 lab=VSS}
+C {lab_pin.sym} 920 -270 0 0 {name=l48 lab=SN}
 T {M1 / 8 outruns the pull-up once the reference runs} 840 -240 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=CS model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 900 -30 0 0 {name=l73 lab=SENSE}
+C {lab_pin.sym} 900 30 0 0 {name=l74 lab=VDD}
+T {150 fF hold SENSE up while the pull-up's channel draws its charge at wake} 840 60 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 300 0 0 {name=MSE l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 880 300 0 1 {name=l75 lab=CLAMPB}
+C {lab_pin.sym} 920 300 0 0 {name=l76 lab=VSS}
+C {lab_pin.sym} 920 270 0 0 {name=l77 lab=SN}
+C {lab_pin.sym} 920 330 0 0 {name=l78 lab=VSS}
+T {stops MSN leaking from the preset SENSE in sleep} 840 360 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -300 0 0 {name=MINJ l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 -300 0 1 {name=l49 lab=ZERO}
 C {lab_pin.sym} 1220 -300 0 0 {name=l50 lab=VSS}
 C {lab_pin.sym} 1220 -330 0 0 {name=l51 lab=PB}
-C {lab_pin.sym} 1220 -270 0 0 {name=l52 lab=VSS}
+C {lab_pin.sym} 1220 -270 0 0 {name=l52 lab=INJ}
 T {driven by ZERO, so ZERO is always high while it injects} 1140 -240 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MIG l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 0 0 1 {name=l69 lab=CLAMPB}
+C {lab_pin.sym} 1220 0 0 0 {name=l70 lab=VSS}
+C {lab_pin.sym} 1220 -30 0 0 {name=l71 lab=INJ}
+C {lab_pin.sym} 1220 30 0 0 {name=l72 lab=VSS}
+T {opens the injection in sleep, where ZERO is high and MCP holds PB} 1140 60 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=MB1P l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 0 0 1 {name=l53 lab=SENSE}
 C {lab_pin.sym} 1520 0 0 0 {name=l54 lab=VDD}

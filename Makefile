@@ -15,9 +15,10 @@ all: schematics seq model
 
 schematics: $(NETLISTS)
 
+# The kit's rc file reads PDK, which may name another kit in the environment.
 $(BUILD)/xschem/%.spice: design/%.sch design/%.sym
 	@mkdir -p $(@D) $(HOME)/.xschem
-	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory' \
+	PDK=ihp-sg13g2 xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory' \
 	    -o $(@D) -N $(@F) $<
 	@test -s $@
 

@@ -130,3 +130,52 @@ typical, twice the 1.48 pF that the line takes from 0 V to its level, so an
 AC measurement would make the model's line twice too slow on a wake-up. The
 model takes the large-signal value from a charge measurement (NG ramped up
 and down) made in the same run.
+
+10 Flattening the reference
+===========================
+
+The enable settled in 0.93 us at slow because the PTAT reference gave only
+0.76 uA there. A CTAT current was first planned as a resistor from NB to
+VSS in the diode branch. Worked through the loop, that resistor takes current
+from M1 and not from M2, and as NB falls with temperature the loop makes the
+current more PTAT, not less. The CTAT branch is now a follower (MCT) matched
+to the diode-side cascode MC1, whose gate is the cascode node and whose
+source drives an rppd resistor of 1120 squares. It carries about NB / RC and
+draws it from the PMOS diode, so PB, IB and IBG carry the sum of about
+0.4 uA PTAT and 0.7 uA CTAT at typical. R1 grew to 840 squares. The output
+now spans 1.07 to 1.25 uA over every corner and temperature, and the drift
+at typical is 0.11 %/C. The first sizing left the reference's own spread at
+1.5% sigma at slow, set by the offset between MCT and MC1. Doubling the
+lengths of the reference's core at the same W/L brought it to 0.9%.
+
+11 NC generator tracking
+========================
+
+NC must rise at slow and fall at fast to follow the source's and cascode's
+saturation voltages. The old self-cascode moved NC the wrong way (0.48 V at
+slow and 0.50 V at fast). A replica diode on an rppd drop alone swung NC by
+0.21 V between slow and fast, more than the 0.18 V needed, so slow sat high
+and fast low. The generator is now a cascode replica, a device in triode and
+an rppd drop of 1030 squares in series, which gives 0.561, 0.473 and 0.375 V
+at slow, typical and fast.
+
+12 SENSE dip at wake
+====================
+
+With SENSE preset high in sleep, the pull-up chain of 225 um of thin-oxide
+channel drew its own charge through MPS when it turned on at release. SENSE
+fell to 0 V at fast and ZERO dropped for about 2 us, the case the preset was
+meant to remove. A 150 fF MIM capacitor from SENSE to VDD now holds it above
+0.83 V at every corner with no reference. Leaving the chain on in sleep also
+removed the dip, but its gate current added about 9.5 nA at fast.
+
+13 Leakage of the preset and of the closed dummy switch
+=======================================================
+
+With SENSE held at VDD in sleep, the sense device MSN leaked 5.6 nA at fast
+through its full drain voltage. A series enable (MSE) now cuts it. Closing
+the dummy switch whenever a cell is not steering to its output let the dummy
+diode feed the off-state leakage of the four sources in sleep, and the
+analog macro drew 51 nA at fast. A PMOS header on the dummy diode, opened by
+REF_ON, cuts that path, and the analog macro now draws 32.7 nA at fast with
+the cosimulated sequencer.

@@ -15,7 +15,9 @@ start-up at the worst corner, the sequencer's sequences, the CPU time of the
 longest run) and reported only faults that could be shown. Severity is high
 where the fault would fail a locked row or stop the macro working, medium
 where it would leave a row without margin, and low otherwise. A second reading
-of the plan added case R2.1. No limit was eased for any finding.
+of the plan added case R2.1. The switched sequencer supply and the core layout
+were reviewed in a second round (DR11 to DR16), and the first cut's netlists
+and waveforms in a third (C1 to C6). No limit was eased for any finding.
 
 2 Findings
 ==========
@@ -40,7 +42,7 @@ marked pending is named in signoff/pending until it exists.
      - Node N low means good, three inversions to BG. N is clamped high while
        REF_ON is low or ZERO is high.
      - func prints flags_asleep and bg_early (BG low in sleep and while NG is
-       under 90% of its level). startup prints bg_while_zero. The planted
+       under 80% of its level). startup prints bg_while_zero. The planted
        fault no_startup_injection must fail the startup row.
    * - DR2
      - Enable bench judged against the final value of the whole run, which
@@ -69,13 +71,13 @@ marked pending is named in signoff/pending until it exists.
      - Eight flip-flops clocked in reset at fast and 85 C draw 150 to 200 nA
        in sleep.
      - high
-     - The kit's latch-based clock gate stops CLK while SLEEP is high.
-     - Clock gate in rtl/annexbias_seq.sv, checked by seqbench (no gated
-       clock pulse in sleep). The sleep bench holds the synthesised sequencer
-       as kit-cell transistors with CLK running. It shows the fix is not
-       enough: the flip-flops leak about 316 nA in reset at fast, so the
-       sleep row is open until the sequencer's supply is switched off in
-       sleep.
+     - First a clock gate. It was not enough, because the flip-flops leak
+       about 316 nA in reset at fast with the clock stopped. The sequencer's
+       supply is now switched off in sleep by ab_power, and the clock gate
+       was removed, since the unpowered domain needs none and it was always
+       open while awake.
+     - sleep at every corner, entered from RUN with CLK running and the
+       synthesised sequencer on VSEQ behind the header.
    * - DR6
      - VDD ramp with SLEEP low leaves the flip-flops in any state, RUN
        included.
@@ -119,3 +121,46 @@ marked pending is named in signoff/pending until it exists.
        timer in each cell.
      - enable raises all four enables together after 40 us off and reports
        the worst settling of that event and of EN3 alone in t_settle_us.
+   * - DR11
+     - VDD ramps in 1 us with SLEEP low. VSEQ trails VDD by 15 to 30 mV, so
+       the ratio detector never holds the reset and the flip-flops may start
+       in RUN.
+     - high
+     - No power-on reset is claimed. SLEEP must be high while VDD ramps.
+     - Every transient bench ramps VDD with SLEEP high. The datasheet's
+       integration rules state it.
+   * - DR12
+     - VSEQ decays slowly through the cells' leakage after SLEEP and sits
+       near mid-supply, where a CMOS detector conducts about 0.2 uA.
+     - high
+     - An NMOS clamp holds VSEQ at VSS in sleep, and SLEEP cuts the
+       detector's path to VSS.
+     - sleep at every corner, entered from RUN, averaged 50 to 60 us after
+       the entry. It prints vseq_sleep_mv.
+   * - DR13
+     - A gate-level func of 240 us would take about 45 minutes a corner.
+     - high
+     - func, wake and enable keep the d_cosim sequencer behind the
+       transistor-level ab_power. The sleep bench reaches RUN through the
+       gate-level sequencer's own power-up.
+     - sleep's post script fails the run unless BGOOD rose, RUN preceded
+       every output and the four outputs agree within 2% before the entry.
+       The README gives the CI wall time.
+   * - DR14
+     - About a dozen always-on kit cells would leak some 30 nA at fast.
+     - low
+     - ab_power's gates are drawn by hand with small, long-enough devices.
+     - sleep at fast, and the block bench power at every corner.
+   * - DR15
+     - A shared slew assist splits when several channels are enabled
+       together.
+     - low
+     - Any assist has its own source and timer in each cell.
+     - enable raises all four channels together.
+   * - DR16
+     - A core bench fed with a fixed 1 uA reads about 0.70 us at slow where
+       the macro reads 0.93 us.
+     - medium
+     - The core bench feeds the input device with the corner's own
+       reference current.
+     - core at slow, pending with the drawn core.

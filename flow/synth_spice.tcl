@@ -39,6 +39,10 @@ close $stubs
 
 # ---- top with power ports ----------------------------------------------------
 
+# One clock buffer stands for the routed design's clock tree, so CLK sees one
+# gate input. Ten bare flip-flop clock pins behind 1 kOhm stopped the
+# transient with a time step too small at fast.
+
 set wrapper [open $folder/$top.v w]
 puts $wrapper "module $top (
     inout  VDD,
@@ -50,9 +54,16 @@ puts $wrapper "module $top (
     output RUN,
     output DUM_ON
 );
+    wire clock;
+
+    sg13g2_buf_4 clock_buffer (
+        .A (CLK),
+        .X (clock)
+    );
+
     annexbias_seq sequencer (
         .SLEEP_INT (SLEEP_INT),
-        .CLK       (CLK),
+        .CLK       (clock),
         .BG        (BG),
         .DUM_ON    (DUM_ON),
         .RUN       (RUN),

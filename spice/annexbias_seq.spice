@@ -26,6 +26,6 @@ Aout [bgood_d run_d dum_on_d] [%vd(BGOOD VSS) %vd(RUN VSS) %vd(DUM_ON VSS)] seq_
 * ---- supply ------------------------------------------------------------------
 * The bridges draw nothing from VSEQ, so the cells' own supply capacitance
 * stands in for them on the header.
-cseq VSEQ VSS {cseq_cells}
+cseq VSEQ VSS 0.27p
 
 .ends annexbias_seq

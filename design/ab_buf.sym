@@ -1,27 +1,0 @@
-v {xschem version=3.4.5 file_version=1.2}
-K {type=subcircuit
-format="@name @pinlist @symname"
-template="name=x1"
-}
-G {}
-V {}
-S {}
-E {}
-L 4 -60 -50 60 -50 {}
-L 4 -60 50 60 50 {}
-L 4 -60 -50 -60 50 {}
-L 4 60 -50 60 50 {}
-T {@symname} -40 -75 0 0 0.25 0.25 {}
-T {@name} -40 55 0 0 0.2 0.2 {}
-L 7 -80 -30 -60 -30 {}
-B 5 -82.5 -32.5 -77.5 -27.5 {name=VDD dir=inout}
-T {VDD} -55 -36 0 0 0.15 0.15 {}
-L 7 -80 -10 -60 -10 {}
-B 5 -82.5 -12.5 -77.5 -7.5 {name=VSS dir=inout}
-T {VSS} -55 -16 0 0 0.15 0.15 {}
-L 7 -80 10 -60 10 {}
-B 5 -82.5 7.5 -77.5 12.5 {name=A dir=in}
-T {A} -55 4 0 0 0.15 0.15 {}
-L 7 -80 30 -60 30 {}
-B 5 -82.5 27.5 -77.5 32.5 {name=Y dir=out}
-T {Y} -55 24 0 0 0.15 0.15 {}

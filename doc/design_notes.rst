@@ -179,3 +179,32 @@ diode feed the off-state leakage of the four sources in sleep, and the
 analog macro drew 51 nA at fast. A PMOS header on the dummy diode, opened by
 REF_ON, cuts that path, and the analog macro now draws 32.7 nA at fast with
 the cosimulated sequencer.
+
+14 Saturation margin at 0.4 V
+=============================
+
+The review asked for 50 mV of Vds - Vdsat on every source and cascode with
+the outputs at 0.4 V, at every corner. Re-biasing NC can only share the
+voltage left under 0.4 V between the source and its cascode. With the
+4 um by 15 um source and the 4 um by 2 um cascode, the best balanced margins
+are about +54 mV at slow, +18 mV at typical and -31 mV at fast, because the
+two saturation voltages add up to about 0.29, 0.36 and 0.45 V there (the
+output current and the temperature are highest at fast). The present NC
+gives +55 / +47 mV (source / cascode) at slow, +18 / +19 mV at typical and
+-28 / -34 mV at fast (compliance bench). More margin needs a lower source
+saturation voltage, which at the same area means a wider, shorter source
+and a higher gm/I, and the mismatch row (0.5 to 0.6% sigma now, 1% limit)
+would lose most of its margin. The compliance row itself holds at every
+corner (0.06% at slow, 0.23% at typical, 0.96% at fast, limit 3%), and at
+the channel's own working level (about 0.7 V) every device has ample margin.
+The sizes stay until the drawn core is simulated after extraction.
+
+15 Threshold of the live-reference check
+========================================
+
+func judges the reference alive while NB stays above a threshold from 10 us
+after each wake. The first cut used 0.15 V, 26 mV under a healthy NB at
+fast. With the flattened reference the healthy NB at fast and 85 C is
+0.150 V, and the check failed on a working macro. A run with the start-up's
+injection removed held the reference at zero at fast, where NB sat at
+14 mV. The threshold is now 0.08 V, about halfway between the two.

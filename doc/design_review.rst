@@ -164,3 +164,67 @@ marked pending is named in signoff/pending until it exists.
      - The core bench feeds the input device with the corner's own
        reference current.
      - core at slow, pending with the drawn core.
+   * - C1
+     - Enable at slow settles in 0.928 us. The reference's own mismatch
+       spreads the current by 2.8% sigma at -20 C, and a 3-sigma part misses
+       1 us before any extracted wiring.
+     - high
+     - A CTAT branch in the reference (a follower on the cascode node into
+       rppd) flattens the slope, so the cold current rises to about 1.2 uA.
+       Longer reference devices cut its own spread to 0.9% sigma at slow.
+     - enable at slow, and make enable-samples (30 fixed-seed samples of
+       enable at slow, outside CI).
+   * - C2
+     - SENSE is held low in sleep, so ZERO rises 2.1 to 3.0 us after REF_ON.
+       Meanwhile the clamp on N is off with both comparator currents at
+       zero, and N falls to 0.74 V at ss, 1.08 V and 85 C.
+     - high
+     - SENSE is preset high in sleep, held by a MIM capacitor at release,
+       and the injection is enabled by the released REF_ON, so ZERO is high
+       and the clamp on at every release.
+     - startup prints t_zero_us (ZERO's last rise after each release) and
+       n_min_v (N's lowest level before ZERO falls) at every corner, and
+       make crossed runs it at ss, 1.08 V and 85 C.
+   * - C3
+     - BGOOD falls 2 to 3 clock cycles after BG is lost and stays high while
+       a newly enabled output settles.
+     - medium
+     - BGOOD leaves through a three-input isolation gate in ab_power that
+       takes BG, so it falls with BG. The pin table states that an output
+       enabled while BGOOD is high settles within the enable time.
+     - func checks that BGOOD falls within 0.2 us of SLEEP, on the long sleep
+       and on a 300 ns SLEEP pulse in RUN. The block bench power forces BG
+       low in RUN and prints t_bgood_fall_ns. seqbench covers the reset from
+       SLEEP_INT.
+   * - C4
+     - While DUM_ON is low both switches are open, the source drains
+       collapse, and at DUM_ON NG jumps by 10.5 to 19.7% and VDD sees 76 to
+       216 uA.
+     - medium
+     - The dummy switch of each cell is closed whenever the cell does not
+       steer to its output, so every source has a drain from the first
+       microampere. DUM_ON only permits the output. A header on the dummy
+       diode opens in sleep.
+     - func prints ng_step_pct, NG's largest move in the 0.5 us after each
+       DUM_ON and RUN edge while awake.
+   * - C5
+     - NC does not track the source's saturation voltage. The input cascode
+       sits at the triode edge at typical and in triode at fast.
+     - medium
+     - The NC generator is a cascode replica, a triode device and an rppd
+       drop in series, so NC rises at slow and falls at fast. The 50 mV goal
+       holds at slow only, because the 4 um by 15 um source and the 4 um by
+       2 um cascode need more than 0.3 V of saturation voltage at typical
+       and fast (design note 14).
+     - compliance prints source_margin and cascode_margin (the smallest
+       Vds - Vdsat over the input pair and the four cells at 0.4 V) at every
+       corner.
+   * - C6
+     - func's NB threshold sat 26 mV under a healthy NB at fast, this table
+       named the bias-good check at 90% where the code uses 80%, and the
+       README and datasheet quoted two commits.
+     - low
+     - The NB threshold is set from the dead and healthy levels of the
+       design (design note 15). The table says 80%. Every figure in the
+       README and datasheet comes from one CI run.
+     - func at every corner. The README names the run behind its figures.

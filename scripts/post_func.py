@@ -22,7 +22,10 @@ WAKE_BAND = 0.02
 ENABLED_SHARE = 0.95             # an enabled output reaches this share of its level
 TOTAL_SPREAD = 0.02 * NOMINAL    # source current seen from VDD and the outputs
 DIVISION_BAND = 0.05
-NB_ALIVE = 0.15                  # volts on the reference's NMOS gate while awake
+# Volts on the reference's NMOS gate while awake. A reference held at zero
+# sits at 14 mV at fast and 85 C, and the lowest healthy level is 150 mV
+# there, so the threshold is set about halfway.
+NB_ALIVE = 0.08
 REFERENCE_START = 10e-6
 # BG stays low while NG is below this share of its final voltage. The flag
 # follows the present reference, which at fast and 85 C is still about 15%

@@ -17,9 +17,9 @@ xpower  VDD VSS SLEEP BG SEQ_DUM_ON SEQ_RUN SEQ_BGOOD
 xseq    VSEQ VSS SLEEP_INT CLK BG
 +       SEQ_BGOOD SEQ_RUN SEQ_DUM_ON                annexbias_seq_gates
 
-* input wire loads; a bare 1 kOhm into the kit cells' clock pins stopped the
-* transient with a time step too small as their reset was released
-cwclk   CLK   VSS 10f
+* input wire loads, the clock's a routed wire of about 0.5 mm; with 10 fF
+* the gate-level transient stopped with a time step too small on CLK
+cwclk   CLK   VSS 100f
 cwsleep SLEEP VSS 10f
 
 .ends annexbias_gates

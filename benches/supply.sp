@@ -9,6 +9,11 @@ annexbias supply testbench
 .include ../spice/annexbias_gates.spice
 .include channel_load.spice
 
+* The kit cells on the switched supply stopped the transient with a time step
+* too small as their reset was released. Absolute tolerances of 10 pA and
+* 10 uV let it pass and leave the averaged currents within 0.1%.
+.options abstol=1e-11 vntol=1e-5
+
 * ---- supplies ----------------------------------------------------------------
 * VDD ramps up in 1 us with SLEEP high, as the macro requires, so the run
 * starts from a defined power-up instead of an operating point. The channels'

@@ -51,9 +51,18 @@ C {lab_pin.sym} -20 260 0 1 {name=l25 lab=REFB}
 C {lab_pin.sym} 20 260 0 0 {name=l26 lab=VSS}
 C {lab_pin.sym} 20 230 0 0 {name=l27 lab=NC}
 C {lab_pin.sym} 20 290 0 0 {name=l28 lab=VSS}
-C {sg13g2_pr/rppd.sym} 620 510 0 0 {name=RN w=0.5e-6 l=515e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 620 480 0 0 {name=l29 lab=NR}
-C {lab_pin.sym} 620 540 0 0 {name=l30 lab=VSS}
+C {sg13g2_pr/rppd.sym} 620 510 0 0 {name=RNA w=0.5e-6 l=128.75e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 620 480 0 0 {name=lrn0a lab=NR}
+C {lab_pin.sym} 620 540 0 0 {name=lrn0b lab=RN_TAP1}
+C {sg13g2_pr/rppd.sym} 700 510 0 0 {name=RNB w=0.5e-6 l=128.75e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 700 480 0 0 {name=lrn1a lab=RN_TAP1}
+C {lab_pin.sym} 700 540 0 0 {name=lrn1b lab=RN_TAP2}
+C {sg13g2_pr/rppd.sym} 780 510 0 0 {name=RNC w=0.5e-6 l=128.75e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 780 480 0 0 {name=lrn2a lab=RN_TAP2}
+C {lab_pin.sym} 780 540 0 0 {name=lrn2b lab=RN_TAP3}
+C {sg13g2_pr/rppd.sym} 860 510 0 0 {name=RND w=0.5e-6 l=128.75e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 860 480 0 0 {name=lrn3a lab=RN_TAP3}
+C {lab_pin.sym} 860 540 0 0 {name=lrn3b lab=VSS}
 T {The drop on RN follows the reference's rppd, so it rises at slow} 560 570 0 0 0.18 0.18 {}
 T {and falls at fast as the saturation voltages need. MB in triode} 560 590 0 0 0.18 0.18 {}
 T {trims the swing so the source and cascode margins balance.} 560 610 0 0 0.18 0.18 {}

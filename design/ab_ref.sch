@@ -64,10 +64,16 @@ C {lab_pin.sym} 620 0 0 0 {name=l34 lab=VSS}
 C {lab_pin.sym} 620 -30 0 0 {name=l35 lab=DG}
 C {lab_pin.sym} 620 30 0 0 {name=l36 lab=SG}
 T {MG, MCG and MSG are quarter copies of M1, MC1 and MS1} 540 60 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 20 250 0 0 {name=R1 w=0.5e-6 l=420e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 20 220 0 0 {name=l37 lab=R2}
-C {lab_pin.sym} 20 280 0 0 {name=l38 lab=S2}
-T {840 squares set the PTAT share, about 0.4 uA} -40 310 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 20 250 0 0 {name=R1A w=0.5e-6 l=140e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 20 220 0 0 {name=lr10a lab=R2}
+C {lab_pin.sym} 20 280 0 0 {name=lr10b lab=R1_TAP1}
+C {sg13g2_pr/rppd.sym} 100 250 0 0 {name=R1B w=0.5e-6 l=140e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 220 0 0 {name=lr11a lab=R1_TAP1}
+C {lab_pin.sym} 100 280 0 0 {name=lr11b lab=R1_TAP2}
+C {sg13g2_pr/rppd.sym} 180 250 0 0 {name=R1C w=0.5e-6 l=140e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 180 220 0 0 {name=lr12a lab=R1_TAP2}
+C {lab_pin.sym} 180 280 0 0 {name=lr12b lab=S2}
+T {840 squares set the PTAT share, about 0.4 uA, in three 140 um segments because one long device stopped gate-level transients} -40 310 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=MS2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 500 0 1 {name=l39 lab=REF_ON}
 C {lab_pin.sym} 20 500 0 0 {name=l40 lab=VSS}
@@ -92,10 +98,19 @@ C {lab_pin.sym} 920 -30 0 0 {name=l53 lab=PB}
 C {lab_pin.sym} 920 30 0 0 {name=l54 lab=CT}
 T {MCT runs near the current density of MC1, so CT sits near NB} 840 60 0 0 0.18 0.18 {}
 T {and RC carries about NB / RC} 840 80 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 920 250 0 0 {name=RC w=0.5e-6 l=560e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 920 220 0 0 {name=l55 lab=CT}
-C {lab_pin.sym} 920 280 0 0 {name=l56 lab=SC}
-T {1120 squares set the CTAT share, about 0.7 uA, drawn from PB} 860 310 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 920 250 0 0 {name=RCA w=0.5e-6 l=140e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 920 220 0 0 {name=lrc0a lab=CT}
+C {lab_pin.sym} 920 280 0 0 {name=lrc0b lab=RC_TAP1}
+C {sg13g2_pr/rppd.sym} 1000 250 0 0 {name=RCB w=0.5e-6 l=140e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 220 0 0 {name=lrc1a lab=RC_TAP1}
+C {lab_pin.sym} 1000 280 0 0 {name=lrc1b lab=RC_TAP2}
+C {sg13g2_pr/rppd.sym} 1080 250 0 0 {name=RCC w=0.5e-6 l=140e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1080 220 0 0 {name=lrc2a lab=RC_TAP2}
+C {lab_pin.sym} 1080 280 0 0 {name=lrc2b lab=RC_TAP3}
+C {sg13g2_pr/rppd.sym} 1160 250 0 0 {name=RCD w=0.5e-6 l=140e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1160 220 0 0 {name=lrc3a lab=RC_TAP3}
+C {lab_pin.sym} 1160 280 0 0 {name=lrc3b lab=SC}
+T {1120 squares in four segments set the CTAT share, about 0.7 uA, drawn from PB} 860 310 0 0 0.18 0.18 {}
 T {so every copy of PB carries the flattened sum} 860 330 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 500 0 0 {name=MSC l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 880 500 0 1 {name=l57 lab=REF_ON}

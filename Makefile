@@ -129,12 +129,15 @@ model-duty: model seq $(NETLISTS)
 # a row still ends with its table, so the misses can be recorded.
 SWEEP_JOBS ?= 6
 
-.PHONY: crossed mismatch-corners enable-samples
+.PHONY: crossed mismatch-corners enable-samples power
 
 crossed: all
-	signoff sim sweeps/crossed.toml loop startup compliance iout enable wake power -j $(SWEEP_JOBS) \
+	signoff sim sweeps/crossed.toml loop startup compliance iout enable wake -j $(SWEEP_JOBS) \
 	    --corner ss_hot_low,ss_hot_high,ff_cold_low,ff_hot_low,ss_rppd_low,ff_rppd_high \
 	    --out $(BUILD)/sweeps/crossed
+
+power: all
+	signoff sim sweeps/crossed.toml power -j 3 --corner tt,slow,fast --out $(BUILD)/sweeps/power
 
 mismatch-corners: all
 	signoff sim signoff/annexbias.toml mismatch -j $(SWEEP_JOBS) --corner slow,fast --samples 30 \

@@ -9,10 +9,9 @@ annexbias sleep testbench
 .include ../spice/annexbias_gates.spice
 .include channel_load.spice
 
-* The kit cells on the switched supply stopped the transient with a time step
-* too small as their reset was released. Absolute tolerances of 10 pA and
-* 10 uV let it pass and leave the averaged currents within 0.1%.
-.options abstol=1e-11 vntol=1e-5
+* A truncation tolerance of 1 instead of 7 keeps the steps short where the
+* kit cells switch, for the reason given with the inputs below.
+.options trtol=1
 
 * ---- supplies ----------------------------------------------------------------
 * VDD ramps up in 1 us with SLEEP high, as the macro requires. The channels'
@@ -21,10 +20,29 @@ vdd  VDD 0 pwl(0 0 1u {vdd})
 vch  VCH 0 {vch}
 
 * ---- inputs through 1 kOhm ---------------------------------------------------
-* SLEEP falls at 2.51 us, just after a rising CLK edge, and rises again at
-* 30.3 us from RUN. The sleep current is the mean from 80.3 to 90.3 us.
-vclk   CLKS   0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
-vsleep SLEEPS 0 pwl(0 0 1u {vdd} 2.51u {vdd} 2.512u 0 30.3u 0 30.302u {vdd})
+* Each edge is a 2 ns ramp written with a corner every 0.5 ns and flat corners
+* up to 8 ns after it, and two pacers put a breakpoint every nanosecond over
+* the wake of the switched supply and over the entry into sleep. The kit
+* cells' PSP models have no voltage limiting, and a long step across an edge
+* made the Newton iteration diverge and stop the run with a time step too
+* small. CLK rises at 0.5 us and falls at 1.0 us, repeated every 1 us.
+vclk   CLKS   0 pwl(
++ 0n 0 500n 0 500.5n {0.25*vdd} 501n {0.5*vdd} 501.5n {0.75*vdd}
++ 502n {vdd} 502.5n {vdd} 503n {vdd} 504n {vdd} 506n {vdd} 510n {vdd}
++ 1000n {vdd} 1000.5n {0.75*vdd} 1001n {0.5*vdd}
++ 1001.5n {0.25*vdd} 1002n 0 1002.5n 0 1003n 0 1004n 0 1006n 0 1010n 0 1500n 0
++ ) r=500n
+vsleep SLEEPS 0 pwl(
++ 0n 0 1000n {vdd} 2510n {vdd} 2510.5n {0.75*vdd} 2511n {0.5*vdd}
++ 2511.5n {0.25*vdd} 2512n 0 2512.5n 0 2513n 0 2514n 0 2516n 0 2520n 0
++ 30300n 0 30300.5n {0.25*vdd} 30301n {0.5*vdd} 30301.5n {0.75*vdd}
++ 30302n {vdd} 30302.5n {vdd} 30303n {vdd} 30304n {vdd} 30306n {vdd}
++ 30310n {vdd}
++ )
+vpacew PACEW  0 pulse(0 1 2.5u 0.5n 0.5n 0 1n 800)
+rpacew PACEW  0 1meg
+vpacee PACEE  0 pulse(0 1 30.3u 0.5n 0.5n 0 1n 500)
+rpacee PACEE  0 1meg
 ven    ENS    0 {vdd}
 rclk   CLKS   CLK   1k
 rsleep SLEEPS SLEEP 1k

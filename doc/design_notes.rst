@@ -208,3 +208,32 @@ fast. With the flattened reference the healthy NB at fast and 85 C is
 0.150 V, and the check failed on a working macro. A run with the start-up's
 injection removed held the reference at zero at fast, where NB sat at
 14 mV. The threshold is now 0.08 V, about halfway between the two.
+
+16 Switched sequencer supply
+============================
+
+The header, the clamp and the capacitor on VSEQ are thick-oxide devices. A
+thin-oxide header leaks 0.3 to 4 nA per um of width at ff and 85 C against
+about 0.014 nA for the thick-oxide one, and a thin-oxide MOS capacitor leaks
+3.8 nA per um2 through its gate there. The first detector lifted its NMOS
+stack by two diodes. At ss and -20 C the stack then carried almost nothing
+with VSEQ at the full supply, SEQ_OK rose about 16 us after VSEQ, and the
+wake-up at slow took 24.6 us against the 20 us limit. The stack now has one
+diode, a 0.3 um wide input device and a wide, short pull-up, and the wake-up
+at slow takes 8.6 us.
+
+17 Gate-level transients that stop
+==================================
+
+The sleep and supply benches run the sequencer as kit cells. Their
+transients stopped with a time step too small, always reported on an input
+net driven through the bench's 1 kOhm (CLK, and once EN). The net itself sat
+still at the time, so the report names the symptom. Ten flip-flop clock pins
+on the bare CLK net were the first suspect, and the netlist now has one
+clock buffer in place of the routed clock tree. Single rppd devices of 420
+to 560 um in the reference and the NC generator were the second: an
+identical run with those resistors split into segments of at most 140 um
+passed where the long devices stopped, and every rppd is now drawn that way,
+which the layout needs anyway. The clock net carries a 100 fF wire estimate,
+and the two gate-level decks set absolute tolerances of 10 pA and 10 uV,
+which left the sleep figure at fast unchanged to four digits (34.15 nA).

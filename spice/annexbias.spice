@@ -47,4 +47,8 @@ xseq    VSEQ VSS SLEEP_INT CLK BG
 cwclk   CLK   VSS 100f
 cwsleep SLEEP VSS 10f
 
+* the reset net to the ten flip-flops; without it the gate-level wake at slow
+* stopped with a time step too small as the reset was released
+cwsint  SLEEP_INT VSS 20f
+
 .ends annexbias

@@ -10,15 +10,17 @@ annexbias four-channel bias macro on SG13G2
 =============
 
 annexbias sinks four matched 1 uA currents into the readout channels of a
-duty-cycled sensor chip. A beta-multiplier reference on an rppd resistor sets
-the current, a low-voltage cascode mirror distributes it on one gate line,
-and four steering cells each hold an NMOS source that is always on while the
+duty-cycled sensor chip. A beta-multiplier reference on rppd sets the
+current. A CTAT branch in the reference flattens its temperature slope, so
+the output stays between 1.07 and 1.25 uA over every corner and temperature.
+A low-voltage cascode mirror distributes the current on one gate line, and
+four steering cells each hold an NMOS source that is always on while the
 macro is awake. A differential switch steers each source to its output or to
 one shared PMOS dummy diode, so the gate line sees the same load whatever the
 enables do. A bias-good comparator watches a replica of the line, and a
-sequencer clocked at 1 MHz wakes the macro in order. The macro draws 4.8 uA
-while awake with all channels on and 24 nA asleep at typical, most of it in
-the sequencer's flip-flops.
+sequencer clocked at 1 MHz wakes the macro in order. The sequencer sits on
+its own supply, which is switched off in sleep, so the macro sleeps on the
+leakage of its analog blocks and a few always-on gates.
 
 2 Pins
 ======
@@ -37,45 +39,58 @@ The macro has the following pins.
      - 1.08 to 1.32 V, nominal 1.2 V
    * - SLEEP
      - input
-     - high for power-down and the sequencer's asynchronous reset
+     - high for power-down: the reference stops, the sequencer's supply is
+       switched off and its outputs are held low
    * - EN0 to EN3
      - input
      - channel enables, acted on at once while the macro runs
    * - CLK
      - input
-     - 1 MHz sequencer clock, gated off inside while SLEEP is high
+     - 1 MHz sequencer clock; it may keep running in sleep, where it reaches
+       only a gate input of the unpowered sequencer
    * - IOUT0 to IOUT3
      - output
      - 1 uA sinks, 0.4 to 0.9 V compliance
    * - BGOOD
      - output
-     - high when every enabled output is valid
+     - high once the line has settled and the sources are steered; falls
+       within 0.2 us of a loss of bias-good and at once on SLEEP
 
 3 Operation
 ===========
 
 While SLEEP is high every reference branch is open, the gate lines are
-clamped to their rails and the clock is stopped. When SLEEP falls, the
-reference is released at once. Its start-up circuit senses the reference's
-NMOS gate and injects current while it sits near VSS, so the reference can
-never rest at zero while awake. Once the bias-good flag has passed a
-two-stage synchroniser, every source is steered into the dummy diode. After
-the flag has been high for three clock cycles in a row the enabled sources
-are steered to their outputs, and BGOOD rises two cycles later. A loss of
-the flag returns the sources to the dummy diode and drops BGOOD at once.
+clamped to their rails, and a thick-oxide header in ab_power cuts the
+sequencer's supply VSEQ while an NMOS clamp holds it at VSS. When SLEEP
+falls, the reference is released at once. Its start-up circuit has held its
+zero-current flag high through the sleep, so it injects current from the
+first moment and keeps the bias-good comparator clamped until the reference
+runs. The header charges VSEQ in 0.04 to 0.16 us, a detector then releases
+the sequencer's reset, and the sequencer waits for the bias-good flag behind
+a two-stage synchroniser. Every source already runs into the dummy diode
+from the release, so the gate line settles once with its full load. After the
+flag has been high for three clock cycles in a row the enabled sources are
+steered to their outputs, and BGOOD rises two cycles later.
 
 A disabled channel's source keeps running into the dummy diode, so enabling
 or disabling a channel moves no current on the gate line. The change between
-the two switches is make-before-break. The overlap is 1.3 ns on enable and
-4 ns on disable at typical.
+the two switches is make-before-break, with an overlap of 1.4 ns on enable
+and 4.2 ns on disable at typical. BGOOD leaves through an always-on gate that
+also takes the comparator's flag, so it falls with the flag, and at once
+with SLEEP. A loss of the flag in RUN also returns the sources to the dummy
+diode two to three cycles later.
 
 4 Integration rules
 ===================
 
-SLEEP must be high while VDD ramps, because the sequencer's flip-flops start
-in any state. Each output drives a channel whose input is a diode-connected
-PMOS from the channel's own supply (1.2 V in the benches). EN0 to EN3 act at
-once while the macro runs and are ignored otherwise.
+SLEEP must be high while VDD ramps. The supply detector compares VSEQ with
+VDD and gives no power-on reset, so a ramp with SLEEP low may start the
+sequencer in any state. Each output drives a channel whose input is a
+diode-connected PMOS from the channel's own supply (1.2 V in the benches).
+EN0 to EN3 act at once while the macro runs and are ignored otherwise. An
+output enabled while BGOOD is high settles to 1% within the enable time of
+section 5 and does not move BGOOD, so a channel should not be sampled until
+that time has passed after its enable.
 
 5 Characteristics
 =================

@@ -20,26 +20,31 @@ only then steers the enabled sources to their outputs.
  +------------+ PB,NB +----------+  PB  +--------------+  NC   +--------------------+
  | ab_startup +------>| ab_ref   +----->| ab_mirror    +------>| ab_core            |
  | sleep sw.  |<------+ beta-mult|      | NC generator,|  NG   |  input diode on NG +--> IOUT0..3
- | level sense|  NB   | on rppd  |      | sleep clamps |<----->|  4 x ab_steer      |
+ | level sense|  NB   | PTAT+CTAT|      | sleep clamps |<----->|  4 x ab_steer      |
  +-----+------+       +--+----+--+      +--------------+       +----+---------+-----+
        |ZERO             |IBG |IB (into NG)                          ^         | DUM
        |                 |    +---------------------------------------+         v
  +-----v-----------------v---+                                        +--------------+
- | ab_bgood                  |                                        | ab_dummy     |
- | replica on NG, NC vs IBG  +--BG--+                                 | PMOS diode   |
- +---------------------------+      v                                 +--------------+
- SLEEP, CLK --------------> annexbias_seq --> REF_ON, DUM_ON, RUN, BGOOD
+ | ab_bgood                  +--BG---------------+                    | ab_dummy     |
+ | replica on NG, NC vs IBG  |                   |                    | PMOS diode   |
+ +---------------------------+                   v                    +--------------+
+ SLEEP -------------------------------------> ab_power --> REF_ON, DUM_ON, RUN, BGOOD
+ CLK ---> annexbias_seq on VSEQ <-- VSEQ, SLEEP_INT --+      (isolated, always on)
+              +--> SEQ_DUM_ON, SEQ_RUN, SEQ_BGOOD ----+
  EN0..EN3 ------------------------------------> ab_steer (acts at once while RUN is high)
 ```
 
 The leaves are xschem schematics in design/. The levels above them are
 hand-written SPICE in spice/ (ab_core.spice, annexbias.spice), the sequencer
 is SystemVerilog in rtl/ and runs in ngspice through d_cosim and Verilator,
-and the Verilog-A model of the analog macro is in model/. The sleep bench
-uses the sequencer synthesised onto kit cells (spice/annexbias_gates.spice,
-built by `make gates`), so that its leakage is counted. Benches are plain
-ngspice decks in benches/, and the measurement scripts are Python in
-scripts/, with their tests in tests/.
+and the Verilog-A model of the analog macro is in model/. The sequencer sits
+on VSEQ, a supply that ab_power switches off in sleep, and its outputs reach
+the analog blocks through always-on isolation gates. The sleep and supply
+benches use the sequencer synthesised onto kit cells
+(spice/annexbias_gates.spice, built by `make gates`), so that its leakage,
+its current and its own power-up are real. Benches are plain ngspice decks
+in benches/, and the measurement scripts are Python in scripts/, with their
+tests in tests/.
 
 ## Results
 

@@ -95,13 +95,12 @@ that time has passed after its enable.
 5 Characteristics
 =================
 
-The figures below come from the schematic netlists with estimated wire loads
-(simulated by `signoff run` in the CI run of commit 7f6bc2b, 2026-12-20,
-except the analog-only sleep current, which comes from the same bench with
-the cosimulated sequencer in an earlier run of commit 1338596).
-The core is not drawn yet, so no figure is extracted. Typical is tt, 1.2 V,
+The figures below come from the schematic netlists with estimated wire loads,
+simulated by `signoff run` in the CI run of commit 9d1c44e (2026-12-20). The
+core is not drawn yet, so no figure is extracted. Typical is tt, 1.2 V,
 27 C. Slow is ss, 1.08 V, -20 C with rppd at its high corner. Fast is ff,
-1.32 V, 85 C with rppd at its low corner.
+1.32 V, 85 C with rppd at its low corner. The sleep and supply currents
+include the synthesised sequencer on its switched supply.
 
 .. list-table::
    :header-rows: 1
@@ -113,80 +112,226 @@ The core is not drawn yet, so no figure is extracted. Typical is tt, 1.2 V,
      - Fast
      - Limit
    * - Output current at 27 C (uA)
-     - 1.011
-     - 0.900
-     - 1.144
+     - 1.164
+     - 1.148
+     - 1.188
      - 0.6 to 1.6
    * - Output current from -20 to 85 C (uA)
-     - 0.854 to 1.216
-     - 0.759 to 1.081
-     - 0.966 to 1.381
+     - 1.087 to 1.222
+     - 1.072 to 1.202
+     - 1.114 to 1.248
      - 0.6 to 1.6
    * - Mismatch sigma against the mean of four (%)
-     - 0.49 to 0.58
+     - 0.36 to 0.55
      -
      -
      - at most 1
    * - Supply sensitivity, 1.08 to 1.32 V (%)
-     - 0.47
-     - 0.54
-     - 0.42
+     - 1.07
+     - 1.05
+     - 1.11
      - at most 3
    * - Compliance change, 0.4 to 0.9 V (%)
      -
-     - 0.095
+     - 0.062
      -
      - at most 3
    * - Supply current, all channels on (uA)
-     - 4.81
+     - 5.71
      -
      -
      - at most 14
-   * - Sleep current, analog macro alone (nA)
-     - 1.08
-     - 0.11
-     - 35.1
-     -
-   * - Sleep current with the synthesised sequencer (nA)
-     - 24.2
-     - 10.2
-     - 351 (missed)
+   * - Sleep current (nA)
+     - 1.27
+     - 0.16
+     - 34.5
      - at most 100
    * - Wake-up to 2% of final (us)
-     - 9.65
-     - 9.87
-     - 9.47
+     - 8.58
+     - 8.60
+     - 8.55
      - at most 20
+   * - Bias-good after release (us)
+     - 1.37
+     - 1.79
+     - 1.25
+     -
    * - Enable settling to 1% (us)
-     - 0.70
-     - 0.93
-     - 0.53
+     - 0.632
+     - 0.643
+     - 0.620
      - at most 1
    * - Disturbance on the other channels (%)
-     - 0.005
-     - 0.010
-     - 0.006
+     - 0.009
+     - 0.013
+     - 0.026
      - at most 2
+   * - Gate-line step at a steering edge (%)
+     - 0.42
+     - 0.36
+     - 0.75
+     -
    * - Reference start-up to 95% (us)
-     - 3.3
-     - 4.8
-     - 4.8
+     - 3.65
+     - 3.66
+     - 4.12
      - at most 10
    * - Reference loop gain
-     - 0.40
-     - 0.39
-     - 0.41
+     - 0.359
+     - 0.293
+     - 0.441
      - at most 0.9
    * - Output drift, box method (%/C)
-     - 0.34
+     - 0.110
      -
      -
-     - 0.3 (stretch, missed)
+     - 0.3 (stretch)
 
-The sleep current with the sequencer comes from its synthesised netlist of
-kit cells. Its flip-flops leak about 316 nA at fast with the clock gated, so
-the sleep limit is missed there until the sequencer's supply is switched off
-in sleep. The analog macro alone comes from the same bench with the
-cosimulated sequencer, which draws no current. The Verilog-A model of the
-analog macro agrees with the transistors on wake-up time within 1.8%
-(typical), 3.3% (slow) and 0.5% (fast).
+The Verilog-A model of the analog macro agrees with the transistors on
+wake-up time within 1.8% (typical), 2.6% (slow) and 0.7% (fast). At 0.4 V
+on every output the smallest saturation margin (Vds - Vdsat) of the sources
+and cascodes is +55 / +47 mV at slow in the same CI run. The compliance
+bench run by hand at typical and fast, before the reference's resistors were
+split into segments, gave +18 / +19 mV and -28 / -34 mV (design note 14).
+
+6 Block figures
+===============
+
+The always-on interface ab_power was measured on its own bench
+(benches/power.sp, run by `make power`, outside CI) with the synthesised
+sequencer on VSEQ. The figures below are schematic, from that bench's runs
+at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 12 12 12 12
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+     - Target
+   * - Sleep draw of ab_power and the unpowered sequencer (nA)
+     - 0.21
+     - 0.025
+     - 4.8
+     - at most 15
+   * - SEQ_OK high after SLEEP is released (us)
+     - 0.056
+     - 0.161
+     - 0.042
+     - at most 0.5
+   * - VSEQ droop at a clock edge (mV)
+     - 26
+     - 23
+     - 34
+     - under 50
+   * - BGOOD low after BG falls (ns)
+     - 0.55
+     - 0.80
+     - 0.46
+     - at most 200
+   * - DUM_ON, RUN and BGOOD low after SLEEP rises (ns)
+     - 0.84
+     - 1.37
+     - 0.52
+     -
+   * - Supply capacitance of the sequencer's cells on VSEQ (pF)
+     - 0.27
+     - 0.26
+     - 0.28
+     -
+
+The supply capacitance was found on a second copy of the synthesised
+sequencer whose supply ramps from 0 V to VDD in 100 ns with its inputs
+static: the charge it draws over the ramp, less its leakage over the same
+time, divided by VDD. The d_cosim benches hang 0.27 pF on VSEQ in place of
+the cells.
+
+7 Crossed corners
+=================
+
+Each block's shortest bench was run once at the crossings that the
+specification's ranges allow (`make crossed`, outside CI, schematic). The
+locked corners are unchanged. Every row was met at every crossing. The
+crossings are ss at 85 C with 1.08 V and with 1.32 V, ff at -20 C and at
+85 C with 1.08 V, ss with rppd at its low corner (1.08 V, -20 C) and ff with
+rppd at its high corner (1.32 V, 85 C). The table below gives the worst value
+over the six crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Row
+     - Worst
+     - Where
+     - Limit
+   * - Wake-up to 2% (us)
+     - 8.69
+     - ss, 1.08 V, 85 C
+     - at most 20
+   * - Enable settling to 1% (us)
+     - 0.748
+     - ss, 1.08 V, 85 C
+     - at most 1
+   * - Disturbance on the other channels (%)
+     - 0.023
+     - ss, 1.08 V, 85 C
+     - at most 2
+   * - Lowest output (uA)
+     - 0.869
+     - ff, rppd high, 85 C
+     - at least 0.6
+   * - Highest output (uA)
+     - 1.503
+     - ss, rppd low, -20 C
+     - at most 1.6
+   * - Compliance change, 0.4 to 0.9 V (%)
+     - 0.91
+     - ff, rppd high
+     - at most 3
+   * - Reference start-up to 95% (us)
+     - 4.83
+     - ff, rppd high
+     - at most 10
+   * - Reference loop gain
+     - 0.444
+     - ff, 1.08 V, 85 C
+     - at most 0.9
+
+At every crossing ZERO was already high at each release (t_zero_us = 0) and
+the comparator node N stayed at VDD until the reference ran. The saturation
+margins at 0.4 V were negative at the two fast crossings (-29 / -33 mV at ff,
+1.08 V, 85 C and -25 / -45 mV at ff with rppd high, source / cascode), as at
+the fast corner (design note 14). ab_power's own bench was not run at the
+crossings, because it takes 15 to 20 minutes a corner.
+
+8 Mismatch at slow and fast
+===========================
+
+The mismatch run was repeated at slow and at fast with the same 30 fixed
+seeds (`make mismatch-corners`, outside CI, schematic). The table below gives
+the sigma of each output against the mean of the four.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Corner
+     - Output 0 (%)
+     - Output 1 (%)
+     - Output 2 (%)
+     - Output 3 (%)
+   * - Slow
+     - 0.58
+     - 0.63
+     - 0.52
+     - 0.41
+   * - Fast
+     - 0.43
+     - 0.47
+     - 0.38
+     - 0.31
+
+ENABLE_SAMPLES_PLACEHOLDER

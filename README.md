@@ -49,46 +49,42 @@ tests in tests/.
 ## Results
 
 The table below holds every locked row of the specification with its figure
-at each corner that was run. Every figure comes from the schematic netlists
-(transistors, with the estimated wire loads of the top level), since the core
-is not drawn yet, except the model row, which compares the Verilog-A model
-with the schematic. The figures were made by the CI run (`bash .ci/run` in a
-clean clone of commit 7f6bc2b, 2026-12-20), which ended SIGNOFF OPEN with the
-sleep row on the pending list. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, rppd wcs) and fast
-(ff, 1.32 V, 85 C, rppd bcs).
+at each corner. Every figure comes from the schematic netlists (transistors,
+with the estimated wire loads of the top level), since the core is not drawn
+yet, except the model row, which compares the Verilog-A model with the
+schematic, and the sequencer rows. The figures were made by the CI run
+(`bash .ci/run` in a clean clone of commit 9d1c44e, 2026-12-20). The corners
+are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, rppd wcs) and fast (ff,
+1.32 V, 85 C, rppd bcs).
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| supply current, all channels on | at most 14 uA | 4.81 uA | | | schematic |
-| sleep current | at most 100 nA | 24.2 nA | 10.2 nA | 351 nA (missed) | schematic with the synthesised sequencer |
-| wake-up to 2% | at most 20 us | 9.65 us | 9.87 us | 9.47 us | schematic with the sequencer |
-| enable settling to 1% | at most 1 us | 0.704 us | 0.928 us | 0.530 us | schematic |
-| enable disturbance | at most 2% | 0.005% | 0.010% | 0.006% | schematic |
-| mismatch sigma, outputs 0 to 3 | at most 1% | 0.58, 0.50, 0.52, 0.49% | | | schematic, 30 fixed-seed samples |
-| lowest output, -20 / 27 / 85 C | at least 0.6 uA | 0.854 / 1.011 / 1.216 uA | 0.759 / 0.900 / 1.081 uA | 0.966 / 1.144 / 1.381 uA | schematic |
+| supply current, all channels on | at most 14 uA | 5.71 uA | | | schematic with the synthesised sequencer |
+| sleep current | at most 100 nA | 1.27 nA | 0.16 nA | 34.5 nA | schematic with the synthesised sequencer |
+| wake-up to 2% | at most 20 us | 8.58 us | 8.60 us | 8.55 us | schematic with the sequencer |
+| enable settling to 1% | at most 1 us | 0.632 us | 0.643 us | 0.620 us | schematic |
+| enable disturbance | at most 2% | 0.009% | 0.013% | 0.026% | schematic |
+| mismatch sigma, outputs 0 to 3 | at most 1% | 0.51, 0.55, 0.45, 0.36% | | | schematic, 30 fixed-seed samples |
+| lowest output, -20 / 27 / 85 C | at least 0.6 uA | 1.222 / 1.164 / 1.087 uA | 1.202 / 1.148 / 1.072 uA | 1.248 / 1.188 / 1.114 uA | schematic |
 | highest output, -20 / 27 / 85 C | at most 1.6 uA | as above | as above | as above | schematic |
-| line sensitivity, -20 / 85 C | at most 3% | 0.47 / 0.40% | 0.54 / 0.45% | 0.42 / 0.36% | schematic |
-| compliance, 0.4 to 0.9 V | at most 3% | | 0.095% | | schematic |
+| line sensitivity, -20 / 85 C | at most 3% | 0.92 / 1.07% | 0.95 / 1.05% | 0.91 / 1.11% | schematic |
+| compliance, 0.4 to 0.9 V | at most 3% | | 0.062% | | schematic |
 | function, typical and every corner | 0 fails | 0 | 0 | 0 | schematic with the sequencer |
-| reference start-up to 95% | at most 10 us | 3.34 us | 4.80 us | 4.80 us | schematic |
-| reference loop gain | at most 0.9 | 0.402 | 0.395 | 0.413 | schematic |
-| model against transistors, wake-up | at most 15% | 1.8% | 3.3% | 0.5% | model and schematic |
+| reference start-up to 95% | at most 10 us | 3.65 us | 3.66 us | 4.12 us | schematic |
+| reference loop gain | at most 0.9 | 0.359 | 0.293 | 0.441 | schematic |
+| model against transistors, wake-up | at most 15% | 1.8% | 2.6% | 0.7% | model and schematic |
 | sequencer bench failures | 0 | 0 | | | RTL in Icarus |
 | sequencer unknown outputs after reset | 0 | 0 | | | RTL in Icarus |
 | routed sequencer, violations | 0 | 0 | | | OpenROAD flow |
-| routed sequencer, setup slack (slow Liberty, 5% derate) | at least 0 ns | 99.5 ns | | | OpenROAD flow |
-| routed sequencer, hold slack (fast Liberty, 5% derate) | at least 0 ns | 0.124 ns | | | OpenROAD flow |
-| sleep current at typical (stretch) | at most 20 nA | 24.2 nA (missed) | | | schematic with the synthesised sequencer |
-| output drift (stretch) | at most 0.3 %/C | 0.341 %/C (missed) | | | schematic |
+| routed sequencer, setup slack (slow Liberty, 5% derate) | at least 0 ns | 99.6 ns | | | OpenROAD flow |
+| routed sequencer, hold slack (fast Liberty, 5% derate) | at least 0 ns | 0.115 ns | | | OpenROAD flow |
+| sleep current at typical (stretch) | at most 20 nA | 1.27 nA | | | schematic with the synthesised sequencer |
+| output drift (stretch) | at most 0.3 %/C | 0.110 %/C | | | schematic |
 
-The sleep row is missed at fast. The analog macro alone draws 35 nA there,
-but the synthesised sequencer's ten kit flip-flops, held in reset with their
-clock gated, leak about 316 nA at ff and 85 C. The sequencer's supply must be
-switched off in sleep, which is not built yet (doc/design_notes.rst, note 7).
-The stretch row on drift is missed, because the reference is PTAT and no CTAT
-term flattens it yet. The open items (the sleep row, the drawn core with its
-extracted figures, and the layout fault) are listed in signoff/pending, which
-CI prints.
+The open items (the drawn core with its extracted figures, the core's own
+row and the layout fault) are listed in signoff/pending, which CI prints.
+The crossed corners, the mismatch runs at slow and fast and ab_power's own
+bench are make targets outside CI, recorded in the datasheet.
 
 ## Running it
 
@@ -100,8 +96,10 @@ the whole sign-off.
     make all && signoff sim signoff/annexbias.toml wake --corner tt
     bash .ci/run
 
-`make check` runs the tests alone: the Python measurement tests under pytest,
-then `signoff run signoff/annexbias.toml`. The project needs `signoff`, the
+`make check` runs the Python measurement tests under pytest, then
+`signoff run` on every configuration in signoff/ (annexbias.toml for the
+macro, core.toml for the drawn core). `make crossed`, `make mismatch-corners`,
+`make enable-samples` and `make power` run the longer sweeps outside CI. The project needs `signoff`, the
 project's sign-off tool, which is installed on the machine and is not part of
 this repository. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the pending list. No package was

@@ -105,5 +105,9 @@ this repository. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the pending list. No package was
 replaced by another.
 
-The whole CI run (`bash .ci/run` in a clean clone, 8 cores) took about 13.5
-minutes, 796 s of it in `make all` and `make check`.
+The whole CI run (`bash .ci/run` in a clean clone of commit 9d1c44e, 8 cores)
+took 1595 s, about 26.6 minutes, while two sweeps outside CI ran on two more
+cores, so the machine was not idle. The gate-level sleep bench (about 14
+minutes a corner) and the planted faults (480 s) are the longest parts. The
+macro's configuration ended SIGNOFF PASS and the core's SIGNOFF OPEN, with
+the core's row on the pending list.

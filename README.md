@@ -99,11 +99,12 @@ the whole sign-off.
 `make check` runs the Python measurement tests under pytest, then
 `signoff run` on every configuration in signoff/ (annexbias.toml for the
 macro, core.toml for the drawn core). `make crossed`, `make mismatch-corners`,
-`make enable-samples` and `make power` run the longer sweeps outside CI. The project needs `signoff`, the
-project's sign-off tool, which is installed on the machine and is not part of
-this repository. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN
-means that everything that failed is on the pending list. No package was
-replaced by another.
+`make enable-samples` and `make power` run the longer sweeps outside CI.
+
+The project needs `signoff`, the project's sign-off tool, which is installed
+on the machine and is not part of this repository. Only a last line of
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
+on the pending list. No package was replaced by another.
 
 The whole CI run (`bash .ci/run` in a clean clone of commit 9d1c44e, 8 cores)
 took 1595 s, about 26.6 minutes, while two sweeps outside CI ran on two more

@@ -334,4 +334,12 @@ the sigma of each output against the mean of the four.
      - 0.38
      - 0.31
 
-ENABLE_SAMPLES_PLACEHOLDER
+9 Enable over mismatch samples at slow
+======================================
+
+The enable bench was run at slow over fixed-seed mismatch samples
+(`make enable-samples`, outside CI, schematic), because the reference's own
+mismatch moves every output together. Twenty of the 30 samples had finished
+when this record was written. Their settling to 1% ranged from 0.634 to
+0.652 us against 0.643 us for the nominal part, and none missed the 1 us
+limit. The remaining ten samples were not run to the end.

@@ -22,8 +22,8 @@ vch  VCH 0 {vch}
 
 * ---- inputs through 1 kOhm ---------------------------------------------------
 * Each edge is a 2 ns ramp written with a corner every 0.5 ns and flat corners
-* up to 8 ns after it, and two pacers put a breakpoint every nanosecond over
-* the wake of the switched supply and over the entry into sleep. The kit
+* up to 8 ns after it, and a pacer puts a breakpoint every nanosecond over the
+* wake of the switched supply. The kit
 * cells' PSP models have no voltage limiting, and a long step across an edge
 * made the Newton iteration diverge and stop the run with a time step too
 * small. CLK rises at 0.5 us and falls at 1.0 us, repeated every 1 us.

@@ -22,6 +22,16 @@ $(BUILD)/xschem/%.spice: design/%.sch design/%.sym
 	    -o $(@D) -N $(@F) $<
 	@test -s $@
 
+# ---- steering core -----------------------------------------------------------
+
+# The core's schematic for the match and for its own configuration: ab_core
+# with the ab_steer leaf it instantiates.
+all: $(BUILD)/core/ab_core.spice
+
+$(BUILD)/core/ab_core.spice: spice/ab_core.spice $(BUILD)/xschem/ab_steer.spice
+	@mkdir -p $(@D)
+	cat $^ > $@
+
 # ---- open reference loop -----------------------------------------------------
 
 # The loop bench breaks the reference at the gate of MP2, brought out of a copy

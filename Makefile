@@ -32,6 +32,22 @@ $(BUILD)/core/ab_core.spice: spice/ab_core.spice $(BUILD)/xschem/ab_steer.spice
 	@mkdir -p $(@D)
 	cat $^ > $@
 
+# ---- core layout -------------------------------------------------------------
+
+.PHONY: layout
+
+all: layout
+layout: $(BUILD)/layout/ab_core.gds
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+$(BUILD)/layout/ab_core.gds: layout/ab_core.tcl
+	@mkdir -p $(@D)
+	rm -f $(@D)/*.mag $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > magic.log 2>&1 \
+	    || { tail -20 magic.log; exit 1; }
+	@test -s $@ || { tail -20 $(@D)/magic.log; exit 1; }
+
 # ---- open reference loop -----------------------------------------------------
 
 # The loop bench breaks the reference at the gate of MP2, brought out of a copy

@@ -35,32 +35,30 @@ foreach channel 0 1 2 3
   end
 end
 let iout_change_pct = worst
-meas dc vds0 find v(xdut.xcore.xcell0.xs) at=0.4
-meas dc vds1 find v(xdut.xcore.xcell1.xs) at=0.4
-meas dc vds2 find v(xdut.xcore.xcell2.xs) at=0.4
-meas dc vds3 find v(xdut.xcore.xcell3.xs) at=0.4
+meas dc vds0 find v(xdut.xcore.xcell0_xs) at=0.4
+meas dc vds1 find v(xdut.xcore.xcell1_xs) at=0.4
+meas dc vds2 find v(xdut.xcore.xcell2_xs) at=0.4
+meas dc vds3 find v(xdut.xcore.xcell3_xs) at=0.4
 meas dc v_nc find v(xdut.nc) at=0.4
 print iout_change_pct
 
 * ---- saturation margins at 0.4 V ---------------------------------------------
-* Each kit MOS is a subcircuit around one PSP instance, nsg13_lv_nmos, whose
-* operating-point output vsat is Vds - Vdsat. It is read after an operating
-* point at the lowest pin voltage, as @n.<instance path>.nsg13_lv_nmos[vsat].
+* The extracted core renumbers its devices, so each margin is read from a
+* replica of the device whose terminals copy the real ones through unity
+* voltage sources. The replica's vsat is Vds - Vdsat at the same bias.
 alter vpin dc = 0.4
 op
-let source_margin = @n.xdut.xcore.xmin.nsg13_lv_nmos[vsat]
-let cascode_margin = @n.xdut.xcore.xmcin.nsg13_lv_nmos[vsat]
-let source0 = @n.xdut.xcore.xcell0.xms.nsg13_lv_nmos[vsat]
-let source1 = @n.xdut.xcore.xcell1.xms.nsg13_lv_nmos[vsat]
-let source2 = @n.xdut.xcore.xcell2.xms.nsg13_lv_nmos[vsat]
-let source3 = @n.xdut.xcore.xcell3.xms.nsg13_lv_nmos[vsat]
-let cascode0 = @n.xdut.xcore.xcell0.xmc.nsg13_lv_nmos[vsat]
-let cascode1 = @n.xdut.xcore.xcell1.xmc.nsg13_lv_nmos[vsat]
-let cascode2 = @n.xdut.xcore.xcell2.xmc.nsg13_lv_nmos[vsat]
-let cascode3 = @n.xdut.xcore.xcell3.xmc.nsg13_lv_nmos[vsat]
+let source_margin = @n.xrs0.nsg13_lv_nmos[vsat]
+let cascode_margin = @n.xrc0.nsg13_lv_nmos[vsat]
+let source1 = @n.xrs1.nsg13_lv_nmos[vsat]
+let source2 = @n.xrs2.nsg13_lv_nmos[vsat]
+let source3 = @n.xrs3.nsg13_lv_nmos[vsat]
+let cascode1 = @n.xrc1.nsg13_lv_nmos[vsat]
+let cascode2 = @n.xrc2.nsg13_lv_nmos[vsat]
+let cascode3 = @n.xrc3.nsg13_lv_nmos[vsat]
 
 * The cell index is not substituted inside @ names, hence the copies above.
-foreach cell 0 1 2 3
+foreach cell 1 2 3
   if source$cell < source_margin
     let source_margin = source$cell
   end
@@ -68,8 +66,30 @@ foreach cell 0 1 2 3
     let cascode_margin = cascode$cell
   end
 end
-let input_source_margin = @n.xdut.xcore.xmin.nsg13_lv_nmos[vsat]
-let input_cascode_margin = @n.xdut.xcore.xmcin.nsg13_lv_nmos[vsat]
+let input_source_margin = @n.xrsin.nsg13_lv_nmos[vsat]
+let input_cascode_margin = @n.xrcin.nsg13_lv_nmos[vsat]
 print source_margin cascode_margin input_source_margin input_cascode_margin
 .endc
+
+* ---- replica probes ----------------------------------------------------------
+exs0  RXS0 0 xdut.xcore.xcell0_xs 0 1
+exs1  RXS1 0 xdut.xcore.xcell1_xs 0 1
+exs2  RXS2 0 xdut.xcore.xcell2_xs 0 1
+exs3  RXS3 0 xdut.xcore.xcell3_xs 0 1
+exy0  RXY0 0 xdut.xcore.xcell0_y  0 1
+exy1  RXY1 0 xdut.xcore.xcell1_y  0 1
+exy2  RXY2 0 xdut.xcore.xcell2_y  0 1
+exy3  RXY3 0 xdut.xcore.xcell3_y  0 1
+exin  RXIN 0 xdut.xcore.xin       0 1
+exng  RXNG 0 xdut.ng              0 1
+xrs0  RXS0 xdut.ng 0    0 sg13_lv_nmos w=4u l=15u ng=1 m=1
+xrs1  RXS1 xdut.ng 0    0 sg13_lv_nmos w=4u l=15u ng=1 m=1
+xrs2  RXS2 xdut.ng 0    0 sg13_lv_nmos w=4u l=15u ng=1 m=1
+xrs3  RXS3 xdut.ng 0    0 sg13_lv_nmos w=4u l=15u ng=1 m=1
+xrc0  RXY0 xdut.nc RXS0 0 sg13_lv_nmos w=4u l=2u  ng=1 m=1
+xrc1  RXY1 xdut.nc RXS1 0 sg13_lv_nmos w=4u l=2u  ng=1 m=1
+xrc2  RXY2 xdut.nc RXS2 0 sg13_lv_nmos w=4u l=2u  ng=1 m=1
+xrc3  RXY3 xdut.nc RXS3 0 sg13_lv_nmos w=4u l=2u  ng=1 m=1
+xrsin RXIN xdut.ng 0    0 sg13_lv_nmos w=4u l=15u ng=1 m=1
+xrcin RXNG xdut.nc RXIN 0 sg13_lv_nmos w=4u l=2u  ng=1 m=1
 .end

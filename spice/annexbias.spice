@@ -19,14 +19,6 @@ xcore   VDD VSS NG NC EN0 EN1 EN2 EN3 RUN DUM_ON
 xdummy  VDD VSS REF_ON NG DUM                       ab_dummy
 xbgood  VDD VSS REF_ON ZERO NG NC IBG BG            ab_bgood
 
-* estimated wire loads until the core is drawn
-cwng    NG    VSS 50f
-cwnc    NC    VSS 30f
-cwdum   DUM   VSS 30f
-cwout0  IOUT0 VSS 20f
-cwout1  IOUT1 VSS 20f
-cwout2  IOUT2 VSS 20f
-cwout3  IOUT3 VSS 20f
 
 .ends annexbias_analog
 

@@ -1,0 +1,100 @@
+annexbias core testbench
+* ------------------------------------------------------------------------------
+* core.sp  steering core enable settling on its own
+* ------------------------------------------------------------------------------
+
+* The core's configuration supplies ab_core alone, so the reference, the
+* mirror and the dummy come from the leaves' own netlists.
+.include ../build/xschem/ab_ref.spice
+.include ../build/xschem/ab_startup.spice
+.include ../build/xschem/ab_mirror.spice
+.include ../build/xschem/ab_dummy.spice
+.include channel_load.spice
+
+* The macro's benches run with these options, so the figures compare.
+.options method=gear reltol=1e-4 itl1=500 itl6=200 gmin=1e-14
+
+* ---- supplies ----------------------------------------------------------------
+* VDD ramps up in 1 us with REF_ON, DUM_ON and RUN low, as in the macro's
+* power-up, so the run starts from a defined state instead of an operating
+* point. The channels' own supply is already up.
+vdd  VDD 0 pwl(0 0 1u {vdd})
+vch  VCH 0 {vch}
+
+* ---- controls through 1 kOhm -------------------------------------------------
+* The wake order of the sequencer at fixed times: reference at 2.5 us, sources
+* into the dummy at 8 us, RUN at 12 us. EN3 rises 48 us after RUN and falls
+* 40 us later. Its node rests near VCH until then.
+vrefon REFS 0 pwl(0 0 2.5u 0 2.502u {vdd})
+vdumon DUMS 0 pwl(0 0 8u 0 8.002u {vdd})
+vrun   RUNS 0 pwl(0 0 12u 0 12.002u {vdd})
+ven    ENS  0 {vdd}
+ven3   EN3S 0 pwl(0 0 60u 0 60.002u {vdd} 100u {vdd} 100.002u 0)
+rrefon REFS REF_ON 1k
+rdumon DUMS DUM_ON 1k
+rrun   RUNS RUN    1k
+ren0   ENS  EN0    1k
+ren1   ENS  EN1    1k
+ren2   ENS  EN2    1k
+ren3   EN3S EN3    1k
+
+* ---- reference ---------------------------------------------------------------
+* The project's own reference and start-up feed NG, so the input current is
+* the corner's own and follows any change of the reference, which a fixed
+* source would not. ab_mirror hangs on PB and NG as in the macro, for the
+* reference's load and the NG clamp at power-up. Its NC output only serves
+* as the value that the stack below must match.
+vib     IB NG 0
+xref    VDD 0 REF_ON PB NB IB IBG          ab_ref
+xstart  VDD 0 REF_ON PB NB ZERO            ab_startup
+xmirror VDD 0 REF_ON PB NG NC_MACRO        ab_mirror
+
+* ---- NC stack ----------------------------------------------------------------
+* A copy of the reference current from PB into two diodes and a device with
+* its gate on NC. The wide middle diode gives the stack the macro's slope over
+* the corners, within 15 mV of its NC at tt, slow and fast.
+XMNP NC     PB     VDD    VDD sg13_lv_pmos w=7u    l=16u ng=1 m=1
+XMNA NC     NC     NC_MID 0   sg13_lv_nmos w=1.75u l=2u  ng=1 m=1
+XMNB NC_MID NC_MID NC_LOW 0   sg13_lv_nmos w=80u   l=1u  ng=1 m=1
+XMNC NC_LOW NC     0      0   sg13_lv_nmos w=0.5u  l=8u  ng=1 m=1
+
+* ---- core, dummy and channel loads -------------------------------------------
+* No estimated wire loads, because the extracted core brings its own. On the
+* schematic the figure therefore reads about 2% below the macro's enable
+* bench, whose 20 fF on each IOUT stands for that wiring.
+xdut   VDD 0 NG NC EN0 EN1 EN2 EN3 RUN DUM_ON IOUT0 IOUT1 IOUT2 IOUT3 DUM ab_core
+xdummy VDD 0 REF_ON NG DUM                 ab_dummy
+xl0 VCH IOUT0 channel_load
+xl1 VCH IOUT1 channel_load
+xl2 VCH IOUT2 channel_load
+xl3 VCH IOUT3 channel_load
+
+.control
+save v(EN0) v(EN1) v(EN2) v(EN3) v(RUN) v(NC) v(NC_MACRO) v(NG) v(IOUT3) i(vib)
++    i(v.xl0.vdiode) i(v.xl1.vdiode) i(v.xl2.vdiode) i(v.xl3.vdiode)
+tran 10n 140u
+
+* bias before the enable
+meas tran i_ref avg i(vib) from=55u to=60u
+meas tran v_nc avg v(NC) from=55u to=60u
+meas tran v_nc_macro avg v(NC_MACRO) from=55u to=60u
+meas tran v_ng avg v(NG) from=55u to=60u
+meas tran v_idle3 avg v(IOUT3) from=55u to=60u
+let i_ref_ua = i_ref * 1e6
+print i_ref_ua
+
+let iout0 = i(v.xl0.vdiode)
+let iout1 = i(v.xl1.vdiode)
+let iout2 = i(v.xl2.vdiode)
+let iout3 = i(v.xl3.vdiode)
+let en0 = v(EN0)
+let en1 = v(EN1)
+let en2 = v(EN2)
+let en3 = v(EN3)
+let run = v(RUN)
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata core.txt iout0 iout1 iout2 iout3 en0 en1 en2 en3 run
+.endc
+.end

@@ -44,8 +44,10 @@ print iout_change_pct
 
 * ---- saturation margins at 0.4 V ---------------------------------------------
 * The extracted core renumbers its devices, so each margin is read from a
-* replica of the device whose terminals copy the real ones through unity
-* voltage sources. The replica's vsat is Vds - Vdsat at the same bias.
+* replica whose terminals copy the real ones through unity voltage sources.
+* The replica's vsat is Vds - Vdsat at the same bias. A source replica is one
+* W = 2 um unit as drawn, since two such units carry more than one W = 4 um
+* device at the same Vgs.
 alter vpin dc = 0.4
 op
 let source_margin = @n.xrs0.nsg13_lv_nmos[vsat]
@@ -82,14 +84,14 @@ exy2  RXY2 0 xdut.xcore.xcell2_y  0 1
 exy3  RXY3 0 xdut.xcore.xcell3_y  0 1
 exin  RXIN 0 xdut.xcore.xin       0 1
 exng  RXNG 0 xdut.ng              0 1
-xrs0  RXS0 xdut.ng 0    0 sg13_lv_nmos w=4u l=15u ng=1 m=1
-xrs1  RXS1 xdut.ng 0    0 sg13_lv_nmos w=4u l=15u ng=1 m=1
-xrs2  RXS2 xdut.ng 0    0 sg13_lv_nmos w=4u l=15u ng=1 m=1
-xrs3  RXS3 xdut.ng 0    0 sg13_lv_nmos w=4u l=15u ng=1 m=1
+xrs0  RXS0 xdut.ng 0    0 sg13_lv_nmos w=2u l=15u ng=1 m=1
+xrs1  RXS1 xdut.ng 0    0 sg13_lv_nmos w=2u l=15u ng=1 m=1
+xrs2  RXS2 xdut.ng 0    0 sg13_lv_nmos w=2u l=15u ng=1 m=1
+xrs3  RXS3 xdut.ng 0    0 sg13_lv_nmos w=2u l=15u ng=1 m=1
 xrc0  RXY0 xdut.nc RXS0 0 sg13_lv_nmos w=4u l=2u  ng=1 m=1
 xrc1  RXY1 xdut.nc RXS1 0 sg13_lv_nmos w=4u l=2u  ng=1 m=1
 xrc2  RXY2 xdut.nc RXS2 0 sg13_lv_nmos w=4u l=2u  ng=1 m=1
 xrc3  RXY3 xdut.nc RXS3 0 sg13_lv_nmos w=4u l=2u  ng=1 m=1
-xrsin RXIN xdut.ng 0    0 sg13_lv_nmos w=4u l=15u ng=1 m=1
+xrsin RXIN xdut.ng 0    0 sg13_lv_nmos w=2u l=15u ng=1 m=1
 xrcin RXNG xdut.nc RXIN 0 sg13_lv_nmos w=4u l=2u  ng=1 m=1
 .end

@@ -71,5 +71,16 @@ end
 let input_source_margin = @n.xdut.xcore.xmin.nsg13_lv_nmos[vsat]
 let input_cascode_margin = @n.xdut.xcore.xmcin.nsg13_lv_nmos[vsat]
 print source_margin cascode_margin input_source_margin input_cascode_margin
+
+* ---- pin current from 0 to 1.2 V, data only ----------------------------------
+dc vpin 0 1.2 0.01
+let iout0 = i(vp0)
+let iout1 = i(vp1)
+let iout2 = i(vp2)
+let iout3 = i(vp3)
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata compliance.txt iout0 iout1 iout2 iout3
 .endc
 .end

@@ -34,5 +34,14 @@ let drift_pct_per_c = (highest - lowest) / nominal / 105 * 100
 let cold_ua = cold * 1e6
 let hot_ua = hot * 1e6
 print drift_pct_per_c cold_ua hot_ua
+
+let iout0 = i(v.xl0.vdiode)
+let iout1 = i(v.xl1.vdiode)
+let iout2 = i(v.xl2.vdiode)
+let iout3 = i(v.xl3.vdiode)
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata drift.txt iout0 iout1 iout2 iout3
 .endc
 .end

@@ -34,6 +34,7 @@ save v(SLEEP) v(xdut.bg) v(BGOOD) i(v.xl0.vdiode) i(v.xl1.vdiode) i(v.xl2.vdiode
 tran 10n 50u
 let sleep = v(SLEEP)
 let bg = v(xdut.bg)
+let bgood = v(BGOOD)
 let iout0 = i(v.xl0.vdiode)
 let iout1 = i(v.xl1.vdiode)
 let iout2 = i(v.xl2.vdiode)
@@ -41,6 +42,6 @@ let iout3 = i(v.xl3.vdiode)
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata wake.txt sleep bg iout0 iout1 iout2 iout3
+wrdata wake.txt sleep bg bgood iout0 iout1 iout2 iout3
 .endc
 .end

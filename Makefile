@@ -157,6 +157,28 @@ enable-samples: all
 	signoff sim sweeps/enable_samples.toml enable -j $(SWEEP_JOBS) --corner slow --samples 30 \
 	    --out $(BUILD)/sweeps/enable
 
+# ---- plots -------------------------------------------------------------------
+
+# The datasheet's plots, made outside CI. The benches run one at a time, each at
+# one corner, and scripts/plots.py then writes doc/plot_*.png from their data.
+# The layout plot needs build/layout/ab_core.gds and the duty plot the CSV of
+# make model-duty; a missing input fails that plot after the others are made.
+PLOT_BUILD := $(BUILD)/plots
+PLOT_RUNS  := wake_tt enable_tt drift_tt drift_slow drift_fast \
+              compliance_tt compliance_slow compliance_fast
+PLOT_GDS   := $(BUILD)/layout/ab_core.gds
+PLOT_DUTY  := $(MODEL_BUILD)/duty/duty.csv
+
+.PHONY: plots
+
+plots: all
+	for run in $(PLOT_RUNS); do \
+	    signoff sim signoff/annexbias.toml $${run%_*} --corner $${run##*_} \
+	        --out $(PLOT_BUILD)/$$run || exit 1; \
+	done
+	python3 scripts/plots.py --doc doc --layout $(PLOT_GDS) --duty $(PLOT_DUTY) \
+	    $(PLOT_RUNS:%=$(PLOT_BUILD)/%)
+
 # ---- tests -------------------------------------------------------------------
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

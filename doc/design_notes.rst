@@ -237,3 +237,31 @@ passed where the long devices stopped, and every rppd is now drawn that way,
 which the layout needs anyway. The clock net carries a 100 fF wire estimate,
 and the two gate-level decks set absolute tolerances of 10 pA and 10 uV,
 which left the sleep figure at fast unchanged to four digits (34.15 nA).
+
+18 Drawing the core
+===================
+
+The kit's generator places the gate contact of a narrow device 0.16 um from
+its diffusion contacts in metal1, under the 0.18 um spacing, and its default
+vias put metal2 of the gate and of the diffusion 0.12 um apart. The small
+devices of the drive logic and the switches are therefore generated with one
+gate contact, moved to 0.4 um from the channel, and without vias, and each
+terminal gets its own via where a strap lands on it.
+
+The first drawing failed the match in two ways. The four slices' drive lines
+ran down to the lowest drive track, so the strap of GDUM1 overlapped the
+strap of GDUM0, which shares its column, and the two nets were joined. Each
+strap now ends at its own track, and GDUM0 takes the lower one. The delay
+inverters' PMOS devices were drawn 0.3 um wide like the others, where the
+schematic has 0.15 um, and they now have a generator cell of their own. The
+kit's DRC then found the landing pads under the metal1 and metal2 minimum
+areas, and a metal3 turn 0.12 um from an output's via. The pads were
+enlarged along the straps, and the turn was moved down.
+
+The extracted core keeps each W = 2 um unit as its own device. Two such units
+carry 11% more than one W = 4 um device at the same gate voltage, because
+the model has narrow-width effects, so the mirror's input and its sources
+move together and the ratio holds. The saturation margins of the compliance
+bench were at first read from W = 4 um replicas and came out 4 to 5 mV low.
+They are now read from replicas of one unit, which agree with the drawn
+devices to 0.01 mV.

@@ -23,5 +23,6 @@ nmacro VDD VSS EN0 EN1 EN2 EN3 IOUT0 IOUT1 IOUT2 IOUT3
 + f_bg    = {f_bg}
 + tau_bg  = {tau_bg}
 + i_sleep = {i_sleep}
++ i_awake = {i_awake}
 
 .ends annexbias_analog

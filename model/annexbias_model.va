@@ -30,6 +30,7 @@ module annexbias_model(VDD, VSS, EN0, EN1, EN2, EN3, IOUT0, IOUT1, IOUT2, IOUT3,
     (* units = ""    *) parameter real f_bg    = 0.75    from (0:1);    // bias-good threshold over iref
     (* units = "s"   *) parameter real tau_bg  = 0.1e-6  from (0:inf);  // comparator delay
     (* units = "A"   *) parameter real i_sleep = 10e-9   from [0:inf);  // supply current asleep
+    (* units = "A"   *) parameter real i_awake = 5.7e-6  from [0:inf);  // supply current awake, all channels on
 
     // ---- fixed shape parameters ----------------------------------------------
 
@@ -105,9 +106,11 @@ module annexbias_model(VDD, VSS, EN0, EN1, EN2, EN3, IOUT0, IOUT1, IOUT2, IOUT3,
         I(IOUT2, VSS) <+ steer * high(V(EN2, VSS), supply, w_logic) * compliance(V(IOUT2, VSS), v_knee);
         I(IOUT3, VSS) <+ steer * high(V(EN3, VSS), supply, w_logic) * compliance(V(IOUT3, VSS), v_knee);
 
-        // ---- sleep current ---------------------------------------------------
+        // ---- supply current --------------------------------------------------
 
-        I(VDD, VSS) <+ (1 - ref_on) * i_sleep;
+        // i_awake is the whole macro's figure, the sequencer's cells included,
+        // because the d_cosim sequencer beside the model draws nothing.
+        I(VDD, VSS) <+ ref_on * i_awake + (1 - ref_on) * i_sleep;
 
     end
 

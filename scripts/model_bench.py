@@ -105,7 +105,8 @@ def bench():
     folder = Path(folder).resolve()
     header, netlist = model_params.corner_files()
 
-    parameters = model_params.extract(folder, header, netlist, model_params.temperature())
+    parameters = model_params.extract(folder, header, netlist, model_params.temperature(),
+                                      model_params.corner_name())
     model = run_wake(BENCHES / "wake.sp", folder / "model_wake", header, netlist, parameters)
     transistor = run_wake(BENCHES / "wake.sp", folder / "transistor_wake", header, netlist)
 
@@ -173,7 +174,7 @@ def duty(corner_name, folder, netlist):
     if not netlist.is_file():
         raise waves.DataError(f"cannot read {netlist}")
 
-    parameters = model_params.extract(folder, header, netlist, float(entry["temp"]))
+    parameters = model_params.extract(folder, header, netlist, float(entry["temp"]), corner_name)
     data = run_wake(BENCHES / "model_duty.sp", folder / "duty", header, netlist, parameters)
     cycles = cycle_wake_times(data, float(entry["vdd"]))
 

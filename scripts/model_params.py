@@ -45,7 +45,22 @@ PARAMETERS = [
     ("f_bg",    "f_bg",       1),
     ("tau_bg",  "tau_bg_us",  1e6),
     ("i_sleep", "i_sleep_na", 1e9),
+    ("i_awake", "i_awake_ua", 1e6),
 ]
+
+# Awake supply current with all channels on, from the supply bench on the
+# schematic with the synthesised sequencer. That bench takes about 15 minutes
+# a corner, too long for the model command, so its figures are copied here:
+# tt from the CI run of commit 9d1c44e, slow and fast from single runs of
+# `signoff sim signoff/annexbias.toml supply --corner NAME` at commit 23d78b7,
+# whose netlists are the same. Rerun them whenever a block changes. The
+# figures count the sequencer's cells, which draw nothing in the d_cosim
+# benches that hold the model.
+SUPPLY_BENCH = {
+    "tt":   5.71e-6,
+    "slow": 5.79e-6,
+    "fast": 5.99e-6,
+}
 
 
 # ------------------------------------------------------------------------------
@@ -175,7 +190,7 @@ def thermal_voltage(celsius):
     return BOLTZMANN * (celsius + ZERO_CELSIUS) / CHARGE
 
 
-def derive(line, charge, reference, comparator, sleep, celsius):
+def derive(line, charge, reference, comparator, sleep, awake, celsius):
     if not line["v_ng"] > line["v_75"]:
         raise waves.DataError(f"gate line at 75% ({line['v_75']:.4g} V) is not below "
                               f"its working voltage ({line['v_ng']:.4g} V)")
@@ -198,6 +213,7 @@ def derive(line, charge, reference, comparator, sleep, celsius):
         "f_bg":    line["f_bg"],
         "tau_bg":  comparator["t_bg"] / math.log(2),
         "i_sleep": sleep["i_sleep"],
+        "i_awake": awake["i_awake"],
     }
 
     for name, value in parameters.items():
@@ -210,7 +226,16 @@ def derive(line, charge, reference, comparator, sleep, celsius):
         raise waves.DataError(f"slope factor out of range: {parameters['n_ng']:.6g}")
     if not 0 < parameters["f_bg"] < 1:
         raise waves.DataError(f"bias-good threshold out of range: {parameters['f_bg']:.6g}")
+    if not parameters["i_awake"] > parameters["i_sleep"]:
+        raise waves.DataError(f"awake current {parameters['i_awake']:.6g} A is not above "
+                              f"the sleep current {parameters['i_sleep']:.6g} A")
     return parameters
+
+
+def awake_current(corner):
+    if corner not in SUPPLY_BENCH:
+        raise waves.DataError(f"no supply bench figure for corner '{corner}'")
+    return {"i_awake": SUPPLY_BENCH[corner]}
 
 
 def step_voltage(line):
@@ -220,7 +245,8 @@ def step_voltage(line):
     return line["v_ng"] + slope * math.log((1 + line["f_bg"]) / 2)
 
 
-def extract(folder, header, netlist, celsius):
+def extract(folder, header, netlist, celsius, corner):
+    awake = awake_current(corner)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
 
@@ -237,7 +263,7 @@ def extract(folder, header, netlist, celsius):
     comparator = run("model_bgood", {"v_step": step_voltage(line), "v_nc": line["v_nc"],
                                      "i_bg": line["i_bg"]}, ["t_bg"])
     sleep = run("model_sleep", {}, ["i_sleep"])
-    return derive(line, charge, reference, comparator, sleep, celsius)
+    return derive(line, charge, reference, comparator, sleep, awake, celsius)
 
 
 def figures(parameters):
@@ -267,10 +293,18 @@ def temperature():
     return float(text)
 
 
+def corner_name():
+    name = os.environ.get("SIGNOFF_CORNER", "").strip()
+    if not name:
+        raise waves.DataError("SIGNOFF_CORNER is not set")
+    return name
+
+
 def main():
     folder, _ = waves.environment()
     header, netlist = corner_files()
-    return figures(extract(Path(folder).resolve(), header, netlist, temperature()))
+    return figures(extract(Path(folder).resolve(), header, netlist, temperature(),
+                           corner_name()))
 
 
 if __name__ == "__main__":

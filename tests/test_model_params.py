@@ -7,6 +7,7 @@ import math
 import os
 import stat
 import sys
+import tomllib
 
 import pytest
 
@@ -171,7 +172,8 @@ def block_results(slope=3.0, celsius=27):
     # dead time 2 us and time constant 0.3 us
     reference = {"i_ref": 1.1e-6, "rise_10": 2e-6 + 0.3e-6 * math.log(10 / 9),
                  "rise_63": 2.3e-6}
-    return line, {"q_line": 0.66e-12}, reference, {"t_bg": 0.5e-6}, {"i_sleep": 5e-9}
+    return (line, {"q_line": 0.66e-12}, reference, {"t_bg": 0.5e-6}, {"i_sleep": 5e-9},
+            {"i_awake": 5.7e-6})
 
 
 @pytest.mark.parametrize("slope, celsius", [(3.0, 27), (1.4, -20), (2.2, 85)])
@@ -184,14 +186,15 @@ def test_derive(slope, celsius):
         "v_ng": pytest.approx(0.33), "k_out": pytest.approx(1.01),
         "v_knee": pytest.approx(0.2 / 1.5174, rel=1e-4), "f_bg": pytest.approx(0.74),
         "tau_bg": pytest.approx(0.5e-6 / 0.693147, rel=1e-5), "i_sleep": pytest.approx(5e-9),
+        "i_awake": pytest.approx(5.7e-6),
     }
 
 
 def test_derive_line_upside_down():
-    line, charge, reference, comparator, sleep = block_results()
+    line, charge, reference, comparator, sleep, awake = block_results()
     line["v_75"] = line["v_ng"] + 0.01
     with pytest.raises(waves.DataError, match="not below"):
-        model_params.derive(line, charge, reference, comparator, sleep, 27)
+        model_params.derive(line, charge, reference, comparator, sleep, awake, 27)
 
 
 @pytest.mark.parametrize("part, name, value, reason", [
@@ -200,6 +203,9 @@ def test_derive_line_upside_down():
     (1, "q_line", 0.0, "c_ng is not positive"),
     (0, "f_bg", 1.3, "threshold out of range"),
     (4, "i_sleep", -1e-9, "i_sleep is negative"),
+    (5, "i_awake", 0.0, "i_awake is not positive"),
+    (5, "i_awake", 4e-9, "awake current 4e-09 A is not above the sleep current 5e-09 A"),
+    (4, "i_sleep", 6e-6, "awake current 5.7e-06 A is not above the sleep current 6e-06 A"),
     (0, "v_75", 0.33 - 0.9 * UT_27 * math.log(4 / 3), "slope factor out of range"),
 ])
 def test_derive_rejects(part, name, value, reason):
@@ -226,7 +232,29 @@ def test_figures_scale():
     assert shown["c_ng_pf"] == pytest.approx(2.0)
     assert shown["v_ng_mv"] == pytest.approx(330)
     assert shown["i_sleep_na"] == pytest.approx(5)
+    assert shown["i_awake_ua"] == pytest.approx(5.7)
     assert len(shown) == len(model_params.PARAMETERS)
+
+
+def locked_corners():
+    with open(model_params.ROOT / "signoff" / "annexbias.limits.toml", "rb") as handle:
+        return [entry["name"] for entry in tomllib.load(handle)["corner"]]
+
+
+@pytest.mark.parametrize("corner", locked_corners())
+def test_awake_current_of_every_locked_corner(corner):
+    current = model_params.awake_current(corner)["i_awake"]
+    assert 1e-6 < current < 14e-6
+
+
+def test_awake_current_follows_the_corner():
+    assert model_params.awake_current("tt") == {"i_awake": model_params.SUPPLY_BENCH["tt"]}
+    assert len(set(model_params.SUPPLY_BENCH.values())) == len(model_params.SUPPLY_BENCH)
+
+
+def test_awake_current_unknown_corner():
+    with pytest.raises(waves.DataError, match="no supply bench figure for corner 'ss_hot_low'"):
+        model_params.awake_current("ss_hot_low")
 
 
 # ------------------------------------------------------------------------------
@@ -275,12 +303,13 @@ def fake_ngspice(tmp_path, monkeypatch):
 
 def test_extract(tmp_path, fake_ngspice):
     fake_ngspice(ANSWERS)
-    parameters = model_params.extract(tmp_path / "run", "/h.spice", "/n.spice", 27)
+    parameters = model_params.extract(tmp_path / "run", "/h.spice", "/n.spice", 27, "tt")
     assert parameters["iref"] == pytest.approx(1.02e-6)
     assert parameters["c_ng"] == pytest.approx(1.5e-12)
     assert parameters["n_ng"] == pytest.approx(3.0)
     assert parameters["tau_bg"] == pytest.approx(0.1e-6 / math.log(2))
     assert parameters["tau_ref"] == pytest.approx(0.3e-6 / (1 - math.log(10 / 9)))
+    assert parameters["i_awake"] == model_params.SUPPLY_BENCH["tt"]
     deck = (tmp_path / "run" / "model_bgood.sp").read_text()
     assert ".param v_nc=0.48" in deck and ".param i_bg=2.5e-07" in deck
     step = 0.33 + 3 * UT_27 * math.log(0.875)
@@ -292,13 +321,13 @@ def test_extract_missing_value(tmp_path, fake_ngspice):
     del answers["model_ref.sp"]["rise_63"]
     fake_ngspice(answers)
     with pytest.raises(waves.DataError, match="model_ref.sp: no value for rise_63"):
-        model_params.extract(tmp_path / "run", "/h.spice", "/n.spice", 27)
+        model_params.extract(tmp_path / "run", "/h.spice", "/n.spice", 27, "tt")
 
 
 def test_extract_simulator_fails(tmp_path, fake_ngspice):
     fake_ngspice(ANSWERS, status=1)
     with pytest.raises(waves.DataError, match="model_line.sp: ngspice exit code 1"):
-        model_params.extract(tmp_path / "run", "/h.spice", "/n.spice", 27)
+        model_params.extract(tmp_path / "run", "/h.spice", "/n.spice", 27, "tt")
 
 
 # ------------------------------------------------------------------------------
@@ -311,10 +340,22 @@ def test_command_line(tmp_path, fake_ngspice, monkeypatch):
         (tmp_path / f"{name}.spice").write_text("* empty\n")
         monkeypatch.setenv(f"SIGNOFF_{name.upper()}", str(tmp_path / f"{name}.spice"))
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setenv("SIGNOFF_CORNER", "fast")
     result = run_post("model_params.py", tmp_path)
     assert result.returncode == 0, result.stderr
     assert "n_ng = 3\n" in result.stdout
     assert "c_ng_pf = 1.5\n" in result.stdout
+    assert f"i_awake_ua = {model_params.SUPPLY_BENCH['fast'] * 1e6:.6g}\n" in result.stdout
+
+
+def test_command_line_without_corner(tmp_path, fake_ngspice, monkeypatch):
+    fake_ngspice(ANSWERS)
+    for name in ("header", "netlist"):
+        (tmp_path / f"{name}.spice").write_text("* empty\n")
+        monkeypatch.setenv(f"SIGNOFF_{name.upper()}", str(tmp_path / f"{name}.spice"))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    assert_fails(run_post("model_params.py", tmp_path), "SIGNOFF_CORNER is not set")
 
 
 def test_command_line_without_header(tmp_path, monkeypatch):

@@ -123,8 +123,9 @@ $(MODEL_BUILD)/annexbias_model.osdi: model/annexbias_model.va
 	openvaf -o $@ $<
 	@test -s $@
 
-# Twenty sleep and wake cycles on the model, too long for CI. DUTY_CORNER is
-# one of the corners of the locked limits (tt, slow, fast).
+# Twenty sleep and wake cycles on the model, too long for CI, and the average
+# supply current against duty cycle in duty.csv. DUTY_CORNER is one of the
+# corners of the locked limits (tt, slow, fast).
 DUTY_CORNER ?= tt
 
 model-duty: model seq $(NETLISTS)

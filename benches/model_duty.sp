@@ -4,7 +4,8 @@ annexbias model duty-cycle record
 * ------------------------------------------------------------------------------
 * The model command puts the Verilog-A model in place of annexbias_analog.
 * Each cycle is 40 us asleep and 40 us awake, and SLEEP falls 10 ns after a
-* rising CLK edge as in the wake bench.
+* rising CLK edge as in the wake bench. The supply current is written too,
+* for the average against duty cycle.
 
 .include ../spice/annexbias.spice
 .include channel_load.spice
@@ -30,7 +31,7 @@ xl2 VCH IOUT2 channel_load
 xl3 VCH IOUT3 channel_load
 
 .control
-save v(SLEEP) v(xdut.bg) i(v.xl0.vdiode) i(v.xl1.vdiode) i(v.xl2.vdiode) i(v.xl3.vdiode)
+save i(vdd) v(SLEEP) v(xdut.bg) i(v.xl0.vdiode) i(v.xl1.vdiode) i(v.xl2.vdiode) i(v.xl3.vdiode)
 tran 10n 1600u
 let sleep = v(SLEEP)
 let bg = v(xdut.bg)
@@ -38,9 +39,10 @@ let iout0 = i(v.xl0.vdiode)
 let iout1 = i(v.xl1.vdiode)
 let iout2 = i(v.xl2.vdiode)
 let iout3 = i(v.xl3.vdiode)
+let ivdd = -i(vdd)
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata wake.txt sleep bg iout0 iout1 iout2 iout3
+wrdata wake.txt sleep bg iout0 iout1 iout2 iout3 ivdd
 .endc
 .end

@@ -1,15 +1,18 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# model_bench.py  model wake-up against the transistors
+# model_bench.py  model wake-up against transistors, duty-cycle supply
 # ------------------------------------------------------------------------------
 
 import argparse
+import math
 import os
 import re
 import sys
 import time
 import tomllib
 from pathlib import Path
+
+import numpy as np
 
 import model_params
 import post_wake
@@ -26,6 +29,11 @@ MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
 
 ANALOG = "annexbias_analog"
 COLUMNS = ["sleep", "bg"] + [f"iout{channel}" for channel in range(post_wake.CHANNELS)]
+
+WAKE_RATE = 100
+DUTY_POINTS = [1, 2, 5, 10, 20, 50, 100]
+DUTY_HEADER = "duty_pct,wake_hz,avg_supply_ua"
+DUTY_COLUMNS = COLUMNS + ["ivdd"]
 
 
 # ------------------------------------------------------------------------------
@@ -49,7 +57,8 @@ def with_model(text, wrapper=WRAPPER):
     return "\n".join(lines[:start] + [model] + lines[end + 1:])
 
 
-def run_wake(template, folder, header, netlist, parameters=None, data="wake.txt"):
+def run_wake(template, folder, header, netlist, parameters=None, data="wake.txt",
+             columns=COLUMNS):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     edit = with_model if parameters is not None else None
@@ -57,7 +66,7 @@ def run_wake(template, folder, header, netlist, parameters=None, data="wake.txt"
                                    edit=edit)
     (folder / data).unlink(missing_ok=True)
     model_params.simulate(deck)
-    return waves.read_wrdata(folder / data, COLUMNS)
+    return waves.read_wrdata(folder / data, columns)
 
 
 # ------------------------------------------------------------------------------
@@ -94,6 +103,84 @@ def cycle_wake_times(data, vdd):
         times = post_wake.channel_settling(data, event, end)
         cycles.append(None if None in times else max(times) * 1e6)
     return cycles
+
+
+def charge(time, values, start, end):
+    t, v = waves.segment(time, values, start, end)
+    return float(np.sum((v[1:] + v[:-1]) / 2 * np.diff(t)))
+
+
+def cycle_charges(data, vdd):
+    # Each full cycle from a release of sleep to the next, with its awake and
+    # sleep spans, their settled supply currents and the charge drawn
+    if "ivdd" not in data:
+        raise waves.DataError("the record holds no supply current")
+    time, current = data["time"], data["ivdd"]
+    entries, releases = waves.edges(time, data["sleep"], vdd / 2)
+    cycles = []
+    for start, end in zip(releases, releases[1:]):
+        inside = [entry for entry in entries if start < entry < end]
+        if len(inside) != 1:
+            raise waves.DataError(f"{len(inside)} entries into sleep between the releases "
+                                  f"at {start * 1e6:.6g} and {end * 1e6:.6g} us")
+        entry = inside[0]
+        cycle = {
+            "t_awake": entry - start,
+            "t_sleep": end - entry,
+            "i_awake": waves.final_value(time, current, start, entry),
+            "i_sleep": waves.final_value(time, current, entry, end),
+            "charge":  charge(time, current, start, end),
+        }
+        if not math.isfinite(cycle["charge"]):
+            raise waves.DataError(f"cycle at {start * 1e6:.6g} us: charge is not a number")
+        if cycle["i_sleep"] < 0 or not cycle["i_awake"] > cycle["i_sleep"]:
+            raise waves.DataError(f"cycle at {start * 1e6:.6g} us: awake current "
+                                  f"{cycle['i_awake']:.6g} A and sleep current "
+                                  f"{cycle['i_sleep']:.6g} A are not ordered")
+        cycles.append(cycle)
+    if not cycles:
+        raise waves.DataError("no full sleep and wake cycle in the record")
+    return cycles
+
+
+def wake_charge(cycle):
+    # Charge of the wake and sleep-entry transients above the settled currents
+    return (cycle["charge"] - cycle["i_awake"] * cycle["t_awake"]
+            - cycle["i_sleep"] * cycle["t_sleep"])
+
+
+def average_current(cycle, duty_pct, rate=WAKE_RATE):
+    # One wake in each period. The simulated cycle's charge is kept and its
+    # awake and sleep spans are stretched to the duty's at their settled
+    # currents, so the transients count once a period. At 100% the macro
+    # never sleeps or wakes.
+    if not 0 < duty_pct <= 100:
+        raise waves.DataError(f"duty cycle {duty_pct}% is not in (0, 100]")
+    if duty_pct == 100:
+        return cycle["i_awake"]
+    period = 1 / rate
+    awake = period * duty_pct / 100
+    asleep = period - awake
+    if awake < cycle["t_awake"] or asleep < cycle["t_sleep"]:
+        raise waves.DataError(f"{duty_pct}% at {rate:g} Hz is shorter than the simulated "
+                              f"cycle's {cycle['t_awake'] * 1e6:.6g} us awake and "
+                              f"{cycle['t_sleep'] * 1e6:.6g} us asleep")
+    total = (cycle["charge"] + cycle["i_awake"] * (awake - cycle["t_awake"])
+             + cycle["i_sleep"] * (asleep - cycle["t_sleep"]))
+    return total / period
+
+
+def duty_table(cycles, points=DUTY_POINTS, rate=WAKE_RATE):
+    # Mean over the simulated cycles at each duty cycle
+    return [(duty_pct, rate, float(np.mean([average_current(cycle, duty_pct, rate)
+                                            for cycle in cycles])))
+            for duty_pct in points]
+
+
+def write_duty(path, table):
+    lines = [DUTY_HEADER]
+    lines += [f"{duty_pct:g},{rate:g},{current * 1e6:.6g}" for duty_pct, rate, current in table]
+    Path(path).write_text("\n".join(lines) + "\n")
 
 
 # ------------------------------------------------------------------------------
@@ -143,6 +230,9 @@ def write_header(path, entry):
         f".lib {models}/cornerMOSlv.lib mos_{entry['process']}",
         f".lib {models}/cornerMOShv.lib mos_{entry['process']}",
         f".lib {models}/cornerRES.lib res_{entry.get('res', 'typ')}",
+        f".lib {models}/cornerCAP.lib cap_{entry.get('cap', 'typ')}",
+        f".lib {models}/cornerHBT.lib hbt_{entry.get('hbt', 'typ')}",
+        f".lib {models}/cornerDIO.lib dio_{entry['process']}",
         f".options {options}",
         f".temp {entry['temp']}",
         f".param vdd={entry['vdd']}",
@@ -174,21 +264,39 @@ def duty(corner_name, folder, netlist):
     if not netlist.is_file():
         raise waves.DataError(f"cannot read {netlist}")
 
+    table_path = folder / "duty.csv"
+    table_path.unlink(missing_ok=True)
     parameters = model_params.extract(folder, header, netlist, float(entry["temp"]), corner_name)
-    data = run_wake(BENCHES / "model_duty.sp", folder / "duty", header, netlist, parameters)
-    cycles = cycle_wake_times(data, float(entry["vdd"]))
+    data = run_wake(BENCHES / "model_duty.sp", folder / "duty", header, netlist, parameters,
+                    columns=DUTY_COLUMNS)
+    wakes = cycle_wake_times(data, float(entry["vdd"]))
+    cycles = cycle_charges(data, float(entry["vdd"]))
 
-    print(f"{'cycle':>5}  {'t_wake_us':>9}")
-    for number, wake in enumerate(cycles, start=1):
-        print(f"{number:5d}  " + ("never woke" if wake is None else f"{wake:9.4f}"))
-    woke = [wake for wake in cycles if wake is not None]
-    figures = {"cycles": len(cycles), "failed_cycles": len(cycles) - len(woke)}
+    print(f"{'cycle':>5}  {'t_wake_us':>10}  {'q_wake_pc':>10}")
+    for number, wake in enumerate(wakes, start=1):
+        line = f"{number:5d}  " + ("never woke" if wake is None else f"{wake:10.4f}")
+        if number <= len(cycles):
+            line += f"  {wake_charge(cycles[number - 1]) * 1e12:10.4f}"
+        print(line)
+    woke = [wake for wake in wakes if wake is not None]
+    figures = {"cycles": len(wakes), "failed_cycles": len(wakes) - len(woke)}
     if woke:
         figures |= {"t_wake_min_us": min(woke), "t_wake_max_us": max(woke)}
-    figures["run_time_s"] = time.monotonic() - started
+    figures |= {
+        "i_awake_ua":  float(np.mean([cycle["i_awake"] for cycle in cycles])) * 1e6,
+        "i_sleep_na":  float(np.mean([cycle["i_sleep"] for cycle in cycles])) * 1e9,
+        "q_wake_pc":   float(np.mean([wake_charge(cycle) for cycle in cycles])) * 1e12,
+        "run_time_s":  time.monotonic() - started,
+    }
     waves.report(figures)
-    if len(woke) != len(cycles):
-        raise waves.DataError(f"{len(cycles) - len(woke)} cycles never woke")
+    if len(woke) != len(wakes):
+        raise waves.DataError(f"{len(wakes) - len(woke)} cycles never woke")
+
+    table = duty_table(cycles)
+    write_duty(table_path, table)
+    print(f"{'duty_pct':>8}  {'wake_hz':>7}  {'avg_supply_ua':>13}")
+    for duty_pct, rate, current in table:
+        print(f"{duty_pct:8g}  {rate:7g}  {current * 1e6:13.6g}")
     return {}
 
 

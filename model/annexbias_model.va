@@ -42,6 +42,7 @@ module annexbias_model(VDD, VSS, EN0, EN1, EN2, EN3, IOUT0, IOUT1, IOUT2, IOUT3,
     (* units = "Ohm" *) parameter real r_drive = 10e3    from (0:inf);  // flag output resistance
 
     real supply, ref_on, dum_on, run, steer;
+    real en0, en1, en2, en3, unsteered;
     real running, i_line, good;
 
     // logic level seen by a gate at half the supply
@@ -70,6 +71,10 @@ module annexbias_model(VDD, VSS, EN0, EN1, EN2, EN3, IOUT0, IOUT1, IOUT2, IOUT3,
         ref_on = high(V(REF_ON, VSS), supply, w_logic);
         dum_on = high(V(DUM_ON, VSS), supply, w_logic);
         run    = high(V(RUN,    VSS), supply, w_logic);
+        en0    = high(V(EN0,    VSS), supply, w_logic);
+        en1    = high(V(EN1,    VSS), supply, w_logic);
+        en2    = high(V(EN2,    VSS), supply, w_logic);
+        en3    = high(V(EN3,    VSS), supply, w_logic);
 
         // ---- reference start-up ----------------------------------------------
 
@@ -101,16 +106,19 @@ module annexbias_model(VDD, VSS, EN0, EN1, EN2, EN3, IOUT0, IOUT1, IOUT2, IOUT3,
         // ---- steered outputs -------------------------------------------------
 
         steer = k_out * i_line * run * dum_on;
-        I(IOUT0, VSS) <+ steer * high(V(EN0, VSS), supply, w_logic) * compliance(V(IOUT0, VSS), v_knee);
-        I(IOUT1, VSS) <+ steer * high(V(EN1, VSS), supply, w_logic) * compliance(V(IOUT1, VSS), v_knee);
-        I(IOUT2, VSS) <+ steer * high(V(EN2, VSS), supply, w_logic) * compliance(V(IOUT2, VSS), v_knee);
-        I(IOUT3, VSS) <+ steer * high(V(EN3, VSS), supply, w_logic) * compliance(V(IOUT3, VSS), v_knee);
+        I(IOUT0, VSS) <+ steer * en0 * compliance(V(IOUT0, VSS), v_knee);
+        I(IOUT1, VSS) <+ steer * en1 * compliance(V(IOUT1, VSS), v_knee);
+        I(IOUT2, VSS) <+ steer * en2 * compliance(V(IOUT2, VSS), v_knee);
+        I(IOUT3, VSS) <+ steer * en3 * compliance(V(IOUT3, VSS), v_knee);
 
         // ---- supply current --------------------------------------------------
 
-        // i_awake is the whole macro's figure, the sequencer's cells included,
-        // because the d_cosim sequencer beside the model draws nothing.
-        I(VDD, VSS) <+ ref_on * i_awake + (1 - ref_on) * i_sleep;
+        // i_awake is the whole macro's figure with every channel on, the
+        // sequencer's cells included, because the d_cosim sequencer beside the
+        // model draws nothing. A source that is not steered to its output runs
+        // into the dummy diode, which draws its current from VDD.
+        unsteered = 4 - run * dum_on * (en0 + en1 + en2 + en3);
+        I(VDD, VSS) <+ ref_on * (i_awake + k_out * i_line * unsteered) + (1 - ref_on) * i_sleep;
 
     end
 

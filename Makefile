@@ -188,7 +188,7 @@ PLOT_DUTY  := $(MODEL_BUILD)/duty/duty.csv
 
 .PHONY: plots
 
-plots: all
+plots: all model-duty
 	for run in $(PLOT_RUNS); do \
 	    signoff sim signoff/annexbias.toml $${run%_*} --corner $${run##*_} \
 	        --out $(PLOT_BUILD)/$$run || exit 1; \

@@ -50,17 +50,19 @@ print iout_change_pct
 * device at the same Vgs.
 alter vpin dc = 0.4
 op
-let source_margin = @n.xrs0.nsg13_lv_nmos[vsat]
-let cascode_margin = @n.xrc0.nsg13_lv_nmos[vsat]
+let source_margin = @n.xrsin.nsg13_lv_nmos[vsat]
+let cascode_margin = @n.xrcin.nsg13_lv_nmos[vsat]
+let source0 = @n.xrs0.nsg13_lv_nmos[vsat]
 let source1 = @n.xrs1.nsg13_lv_nmos[vsat]
 let source2 = @n.xrs2.nsg13_lv_nmos[vsat]
 let source3 = @n.xrs3.nsg13_lv_nmos[vsat]
+let cascode0 = @n.xrc0.nsg13_lv_nmos[vsat]
 let cascode1 = @n.xrc1.nsg13_lv_nmos[vsat]
 let cascode2 = @n.xrc2.nsg13_lv_nmos[vsat]
 let cascode3 = @n.xrc3.nsg13_lv_nmos[vsat]
 
 * The cell index is not substituted inside @ names, hence the copies above.
-foreach cell 1 2 3
+foreach cell 0 1 2 3
   if source$cell < source_margin
     let source_margin = source$cell
   end

@@ -163,7 +163,10 @@ marked pending is named in signoff/pending until it exists.
      - medium
      - The core bench feeds the input device with the corner's own
        reference current.
-     - core at slow, pending with the drawn core.
+     - core (benches/core.sp) at every corner on the extracted core, with
+       the reference and start-up of the macro feeding NG. After C1 the
+       reference gives 1.20 uA at slow and -20 C, not 0.76 uA, so the
+       corner's own current is now the larger one.
    * - C1
      - Enable at slow settles in 0.928 us. The reference's own mismatch
        spreads the current by 2.8% sigma at -20 C, and a 3-sigma part misses

@@ -25,6 +25,7 @@ ZERO_CELSIUS = 273.15
 SLOPE_FRACTION = 0.75
 
 INCLUDE = re.compile(r"""^\s*\.inc(?:lude)?\s+['"]?([^'"\s]+)['"]?\s*$""", re.I)
+KIT = re.compile(r"^\$PDK_ROOT\b|^\$\{PDK_ROOT\}")
 RESULT = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 FAILURE = re.compile(r"^[ \t]*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                      r"no such vector|unable to open|failed!|interrupted due to error",
@@ -78,9 +79,16 @@ def spice_number(text):
     return value
 
 
+def kit_root():
+    kit = os.environ.get("PDK_ROOT")
+    if not kit:
+        raise waves.DataError("PDK_ROOT is not set")
+    return Path(kit)
+
+
 def expand(path, root=ROOT, parents=()):
     # Includes of project files are read in, with $ROOT written out, so a deck
-    # runs from any folder.
+    # runs from any folder. An include of a kit file stays an include.
     path = Path(path)
     try:
         text = path.read_text()
@@ -91,9 +99,18 @@ def expand(path, root=ROOT, parents=()):
     lines = []
     for line in text.splitlines():
         match = INCLUDE.match(line)
-        other = path.parent / match[1] if match else None
-        if other is None or not other.is_file():
+        if not match:
             lines.append(line)
+            continue
+        kit = KIT.match(match[1])
+        if kit:
+            other = kit_root() / match[1][kit.end():].lstrip("/")
+        else:
+            other = path.parent / match[1]
+        if not other.is_file():
+            raise waves.DataError(f"{path} includes {other}, which is missing")
+        if kit:
+            lines.append(f'.include "{other}"')
         elif other.resolve() in parents:
             raise waves.DataError(f"{path} includes {other} within itself")
         else:

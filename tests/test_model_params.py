@@ -63,6 +63,38 @@ def test_expand_missing_file_fails(tmp_path):
         model_params.expand(tmp_path / "none.sp")
 
 
+KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+
+def test_expand_keeps_kit_include(tmp_path, monkeypatch):
+    (tmp_path / "kit" / KIT_CELLS).parent.mkdir(parents=True)
+    (tmp_path / "kit" / KIT_CELLS).write_text(".subckt sg13g2_inv_1 Y A VDD VSS\n.ends\n")
+    (tmp_path / "deck.sp").write_text(f"title\n.include $PDK_ROOT/{KIT_CELLS}\n.end\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
+    lines = model_params.expand(tmp_path / "deck.sp").splitlines()
+    assert lines == ["title", f'.include "{tmp_path / "kit" / KIT_CELLS}"', ".end"]
+
+
+def test_expand_kit_include_missing(tmp_path, monkeypatch):
+    (tmp_path / "deck.sp").write_text(f"title\n.include $PDK_ROOT/{KIT_CELLS}\n.end\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
+    with pytest.raises(waves.DataError, match="sg13g2_stdcell.spice, which is missing"):
+        model_params.expand(tmp_path / "deck.sp")
+
+
+def test_expand_kit_include_without_kit(tmp_path, monkeypatch):
+    (tmp_path / "deck.sp").write_text(f"title\n.include $PDK_ROOT/{KIT_CELLS}\n.end\n")
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(waves.DataError, match="PDK_ROOT is not set"):
+        model_params.expand(tmp_path / "deck.sp")
+
+
+def test_expand_project_include_missing(tmp_path):
+    (tmp_path / "deck.sp").write_text("title\n.include ../build/gates/seq.spice\n.end\n")
+    with pytest.raises(waves.DataError, match="seq.spice, which is missing"):
+        model_params.expand(tmp_path / "deck.sp")
+
+
 TOP = """\
 .subckt other VDD VSS NG
 cbig NG VSS 1p

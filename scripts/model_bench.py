@@ -192,8 +192,7 @@ def bench():
     folder = Path(folder).resolve()
     header, netlist = model_params.corner_files()
 
-    parameters = model_params.extract(folder, header, netlist, model_params.temperature(),
-                                      model_params.corner_name())
+    parameters = model_params.extract(folder, header, netlist, model_params.temperature(), vdd)
     model = run_wake(BENCHES / "wake.sp", folder / "model_wake", header, netlist, parameters)
     transistor = run_wake(BENCHES / "wake.sp", folder / "transistor_wake", header, netlist)
 
@@ -214,17 +213,10 @@ def corner(name):
     return corners[name]
 
 
-def kit_root():
-    kit = os.environ.get("PDK_ROOT")
-    if not kit:
-        raise waves.DataError("PDK_ROOT is not set")
-    return Path(kit)
-
-
 def write_header(path, entry):
     with open(CONFIGURATION, "rb") as handle:
         options = tomllib.load(handle).get("spice", {}).get("options", "")
-    models = kit_root() / MODELS
+    models = model_params.kit_root() / MODELS
     lines = [
         f"* {entry['name']} corner",
         f".lib {models}/cornerMOSlv.lib mos_{entry['process']}",
@@ -244,7 +236,7 @@ def write_header(path, entry):
 def write_init(folder):
     if not OSDI.is_file():
         raise waves.DataError(f"{OSDI} is missing, run make model")
-    text = (kit_root() / KIT_INIT).read_text()
+    text = (model_params.kit_root() / KIT_INIT).read_text()
     text += f"set num_threads=1\nosdi '{OSDI}'\n"
     (Path(folder) / ".spiceinit").write_text(text)
 
@@ -266,7 +258,8 @@ def duty(corner_name, folder, netlist):
 
     table_path = folder / "duty.csv"
     table_path.unlink(missing_ok=True)
-    parameters = model_params.extract(folder, header, netlist, float(entry["temp"]), corner_name)
+    parameters = model_params.extract(folder, header, netlist, float(entry["temp"]),
+                                      float(entry["vdd"]))
     data = run_wake(BENCHES / "model_duty.sp", folder / "duty", header, netlist, parameters,
                     columns=DUTY_COLUMNS)
     wakes = cycle_wake_times(data, float(entry["vdd"]))

@@ -49,19 +49,8 @@ PARAMETERS = [
     ("i_awake", "i_awake_ua", 1e6),
 ]
 
-# Awake supply current with all channels on, from the supply bench on the
-# schematic with the synthesised sequencer. That bench takes about 15 minutes
-# a corner, too long for the model command, so its figures are copied here:
-# tt from the CI run of commit 9d1c44e, slow and fast from single runs of
-# `signoff sim signoff/annexbias.toml supply --corner NAME` at commit 23d78b7,
-# whose netlists are the same. Rerun them whenever a block changes. The
-# figures count the sequencer's cells, which draw nothing in the d_cosim
-# benches that hold the model.
-SUPPLY_BENCH = {
-    "tt":   5.71e-6,
-    "slow": 5.79e-6,
-    "fast": 5.99e-6,
-}
+# The awake current may move by this much from one 5 us mean to the next.
+SETTLED = 0.005
 
 
 # ------------------------------------------------------------------------------
@@ -249,10 +238,31 @@ def derive(line, charge, reference, comparator, sleep, awake, celsius):
     return parameters
 
 
-def awake_current(corner):
-    if corner not in SUPPLY_BENCH:
-        raise waves.DataError(f"no supply bench figure for corner '{corner}'")
-    return {"i_awake": SUPPLY_BENCH[corner]}
+# Awake supply current with all channels on, as the supply bench defines it:
+# the VDD current of the macro with its synthesised sequencer, less the four
+# output currents. That bench runs the kit cells from their own power-up for
+# 50 us, too long here, so the figure is the sum of two shorter runs.
+# model_awake.sp holds the analog macro, ab_power and the d_cosim sequencer,
+# whose bridges draw nothing, and gives all of the figure but the sequencer's
+# cells. model_seq.sp gives those cells' current in RUN, clocked at 1 MHz, on
+# an ideal VSEQ. In the macro that current reaches VDD through ab_power's
+# header.
+def awake_current(macro, sequencer, vdd):
+    if not macro["bgood_min"] > vdd / 2:
+        raise waves.DataError("BGOOD is not high while the awake current is averaged")
+    for name, pin in (("dum_min", "DUM_ON"), ("run_min", "RUN"), ("good_min", "BGOOD")):
+        if not sequencer[name] > vdd / 2:
+            raise waves.DataError(f"the sequencer's {pin} is not high while its current "
+                                  f"is averaged")
+    if not macro["i_macro"] > 0:
+        raise waves.DataError(f"macro current awake is not positive: {macro['i_macro']:.6g} A")
+    change = abs(macro["i_macro"] - macro["i_settle"]) / macro["i_macro"]
+    if change > SETTLED:
+        raise waves.DataError(f"macro current awake moved by {change * 100:.3g}% over its "
+                              f"last 10 us, so it has not settled")
+    if sequencer["i_seq"] < 0:
+        raise waves.DataError(f"sequencer current is negative: {sequencer['i_seq']:.6g} A")
+    return {"i_awake": macro["i_macro"] + sequencer["i_seq"]}
 
 
 def step_voltage(line):
@@ -262,8 +272,7 @@ def step_voltage(line):
     return line["v_ng"] + slope * math.log((1 + line["f_bg"]) / 2)
 
 
-def extract(folder, header, netlist, celsius, corner):
-    awake = awake_current(corner)
+def extract(folder, header, netlist, celsius, vdd):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
 
@@ -280,6 +289,9 @@ def extract(folder, header, netlist, celsius, corner):
     comparator = run("model_bgood", {"v_step": step_voltage(line), "v_nc": line["v_nc"],
                                      "i_bg": line["i_bg"]}, ["t_bg"])
     sleep = run("model_sleep", {}, ["i_sleep"])
+    macro = run("model_awake", {}, ["i_macro", "i_settle", "bgood_min"])
+    sequencer = run("model_seq", {}, ["i_seq", "dum_min", "run_min", "good_min"])
+    awake = awake_current(macro, sequencer, vdd)
     return derive(line, charge, reference, comparator, sleep, awake, celsius)
 
 
@@ -310,18 +322,10 @@ def temperature():
     return float(text)
 
 
-def corner_name():
-    name = os.environ.get("SIGNOFF_CORNER", "").strip()
-    if not name:
-        raise waves.DataError("SIGNOFF_CORNER is not set")
-    return name
-
-
 def main():
-    folder, _ = waves.environment()
+    folder, vdd = waves.environment()
     header, netlist = corner_files()
-    return figures(extract(Path(folder).resolve(), header, netlist, temperature(),
-                           corner_name()))
+    return figures(extract(Path(folder).resolve(), header, netlist, temperature(), vdd))
 
 
 if __name__ == "__main__":

@@ -5,6 +5,7 @@
 import json
 import math
 import os
+import shutil
 import stat
 import sys
 import tomllib
@@ -268,25 +269,60 @@ def test_figures_scale():
     assert len(shown) == len(model_params.PARAMETERS)
 
 
-def locked_corners():
-    with open(model_params.ROOT / "signoff" / "annexbias.limits.toml", "rb") as handle:
-        return [entry["name"] for entry in tomllib.load(handle)["corner"]]
+def awake_results(i_macro=5.46e-6, i_settle=5.462e-6, i_seq=0.25e-6, low=None):
+    macro = {"i_macro": i_macro, "i_settle": i_settle, "bgood_min": 1.2}
+    sequencer = {"i_seq": i_seq, "dum_min": 1.19, "run_min": 1.19, "good_min": 1.19}
+    if low in macro:
+        macro[low] = 0.1
+    elif low:
+        sequencer[low] = 0.1
+    return macro, sequencer
 
 
-@pytest.mark.parametrize("corner", locked_corners())
-def test_awake_current_of_every_locked_corner(corner):
-    current = model_params.awake_current(corner)["i_awake"]
-    assert 1e-6 < current < 14e-6
+def test_awake_current_adds_the_sequencer():
+    assert model_params.awake_current(*awake_results(), 1.2) == {
+        "i_awake": pytest.approx(5.71e-6, rel=1e-9)}
 
 
-def test_awake_current_follows_the_corner():
-    assert model_params.awake_current("tt") == {"i_awake": model_params.SUPPLY_BENCH["tt"]}
-    assert len(set(model_params.SUPPLY_BENCH.values())) == len(model_params.SUPPLY_BENCH)
+@pytest.mark.parametrize("i_settle", [5.46e-6 * 1.004, 5.46e-6 / 1.004])
+def test_awake_current_settled_either_way(i_settle):
+    macro, sequencer = awake_results(i_settle=i_settle)
+    assert model_params.awake_current(macro, sequencer, 1.2)["i_awake"] == pytest.approx(5.71e-6)
 
 
-def test_awake_current_unknown_corner():
-    with pytest.raises(waves.DataError, match="no supply bench figure for corner 'ss_hot_low'"):
-        model_params.awake_current("ss_hot_low")
+@pytest.mark.parametrize("i_settle", [5.46e-6 * 1.006, 5.46e-6 / 1.006])
+def test_awake_current_still_moving(i_settle):
+    macro, sequencer = awake_results(i_settle=i_settle)
+    with pytest.raises(waves.DataError, match=r"moved by 0\.[56]\d*% over its last 10 us"):
+        model_params.awake_current(macro, sequencer, 1.2)
+
+
+@pytest.mark.parametrize("low, pin", [("bgood_min", "BGOOD is not high while the awake"),
+                                      ("dum_min", "sequencer's DUM_ON is not high"),
+                                      ("run_min", "sequencer's RUN is not high"),
+                                      ("good_min", "sequencer's BGOOD is not high")])
+def test_awake_current_outside_run(low, pin):
+    with pytest.raises(waves.DataError, match=pin):
+        model_params.awake_current(*awake_results(low=low), 1.2)
+
+
+def test_awake_current_flags_at_the_corner_supply():
+    # 0.6 V is high at 1.08 V and low at 1.32 V
+    macro, sequencer = awake_results()
+    macro["bgood_min"] = 0.6
+    assert model_params.awake_current(macro, sequencer, 1.08)["i_awake"] > 0
+    with pytest.raises(waves.DataError, match="BGOOD is not high"):
+        model_params.awake_current(macro, sequencer, 1.32)
+
+
+@pytest.mark.parametrize("part, reason", [
+    ({"i_macro": -5.46e-6, "i_settle": -5.46e-6}, "macro current awake is not positive"),
+    ({"i_macro": 0.0, "i_settle": 0.0}, "macro current awake is not positive"),
+    ({"i_seq": -0.25e-6}, "sequencer current is negative"),
+])
+def test_awake_current_sign(part, reason):
+    with pytest.raises(waves.DataError, match=reason):
+        model_params.awake_current(*awake_results(**part), 1.2)
 
 
 # ------------------------------------------------------------------------------
@@ -301,6 +337,8 @@ ANSWERS = {
     "model_ref.sp": {"i_ref": 1.02e-6, "rise_10": 0.5e-6, "rise_63": 0.8e-6},
     "model_bgood.sp": {"t_bg": 0.1e-6},
     "model_sleep.sp": {"i_sleep": 4e-9},
+    "model_awake.sp": {"i_macro": 5.5e-6, "i_settle": 5.5e-6, "bgood_min": 1.2},
+    "model_seq.sp": {"i_seq": 0.3e-6, "dum_min": 1.2, "run_min": 1.2, "good_min": 1.2},
 }
 
 FAKE_NGSPICE = """\
@@ -333,61 +371,106 @@ def fake_ngspice(tmp_path, monkeypatch):
     return answer
 
 
-def test_extract(tmp_path, fake_ngspice):
+@pytest.fixture
+def project(tmp_path, monkeypatch):
+    # The project's decks and sources, with stand-ins for the built gate
+    # netlist and the kit's cells, so no build is needed
+    tree = tmp_path / "project"
+    for folder in ("benches", "spice"):
+        shutil.copytree(model_params.ROOT / folder, tree / folder)
+    gates = tree / "build" / "gates" / "annexbias_seq_gates.spice"
+    gates.parent.mkdir(parents=True)
+    gates.write_text(".subckt annexbias_seq_gates VDD VSS SLEEP_INT CLK BG BGOOD RUN DUM_ON\n"
+                     ".ends annexbias_seq_gates\n")
+    (tmp_path / "kit" / KIT_CELLS).parent.mkdir(parents=True)
+    (tmp_path / "kit" / KIT_CELLS).write_text("* kit cells\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
+    monkeypatch.setattr(model_params, "BENCHES", tree / "benches")
+    return tree
+
+
+def test_extract(tmp_path, fake_ngspice, project):
     fake_ngspice(ANSWERS)
-    parameters = model_params.extract(tmp_path / "run", "/h.spice", "/n.spice", 27, "tt")
+    parameters = model_params.extract(tmp_path / "run", "/h.spice", "/n.spice", 27, 1.2)
     assert parameters["iref"] == pytest.approx(1.02e-6)
     assert parameters["c_ng"] == pytest.approx(1.5e-12)
     assert parameters["n_ng"] == pytest.approx(3.0)
     assert parameters["tau_bg"] == pytest.approx(0.1e-6 / math.log(2))
     assert parameters["tau_ref"] == pytest.approx(0.3e-6 / (1 - math.log(10 / 9)))
-    assert parameters["i_awake"] == model_params.SUPPLY_BENCH["tt"]
+    assert parameters["i_awake"] == pytest.approx(5.8e-6)
     deck = (tmp_path / "run" / "model_bgood.sp").read_text()
     assert ".param v_nc=0.48" in deck and ".param i_bg=2.5e-07" in deck
     step = 0.33 + 3 * UT_27 * math.log(0.875)
     assert f".param v_step={step:.8g}" in deck
+    deck = (tmp_path / "run" / "model_seq.sp").read_text()
+    assert f'.include "{tmp_path / "kit" / KIT_CELLS}"' in deck
+    assert ".subckt annexbias_seq_gates VDD VSS" in deck
+    assert "xseq VSEQ 0 SLEEP_INT CLK BG BGOOD RUN DUM_ON annexbias_seq_gates" in deck
 
 
-def test_extract_missing_value(tmp_path, fake_ngspice):
+def test_extract_without_gate_netlist(tmp_path, fake_ngspice, project):
+    fake_ngspice(ANSWERS)
+    (project / "build" / "gates" / "annexbias_seq_gates.spice").unlink()
+    with pytest.raises(waves.DataError, match="annexbias_seq_gates.spice, which is missing"):
+        model_params.extract(tmp_path / "run", "/h.spice", "/n.spice", 27, 1.2)
+
+
+def test_extract_sequencer_outside_run(tmp_path, fake_ngspice, project):
+    answers = json.loads(json.dumps(ANSWERS))
+    answers["model_seq.sp"]["run_min"] = 0.02
+    fake_ngspice(answers)
+    with pytest.raises(waves.DataError, match="sequencer's RUN is not high"):
+        model_params.extract(tmp_path / "run", "/h.spice", "/n.spice", 27, 1.2)
+
+
+def test_extract_garbled_sequencer_current(tmp_path, fake_ngspice, project):
+    answers = json.loads(json.dumps(ANSWERS))
+    answers["model_seq.sp"]["i_seq"] = "2.4x-07"
+    fake_ngspice(answers)
+    with pytest.raises(waves.DataError, match="model_seq.sp: i_seq is not a number"):
+        model_params.extract(tmp_path / "run", "/h.spice", "/n.spice", 27, 1.2)
+
+
+def test_extract_missing_value(tmp_path, fake_ngspice, project):
     answers = json.loads(json.dumps(ANSWERS))
     del answers["model_ref.sp"]["rise_63"]
     fake_ngspice(answers)
     with pytest.raises(waves.DataError, match="model_ref.sp: no value for rise_63"):
-        model_params.extract(tmp_path / "run", "/h.spice", "/n.spice", 27, "tt")
+        model_params.extract(tmp_path / "run", "/h.spice", "/n.spice", 27, 1.2)
 
 
-def test_extract_simulator_fails(tmp_path, fake_ngspice):
+def test_extract_simulator_fails(tmp_path, fake_ngspice, project):
     fake_ngspice(ANSWERS, status=1)
     with pytest.raises(waves.DataError, match="model_line.sp: ngspice exit code 1"):
-        model_params.extract(tmp_path / "run", "/h.spice", "/n.spice", 27, "tt")
+        model_params.extract(tmp_path / "run", "/h.spice", "/n.spice", 27, 1.2)
 
 
 # ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 
-def test_command_line(tmp_path, fake_ngspice, monkeypatch):
+def test_command_line(tmp_path, fake_ngspice, project, monkeypatch, capsys):
+    # In this process, so that the stand-in project holds
     fake_ngspice(ANSWERS)
     for name in ("header", "netlist"):
         (tmp_path / f"{name}.spice").write_text("* empty\n")
         monkeypatch.setenv(f"SIGNOFF_{name.upper()}", str(tmp_path / f"{name}.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.32")
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
-    monkeypatch.setenv("SIGNOFF_CORNER", "fast")
-    result = run_post("model_params.py", tmp_path)
-    assert result.returncode == 0, result.stderr
-    assert "n_ng = 3\n" in result.stdout
-    assert "c_ng_pf = 1.5\n" in result.stdout
-    assert f"i_awake_ua = {model_params.SUPPLY_BENCH['fast'] * 1e6:.6g}\n" in result.stdout
+    assert waves.run(model_params.main) == 0
+    output = capsys.readouterr().out
+    assert "n_ng = 3\n" in output
+    assert "c_ng_pf = 1.5\n" in output
+    assert "i_awake_ua = 5.8\n" in output
 
 
-def test_command_line_without_corner(tmp_path, fake_ngspice, monkeypatch):
-    fake_ngspice(ANSWERS)
+def test_command_line_without_supply(tmp_path, monkeypatch):
     for name in ("header", "netlist"):
         (tmp_path / f"{name}.spice").write_text("* empty\n")
         monkeypatch.setenv(f"SIGNOFF_{name.upper()}", str(tmp_path / f"{name}.spice"))
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
-    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
-    assert_fails(run_post("model_params.py", tmp_path), "SIGNOFF_CORNER is not set")
+    assert_fails(run_post("model_params.py", tmp_path, vdd=None), "SIGNOFF_VDD is not a supply")
 
 
 def test_command_line_without_header(tmp_path, monkeypatch):

@@ -8,7 +8,6 @@ import os
 import shutil
 import stat
 import sys
-import tomllib
 
 import pytest
 

@@ -280,6 +280,11 @@ def extract(folder, header, netlist, celsius, vdd):
         deck = write_deck(BENCHES / f"{name}.sp", folder, header, netlist, parameters)
         return results(simulate(deck), names, deck.name)
 
+    # The gate-level run first, as it needs a netlist from make gates
+    sequencer = run("model_seq", {}, ["i_seq", "dum_min", "run_min", "good_min"])
+    macro = run("model_awake", {}, ["i_macro", "i_settle", "bgood_min"])
+    awake = awake_current(macro, sequencer, vdd)
+
     c_wire = wire_capacitance(expand(TOP), "annexbias_analog", "NG")
     line = run("model_line", {"c_wire": c_wire},
                ["i_line", "v_ng", "v_nc", "i_bg", "v_ibg", "k_out", "v_75", "f_bg", "v_90"])
@@ -289,9 +294,6 @@ def extract(folder, header, netlist, celsius, vdd):
     comparator = run("model_bgood", {"v_step": step_voltage(line), "v_nc": line["v_nc"],
                                      "i_bg": line["i_bg"]}, ["t_bg"])
     sleep = run("model_sleep", {}, ["i_sleep"])
-    macro = run("model_awake", {}, ["i_macro", "i_settle", "bgood_min"])
-    sequencer = run("model_seq", {}, ["i_seq", "dum_min", "run_min", "good_min"])
-    awake = awake_current(macro, sequencer, vdd)
     return derive(line, charge, reference, comparator, sleep, awake, celsius)
 
 

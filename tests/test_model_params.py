@@ -440,7 +440,7 @@ def test_extract_missing_value(tmp_path, fake_ngspice, project):
 
 def test_extract_simulator_fails(tmp_path, fake_ngspice, project):
     fake_ngspice(ANSWERS, status=1)
-    with pytest.raises(waves.DataError, match="model_line.sp: ngspice exit code 1"):
+    with pytest.raises(waves.DataError, match="model_seq.sp: ngspice exit code 1"):
         model_params.extract(tmp_path / "run", "/h.spice", "/n.spice", 27, 1.2)
 
 

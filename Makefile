@@ -144,7 +144,7 @@ $(MODEL_BUILD)/annexbias_model.osdi: model/annexbias_model.va
 # corners of the locked limits (tt, slow, fast).
 DUTY_CORNER ?= tt
 
-model-duty: model seq $(NETLISTS)
+model-duty: model seq gates $(NETLISTS)
 	@mkdir -p $(MODEL_BUILD)/duty
 	cat $(NETLISTS) > $(MODEL_BUILD)/duty/cells.spice
 	python3 scripts/model_bench.py --duty --corner $(DUTY_CORNER) \

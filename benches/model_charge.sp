@@ -2,7 +2,7 @@ annexbias model extraction: gate line charge
 * ------------------------------------------------------------------------------
 * model_charge.sp  charge on NG from zero to its working voltage
 * ------------------------------------------------------------------------------
-* The model command defines c_wire and v_ng. NG is ramped up and down at the
+* The model command defines v_ng. NG is ramped up and down at the
 * same rate, so the device currents cancel in the difference of the two
 * charges and half of it is the charge stored on the line.
 
@@ -21,7 +21,6 @@ xcore   VDD 0 NG NC ON ON ON ON ON ON
 +       VCH VCH VCH VCH DUM                       ab_core
 xdummy  VDD 0 ON NG DUM                           ab_dummy
 xbgood  VDD 0 ON ZERO NG NC IBG BG                ab_bgood
-cwire   NG  0 {c_wire}
 
 * ---- forced line -------------------------------------------------------------
 * The reference copy IB runs into NG as in the macro, and the source takes it.

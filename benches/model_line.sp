@@ -2,7 +2,7 @@ annexbias model extraction: gate line, outputs and bias-good trip
 * ------------------------------------------------------------------------------
 * model_line.sp  gate line slope, output gain and comparator trip
 * ------------------------------------------------------------------------------
-* The model command defines c_wire, the estimated wire load on NG.
+* The drawn core's wiring on NG comes with its extracted netlist.
 
 .include ../spice/ab_core.spice
 .include channel_load.spice
@@ -22,7 +22,6 @@ xcore   VDD 0 NG NC ON ON ON ON ON ON
 +       IOUT0 IOUT1 IOUT2 IOUT3 DUM               ab_core
 xdummy  VDD 0 ON NG DUM                           ab_dummy
 xbgood  VDD 0 ON ZERO NG NC IBG BG                ab_bgood
-cwire   NG  0 {c_wire}
 
 * ---- test current out of NG --------------------------------------------------
 itest NG TEST dc 0

@@ -120,21 +120,39 @@ def subckt_span(text, name):
     return lines, start, end
 
 
-def wire_capacitance(text, subckt, net, ground="VSS"):
-    lines, start, end = subckt_span(text, subckt)
-    total = 0.0
-    for line in lines[start + 1:end]:
+def subckt_names(text):
+    return {match[1].lower() for match in re.finditer(r"^\s*\.subckt\s+(\S+)", text, re.I | re.M)}
+
+
+def drop_subckts(text, names):
+    # A cell that the netlist brings, such as the extracted core, replaces the
+    # deck's own copy of it.
+    kept = []
+    skipping = False
+    for line in text.splitlines():
         fields = line.split()
-        if len(fields) >= 4 and fields[0][0].lower() == "c":
-            if {fields[1].upper(), fields[2].upper()} == {net.upper(), ground.upper()}:
-                total += spice_number(fields[3])
-    return total
+        if not skipping and len(fields) >= 2 and fields[0].lower() == ".subckt" \
+                and fields[1].lower() in names:
+            skipping = True
+        elif skipping and fields and fields[0].lower() == ".ends":
+            skipping = False
+            continue
+        if not skipping:
+            kept.append(line)
+    if skipping:
+        raise waves.DataError("a subcircuit that the netlist replaces has no .ends")
+    return "\n".join(kept)
 
 
 def write_deck(template, folder, header, netlist, parameters=(), name=None, edit=None):
     text = expand(template)
     if edit:
         text = edit(text)
+    try:
+        supplied = subckt_names(Path(netlist).read_text())
+    except OSError as error:
+        raise waves.DataError(f"cannot read {netlist}: {error.strerror}") from None
+    text = drop_subckts(text, supplied)
     title, _, body = text.partition("\n")
     lines = [title, f'.include "{header}"', f'.include "{netlist}"']
     lines += [f".param {key}={value:.8g}" for key, value in dict(parameters).items()]
@@ -285,10 +303,9 @@ def extract(folder, header, netlist, celsius, vdd):
     macro = run("model_awake", {}, ["i_macro", "i_settle", "bgood_min"])
     awake = awake_current(macro, sequencer, vdd)
 
-    c_wire = wire_capacitance(expand(TOP), "annexbias_analog", "NG")
-    line = run("model_line", {"c_wire": c_wire},
+    line = run("model_line", {},
                ["i_line", "v_ng", "v_nc", "i_bg", "v_ibg", "k_out", "v_75", "f_bg", "v_90"])
-    charge = run("model_charge", {"c_wire": c_wire, "v_ng": line["v_ng"]}, ["q_line"])
+    charge = run("model_charge", {"v_ng": line["v_ng"]}, ["q_line"])
     reference = run("model_ref", {"v_ng": line["v_ng"], "v_ibg": line["v_ibg"]},
                     ["i_ref", "rise_10", "rise_63"])
     comparator = run("model_bgood", {"v_step": step_voltage(line), "v_nc": line["v_nc"],

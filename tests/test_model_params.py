@@ -95,44 +95,70 @@ def test_expand_project_include_missing(tmp_path):
         model_params.expand(tmp_path / "deck.sp")
 
 
-TOP = """\
-.subckt other VDD VSS NG
-cbig NG VSS 1p
-.ends other
-.subckt macro VDD VSS
-+ OUT
-cw1 NG  VSS 50f
-cw2 VSS NG  0.02p
-cw3 NC  VSS 30f
-rng NG  VSS 1meg
-.ends macro
+DECK = """\
+title
+.subckt ab_core VDD VSS NG
+xmin NG NG VSS VSS sg13_lv_nmos w=4u l=15u
+.ends ab_core
+.subckt keep A B
+r1 A B 1k
+.ENDS keep
+xcore VDD 0 NG ab_core
 """
 
 
-def test_wire_capacitance():
-    assert model_params.wire_capacitance(TOP, "macro", "NG") == pytest.approx(70e-15)
-    assert model_params.wire_capacitance(TOP, "macro", "NC") == pytest.approx(30e-15)
-    assert model_params.wire_capacitance(TOP, "macro", "DUM") == 0
+def test_subckt_names():
+    assert model_params.subckt_names(DECK) == {"ab_core", "keep"}
+    assert model_params.subckt_names("r1 a b 1k\n") == set()
 
 
-def test_wire_capacitance_missing_subckt():
-    with pytest.raises(waves.DataError, match="no subcircuit nomacro"):
-        model_params.wire_capacitance(TOP, "nomacro", "NG")
+def test_drop_subckts_removes_only_the_supplied():
+    text = model_params.drop_subckts(DECK, {"ab_core"})
+    assert ".subckt ab_core" not in text and "xmin" not in text
+    assert ".subckt keep A B" in text and "r1 A B 1k" in text
+    assert "xcore VDD 0 NG ab_core" in text
+    text = model_params.drop_subckts(DECK, {"keep"})
+    assert "r1 A B 1k" not in text and "xmin NG NG" in text
 
 
-def test_top_level_wire_load_on_ng():
-    text = model_params.expand(model_params.TOP)
-    assert model_params.wire_capacitance(text, "annexbias_analog", "NG") > 0
+def test_drop_subckts_unterminated():
+    with pytest.raises(waves.DataError, match="no .ends"):
+        model_params.drop_subckts(".subckt ab_core A\nr1 A 0 1\n", {"ab_core"})
+
+
+def test_write_deck_takes_the_netlist_cells(tmp_path):
+    template = tmp_path / "bench.sp"
+    template.write_text(DECK)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt AB_CORE VDD VSS NG\n.ends\n")
+    deck = model_params.write_deck(template, tmp_path, "/h.spice", netlist, name="out.sp")
+    text = deck.read_text()
+    assert "xmin" not in text and "r1 A B 1k" in text
+
+
+def test_write_deck_missing_netlist(tmp_path):
+    template = tmp_path / "bench.sp"
+    template.write_text(DECK)
+    with pytest.raises(waves.DataError, match="cannot read"):
+        model_params.write_deck(template, tmp_path, "/h.spice", tmp_path / "none.spice")
+
+
+def cells(folder):
+    netlist = folder / "cells.spice"
+    netlist.write_text("* cells\n")
+    return str(netlist)
 
 
 def test_write_deck(tmp_path):
     template = tmp_path / "bench.sp"
     template.write_text("bench title\n* comment\nvdd VDD 0 {vdd}\n.end\n")
-    deck = model_params.write_deck(template, tmp_path, "/h.spice", "/n.spice",
-                                   {"v_ng": 0.3267851234, "c_wire": 5e-14}, name="out.sp")
+    netlist = tmp_path / "n.spice"
+    netlist.write_text("* cells\n")
+    deck = model_params.write_deck(template, tmp_path, "/h.spice", netlist,
+                                   {"v_ng": 0.3267851234, "v_nc": 5e-14}, name="out.sp")
     lines = deck.read_text().splitlines()
-    assert lines[:5] == ["bench title", '.include "/h.spice"', '.include "/n.spice"',
-                         ".param v_ng=0.32678512", ".param c_wire=5e-14"]
+    assert lines[:5] == ["bench title", '.include "/h.spice"', f'.include "{netlist}"',
+                         ".param v_ng=0.32678512", ".param v_nc=5e-14"]
     assert lines[5:] == ["* comment", "vdd VDD 0 {vdd}", ".end"]
 
 
@@ -390,7 +416,7 @@ def project(tmp_path, monkeypatch):
 
 def test_extract(tmp_path, fake_ngspice, project):
     fake_ngspice(ANSWERS)
-    parameters = model_params.extract(tmp_path / "run", "/h.spice", "/n.spice", 27, 1.2)
+    parameters = model_params.extract(tmp_path / "run", "/h.spice", cells(tmp_path), 27, 1.2)
     assert parameters["iref"] == pytest.approx(1.02e-6)
     assert parameters["c_ng"] == pytest.approx(1.5e-12)
     assert parameters["n_ng"] == pytest.approx(3.0)
@@ -411,7 +437,7 @@ def test_extract_without_gate_netlist(tmp_path, fake_ngspice, project):
     fake_ngspice(ANSWERS)
     (project / "build" / "gates" / "annexbias_seq_gates.spice").unlink()
     with pytest.raises(waves.DataError, match="annexbias_seq_gates.spice, which is missing"):
-        model_params.extract(tmp_path / "run", "/h.spice", "/n.spice", 27, 1.2)
+        model_params.extract(tmp_path / "run", "/h.spice", cells(tmp_path), 27, 1.2)
 
 
 def test_extract_sequencer_outside_run(tmp_path, fake_ngspice, project):
@@ -419,7 +445,7 @@ def test_extract_sequencer_outside_run(tmp_path, fake_ngspice, project):
     answers["model_seq.sp"]["run_min"] = 0.02
     fake_ngspice(answers)
     with pytest.raises(waves.DataError, match="sequencer's RUN is not high"):
-        model_params.extract(tmp_path / "run", "/h.spice", "/n.spice", 27, 1.2)
+        model_params.extract(tmp_path / "run", "/h.spice", cells(tmp_path), 27, 1.2)
 
 
 def test_extract_garbled_sequencer_current(tmp_path, fake_ngspice, project):
@@ -427,7 +453,7 @@ def test_extract_garbled_sequencer_current(tmp_path, fake_ngspice, project):
     answers["model_seq.sp"]["i_seq"] = "2.4x-07"
     fake_ngspice(answers)
     with pytest.raises(waves.DataError, match="model_seq.sp: i_seq is not a number"):
-        model_params.extract(tmp_path / "run", "/h.spice", "/n.spice", 27, 1.2)
+        model_params.extract(tmp_path / "run", "/h.spice", cells(tmp_path), 27, 1.2)
 
 
 def test_extract_missing_value(tmp_path, fake_ngspice, project):
@@ -435,13 +461,13 @@ def test_extract_missing_value(tmp_path, fake_ngspice, project):
     del answers["model_ref.sp"]["rise_63"]
     fake_ngspice(answers)
     with pytest.raises(waves.DataError, match="model_ref.sp: no value for rise_63"):
-        model_params.extract(tmp_path / "run", "/h.spice", "/n.spice", 27, 1.2)
+        model_params.extract(tmp_path / "run", "/h.spice", cells(tmp_path), 27, 1.2)
 
 
 def test_extract_simulator_fails(tmp_path, fake_ngspice, project):
     fake_ngspice(ANSWERS, status=1)
     with pytest.raises(waves.DataError, match="model_seq.sp: ngspice exit code 1"):
-        model_params.extract(tmp_path / "run", "/h.spice", "/n.spice", 27, 1.2)
+        model_params.extract(tmp_path / "run", "/h.spice", cells(tmp_path), 27, 1.2)
 
 
 # ------------------------------------------------------------------------------

@@ -343,3 +343,60 @@ mismatch moves every output together. Twenty of the 30 samples had finished
 when this record was written. Their settling to 1% ranged from 0.634 to
 0.652 us against 0.643 us for the nominal part, and none missed the 1 us
 limit. The remaining ten samples were not run to the end.
+
+10 Core layout
+==============
+
+ab_core, the mirror input with the four steering cells, is drawn by
+layout/ab_core.tcl in Magic from the kit's device generators and straight
+wires (`make layout`). It measures 73.6 um by 71.3 um (5245 um2). The input
+device and the four sources are each split into two W = 2 um units, one in
+each of two rows, in the orders IN 0 1 2 3 and 3 2 1 0 IN, so that every
+device is point-symmetric about the array's centre. A dummy unit on VSS
+closes each row end. The sources face a substrate tie between the rows and
+their drains face outwards. The cascodes sit in one row above the array in
+the same order, and each cell's switch pair sits above its cascode. A VSS
+line on Metal2 over a substrate tie separates NC from the switches and their
+drive lines. The four cells' drive logic and delay capacitors sit in one row
+of identical slices above the switches. NG and NC run on Metal2, and
+IOUT0 to IOUT3 and DUM leave on Metal3. A substrate ring surrounds the core,
+and every port is labelled on metal in the top cell.
+
+.. figure:: plot_layout.png
+
+   ab_core as drawn (array at the bottom, drive logic at the top).
+
+The layout passes the kit's KLayout DRC deck with no error and matches the
+schematic in netgen. The extracted netlist keeps each W = 2 um unit as its
+own device, so a mismatch run draws each unit apart. Extraction is
+capacitance only. The table below gives the extracted capacitance of the
+core's main nets, from `signoff extract signoff/core.toml` on the committed
+layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Net
+     - Extracted (fF)
+     - Former estimate (fF)
+   * - NG
+     - 74.8
+     - 50
+   * - NC
+     - 14.1
+     - 30
+   * - DUM
+     - 2.5
+     - 30
+   * - IOUT0 to IOUT3
+     - 2.1 to 2.4
+     - 20
+   * - All wiring in the core
+     - 320
+     -
+
+Two W = 2 um units carry about 11% more than one W = 4 um device at the same
+gate voltage, because the device model includes narrow-width effects. The
+input device is split in the same way as the sources, so the mirror ratio is
+kept.

@@ -400,3 +400,70 @@ Two W = 2 um units carry about 11% more than one W = 4 um device at the same
 gate voltage, because the device model includes narrow-width effects. The
 input device is split in the same way as the sources, so the mirror ratio is
 kept.
+
+11 Typical curves
+=================
+
+The curves below were made by `make plots` (scripts/plots.py) from bench runs
+on the extracted core at commit 5d1bcb3, and the layout picture from the
+committed layout. The wake-up waveform is at typical. The output falls in
+the enable waveform's disable half over about 2 us, because the channel's
+diode discharges its 1 pF node through its own falling current.
+
+.. figure:: plot_wake.png
+
+   Wake-up at typical: SLEEP, BGOOD and IOUT0 against the time from release.
+
+.. figure:: plot_enable.png
+
+   EN3 raised and lowered at typical, with the change of IOUT2.
+
+.. figure:: plot_drift.png
+
+   Mean output current against temperature at the three corners.
+
+.. figure:: plot_compliance.png
+
+   Output current against the forced pin voltage at the three corners.
+
+12 Average supply current
+=========================
+
+The Verilog-A model draws the macro's awake supply current, which the model
+command measures at its own corner from two short block runs (the analog
+macro awake with every channel on, and the synthesised sequencer clocked at
+1 MHz), and the sleep current of its sleep run. It also draws, while waking,
+the current of the sources running into the dummy diode. `make model-duty`
+runs twenty sleep and wake cycles on the model at typical and forms the
+average at a 100 Hz wake rate from each cycle's charge, stretching the awake
+and sleep times to the duty cycle. The table below is from that model run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Duty cycle (%)
+     - Average supply current (uA)
+   * - 1
+     - 0.062
+   * - 2
+     - 0.119
+   * - 5
+     - 0.291
+   * - 10
+     - 0.576
+   * - 20
+     - 1.147
+   * - 50
+     - 2.858
+   * - 100
+     - 5.707
+
+.. figure:: plot_duty.png
+
+   Average supply current against duty cycle at 100 Hz, from the Verilog-A
+   model at typical.
+
+Each wake draws 39 pC above the settled currents in the model (8.41 to
+8.45 us to wake-up in the twenty cycles), and the model sleeps at 1.38 nA.
+At 1% duty the wake charge adds about 4 nA to the average.

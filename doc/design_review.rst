@@ -221,7 +221,9 @@ marked pending is named in signoff/pending until it exists.
        and fast (design note 14).
      - compliance prints source_margin and cascode_margin (the smallest
        Vds - Vdsat over the input pair and the four cells at 0.4 V) at every
-       corner.
+       corner. On the extracted core (signoff sim at each corner, commit
+       1b89491) they are +18 / +28 mV at typical, +55 / +47 mV at slow and
+       -27 / -27 mV at fast, so the goal is still met at slow only.
    * - C6
      - func's NB threshold sat 26 mV under a healthy NB at fast, this table
        named the bias-good check at 90% where the code uses 80%, and the

@@ -95,12 +95,15 @@ that time has passed after its enable.
 5 Characteristics
 =================
 
-The figures below come from the schematic netlists with estimated wire loads,
-simulated by `signoff run` in the CI run of commit 9d1c44e (2026-12-20). The
-core is not drawn yet, so no figure is extracted. Typical is tt, 1.2 V,
-27 C. Slow is ss, 1.08 V, -20 C with rppd at its high corner. Fast is ff,
-1.32 V, 85 C with rppd at its low corner. The sleep and supply currents
-include the synthesised sequencer on its switched supply.
+The figures below were simulated by `signoff run` in the CI run of commit
+1b89491 (2026-12-21). The steering core is simulated from its extracted
+layout (capacitance only) and every other block from its schematic, so the
+supply, wake-up and enable rows are stated on the extracted core as the
+specification requires. The reference loop gain is a bench of the reference
+alone. Typical is tt, 1.2 V, 27 C. Slow is ss, 1.08 V, -20 C with rppd at
+its high corner. Fast is ff, 1.32 V, 85 C with rppd at its low corner. The
+sleep and supply currents include the synthesised sequencer on its switched
+supply.
 
 .. list-table::
    :header-rows: 1
@@ -117,59 +120,64 @@ include the synthesised sequencer on its switched supply.
      - 1.188
      - 0.6 to 1.6
    * - Output current from -20 to 85 C (uA)
-     - 1.087 to 1.222
+     - 1.086 to 1.221
      - 1.072 to 1.202
-     - 1.114 to 1.248
+     - 1.113 to 1.248
      - 0.6 to 1.6
    * - Mismatch sigma against the mean of four (%)
-     - 0.36 to 0.55
+     - 0.47 to 0.52
      -
      -
      - at most 1
    * - Supply sensitivity, 1.08 to 1.32 V (%)
      - 1.07
-     - 1.05
+     - 1.06
      - 1.11
      - at most 3
    * - Compliance change, 0.4 to 0.9 V (%)
      -
-     - 0.062
+     - 0.061
      -
      - at most 3
    * - Supply current, all channels on (uA)
-     - 5.71
+     - 5.74
      -
      -
      - at most 14
    * - Sleep current (nA)
-     - 1.27
-     - 0.16
-     - 34.5
+     - 1.21
+     - 0.12
+     - 34.3
      - at most 100
    * - Wake-up to 2% of final (us)
-     - 8.58
+     - 8.57
      - 8.60
-     - 8.55
+     - 8.54
      - at most 20
-   * - Bias-good after release (us)
-     - 1.37
-     - 1.79
-     - 1.25
+   * - Comparator flag after release (us)
+     - 1.34
+     - 1.78
+     - 1.23
      -
    * - Enable settling to 1% (us)
-     - 0.632
-     - 0.643
-     - 0.620
+     - 0.623
+     - 0.639
+     - 0.612
+     - at most 1
+   * - Enable settling to 1%, core alone (us)
+     - 0.623
+     - 0.638
+     - 0.613
      - at most 1
    * - Disturbance on the other channels (%)
-     - 0.009
-     - 0.013
-     - 0.026
+     - 0.050
+     - 0.069
+     - 0.047
      - at most 2
    * - Gate-line step at a steering edge (%)
-     - 0.42
+     - 0.41
      - 0.36
-     - 0.75
+     - 0.74
      -
    * - Reference start-up to 95% (us)
      - 3.65
@@ -182,17 +190,23 @@ include the synthesised sequencer on its switched supply.
      - 0.441
      - at most 0.9
    * - Output drift, box method (%/C)
-     - 0.110
+     - 0.111
      -
      -
      - 0.3 (stretch)
 
+The comparator flag is the internal bias-good flag. The BGOOD pin rises
+later, at 9.99 us after release at typical, once the sources are steered.
+The core-alone row is ab_core's own configuration (benches/core.sp): the
+macro's reference feeds its input, a kit-device stack biases NC, and one
+channel is enabled with the other three running.
+
 The Verilog-A model of the analog macro agrees with the transistors on
-wake-up time within 1.8% (typical), 2.6% (slow) and 0.7% (fast). At 0.4 V
-on every output the smallest saturation margin (Vds - Vdsat) of the sources
-and cascodes is +55 / +47 mV at slow in the same CI run. The compliance
-bench run by hand at typical and fast, before the reference's resistors were
-split into segments, gave +18 / +19 mV and -28 / -34 mV (design note 14).
+wake-up time within 1.7% (typical), 2.5% (slow) and 0.6% (fast). At 0.4 V on
+every output the smallest saturation margin (Vds - Vdsat) of the sources and
+cascodes is +55 / +47 mV at slow in the same CI run. Runs of the compliance
+bench at typical and fast on the extracted core (commit 1b89491) gave
++18 / +28 mV and -27 / -27 mV (design note 14).
 
 6 Block figures
 ===============
@@ -253,6 +267,8 @@ the cells.
 
 Each block's shortest bench was run once at the crossings that the
 specification's ranges allow (`make crossed`, outside CI, schematic). The
+runs of sections 7 to 9 were made before the core was drawn, with its
+estimated wire loads, and were not repeated on the extracted core. The
 locked corners are unchanged. Every row was met at every crossing. The
 crossings are ss at 85 C with 1.08 V and with 1.32 V, ff at -20 C and at
 85 C with 1.08 V, ss with rppd at its low corner (1.08 V, -20 C) and ff with

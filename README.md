@@ -35,7 +35,8 @@ only then steers the enabled sources to their outputs.
 ```
 
 The leaves are xschem schematics in design/. The levels above them are
-hand-written SPICE in spice/ (ab_core.spice, annexbias.spice), the sequencer
+hand-written SPICE in spice/ (ab_core.spice, annexbias.spice), the steering
+core's layout is drawn by a Magic script in layout/, the sequencer
 is SystemVerilog in rtl/ and runs in ngspice through d_cosim and Verilator,
 and the Verilog-A model of the analog macro is in model/. The sequencer sits
 on VSEQ, a supply that ab_power switches off in sleep, and its outputs reach
@@ -49,42 +50,48 @@ tests in tests/.
 ## Results
 
 The table below holds every locked row of the specification with its figure
-at each corner. Every figure comes from the schematic netlists (transistors,
-with the estimated wire loads of the top level), since the core is not drawn
-yet, except the model row, which compares the Verilog-A model with the
-schematic, and the sequencer rows. The figures were made by the CI run
-(`bash .ci/run` in a clean clone of commit 9d1c44e, 2026-12-20). The corners
-are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, rppd wcs) and fast (ff,
-1.32 V, 85 C, rppd bcs).
+at each corner. The steering core ab_core is drawn (layout/ab_core.tcl), and
+every bench of the macro simulates its extracted netlist (capacitance only)
+with the other blocks as schematic transistors. The model row compares the
+Verilog-A model with those transistors, and the sequencer rows come from the
+RTL and the OpenROAD flow. The figures were made by the CI run (`bash .ci/run`
+in a clean clone of commit 1b89491, 2026-12-21). The corners are tt (1.2 V,
+27 C), slow (ss, 1.08 V, -20 C, rppd wcs) and fast (ff, 1.32 V, 85 C, rppd
+bcs).
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| supply current, all channels on | at most 14 uA | 5.71 uA | | | schematic with the synthesised sequencer |
-| sleep current | at most 100 nA | 1.27 nA | 0.16 nA | 34.5 nA | schematic with the synthesised sequencer |
-| wake-up to 2% | at most 20 us | 8.58 us | 8.60 us | 8.55 us | schematic with the sequencer |
-| enable settling to 1% | at most 1 us | 0.632 us | 0.643 us | 0.620 us | schematic |
-| enable disturbance | at most 2% | 0.009% | 0.013% | 0.026% | schematic |
-| mismatch sigma, outputs 0 to 3 | at most 1% | 0.51, 0.55, 0.45, 0.36% | | | schematic, 30 fixed-seed samples |
-| lowest output, -20 / 27 / 85 C | at least 0.6 uA | 1.222 / 1.164 / 1.087 uA | 1.202 / 1.148 / 1.072 uA | 1.248 / 1.188 / 1.114 uA | schematic |
-| highest output, -20 / 27 / 85 C | at most 1.6 uA | as above | as above | as above | schematic |
-| line sensitivity, -20 / 85 C | at most 3% | 0.92 / 1.07% | 0.95 / 1.05% | 0.91 / 1.11% | schematic |
-| compliance, 0.4 to 0.9 V | at most 3% | | 0.062% | | schematic |
-| function, typical and every corner | 0 fails | 0 | 0 | 0 | schematic with the sequencer |
-| reference start-up to 95% | at most 10 us | 3.65 us | 3.66 us | 4.12 us | schematic |
+| supply current, all channels on | at most 14 uA | 5.74 uA | | | extracted core, synthesised sequencer |
+| sleep current | at most 100 nA | 1.21 nA | 0.12 nA | 34.3 nA | extracted core, synthesised sequencer |
+| wake-up to 2% | at most 20 us | 8.57 us | 8.60 us | 8.54 us | extracted core, sequencer |
+| enable settling to 1% | at most 1 us | 0.623 us | 0.639 us | 0.612 us | extracted core |
+| enable disturbance | at most 2% | 0.050% | 0.069% | 0.047% | extracted core |
+| mismatch sigma, outputs 0 to 3 | at most 1% | 0.47, 0.51, 0.52, 0.48% | | | extracted core, 30 fixed-seed samples |
+| lowest output, -20 / 27 / 85 C | at least 0.6 uA | 1.221 / 1.164 / 1.086 uA | 1.202 / 1.148 / 1.072 uA | 1.248 / 1.188 / 1.113 uA | extracted core |
+| highest output, -20 / 27 / 85 C | at most 1.6 uA | as above | as above | as above | extracted core |
+| line sensitivity, -20 / 85 C | at most 3% | 0.92 / 1.07% | 0.95 / 1.06% | 0.91 / 1.11% | extracted core |
+| compliance, 0.4 to 0.9 V | at most 3% | | 0.061% | | extracted core |
+| function, typical and every corner | 0 fails | 0 | 0 | 0 | extracted core, sequencer |
+| reference start-up to 95% | at most 10 us | 3.65 us | 3.66 us | 4.12 us | extracted core |
 | reference loop gain | at most 0.9 | 0.359 | 0.293 | 0.441 | schematic |
-| model against transistors, wake-up | at most 15% | 1.8% | 2.6% | 0.7% | model and schematic |
+| model against transistors, wake-up | at most 15% | 1.7% | 2.5% | 0.6% | model and extracted core |
 | sequencer bench failures | 0 | 0 | | | RTL in Icarus |
 | sequencer unknown outputs after reset | 0 | 0 | | | RTL in Icarus |
 | routed sequencer, violations | 0 | 0 | | | OpenROAD flow |
 | routed sequencer, setup slack (slow Liberty, 5% derate) | at least 0 ns | 99.6 ns | | | OpenROAD flow |
 | routed sequencer, hold slack (fast Liberty, 5% derate) | at least 0 ns | 0.115 ns | | | OpenROAD flow |
-| sleep current at typical (stretch) | at most 20 nA | 1.27 nA | | | schematic with the synthesised sequencer |
-| output drift (stretch) | at most 0.3 %/C | 0.110 %/C | | | schematic |
+| sleep current at typical (stretch) | at most 20 nA | 1.21 nA | | | extracted core, synthesised sequencer |
+| output drift (stretch) | at most 0.3 %/C | 0.111 %/C | | | extracted core |
 
-The open items (the drawn core with its extracted figures, the core's own
-row and the layout fault) are listed in signoff/pending, which CI prints.
-The crossed corners, the mismatch runs at slow and fast and ab_power's own
-bench are make targets outside CI, recorded in the datasheet.
+The core's own configuration (signoff/core.toml) holds ab_core alone. In the
+same CI run its layout passed the kit's KLayout DRC deck with no error and
+matched the schematic in netgen, its area is 5245 um2 with 320 fF of
+extracted wiring, and its enable settling to 1% with the reference's own
+current was 0.623 / 0.638 / 0.613 us (tt / slow / fast, limit 1 us).
+signoff/pending holds no open row. The crossed corners, the mismatch runs at
+slow and fast, the enable over mismatch samples and ab_power's own bench are
+make targets outside CI, recorded in the datasheet. They were run on the
+schematic before the core was drawn.
 
 ## Running it
 
@@ -100,15 +107,15 @@ the whole sign-off.
 `signoff run` on every configuration in signoff/ (annexbias.toml for the
 macro, core.toml for the drawn core). `make crossed`, `make mismatch-corners`,
 `make enable-samples` and `make power` run the longer sweeps outside CI.
+`make layout` draws the core into build/layout, `make model-duty` runs the
+model's duty-cycle record and `make plots` remakes the datasheet's plots.
 
 The project needs `signoff`, the project's sign-off tool, which is installed
 on the machine and is not part of this repository. Only a last line of
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 on the pending list. No package was replaced by another.
 
-The whole CI run (`bash .ci/run` in a clean clone of commit 9d1c44e, 8 cores)
-took 1595 s, about 26.6 minutes, while two sweeps outside CI ran on two more
-cores, so the machine was not idle. The gate-level sleep bench (about 14
-minutes a corner) and the planted faults (480 s) are the longest parts. The
-macro's configuration ended SIGNOFF PASS and the core's SIGNOFF OPEN, with
-the core's row on the pending list.
+The whole CI run (`bash .ci/run` in a clean clone of commit 1b89491, 8 cores,
+with the machine otherwise idle) took 1313 s, about 22 minutes. The
+gate-level sleep bench and the planted faults (473 s) are the longest parts.
+Both configurations ended SIGNOFF PASS.

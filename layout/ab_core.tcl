@@ -312,8 +312,9 @@ vwire metal3 $dumPortX $dumY [expr {$dumY + 0.6}]
 
 # ---- drive logic -------------------------------------------------------------
 # Four identical slices in one row above the switches. Each column holds one
-# PMOS over one NMOS with the same gate; every terminal that leaves its column
-# rises on a metal2 strap to a metal1 track in the channel between the rows.
+# PMOS under one NMOS with the same gate, and every terminal that leaves its
+# column runs on a metal2 strap to a metal1 track in the channel between the
+# rows.
 # Columns, left to right: NAND of EN and RUN, the select inverter, the two
 # delay inverters, the break-before-make gate for the output switch and its
 # driver, then the gate for the dummy switch and its driver. The two delay

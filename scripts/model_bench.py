@@ -105,11 +105,6 @@ def cycle_wake_times(data, vdd):
     return cycles
 
 
-def charge(time, values, start, end):
-    t, v = waves.segment(time, values, start, end)
-    return float(np.sum((v[1:] + v[:-1]) / 2 * np.diff(t)))
-
-
 def cycle_charges(data, vdd):
     # Each full cycle from a release of sleep to the next, with its awake and
     # sleep spans, their settled supply currents and the charge drawn
@@ -129,7 +124,7 @@ def cycle_charges(data, vdd):
             "t_sleep": end - entry,
             "i_awake": waves.final_value(time, current, start, entry),
             "i_sleep": waves.final_value(time, current, entry, end),
-            "charge":  charge(time, current, start, end),
+            "charge":  waves.integral(time, current, start, end),
         }
         if not math.isfinite(cycle["charge"]):
             raise waves.DataError(f"cycle at {start * 1e6:.6g} us: charge is not a number")

@@ -123,42 +123,6 @@ def colour(run):
 # Readers
 # ------------------------------------------------------------------------------
 
-def read_sweep(path, scale, columns, min_rows=waves.MIN_ROWS):
-    # wrdata of a DC sweep, whose first column is the sweep's own scale
-    try:
-        with open(path) as handle:
-            lines = [line for line in handle.read().splitlines() if line.strip()]
-    except OSError as error:
-        raise waves.DataError(f"cannot read {path}: {error.strerror}") from None
-    if not lines:
-        raise waves.DataError(f"{path} is empty")
-
-    names = lines[0].split()
-    if names[0] != scale:
-        raise waves.DataError(f"{path}: first column is '{names[0]}', not {scale}")
-    missing = [name for name in columns if name not in names]
-    if missing:
-        raise waves.DataError(f"{path}: missing column {', '.join(missing)}")
-
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise waves.DataError(f"{path} line {number}: {len(fields)} values, "
-                                  f"expected {len(names)}")
-        for field in fields:
-            if not waves.NUMBER.match(field):
-                raise waves.DataError(f"{path} line {number}: not a number '{field}'")
-        rows.append([float(field) for field in fields])
-    if len(rows) < min_rows:
-        raise waves.DataError(f"{path}: {len(rows)} rows, at least {min_rows} needed")
-
-    table = np.array(rows)
-    if np.any(np.diff(table[:, 0]) <= 0):
-        raise waves.DataError(f"{path}: {scale} does not increase")
-    return {name: table[:, index] for index, name in enumerate(names)}
-
-
 def mean_output(data):
     return sum(data[f"iout{channel}"] for channel in range(post_wake.CHANNELS)) / post_wake.CHANNELS
 
@@ -213,12 +177,14 @@ def enable_data(run, channel=3, neighbour=NEIGHBOUR):
 
 
 def drift_data(run):
-    data = read_sweep(run.data, "temp-sweep", [f"iout{n}" for n in range(post_wake.CHANNELS)])
+    data = waves.read_wrdata(run.data, [f"iout{n}" for n in range(post_wake.CHANNELS)],
+                             scale="temp-sweep")
     return {"temp": data["temp-sweep"], "iout": mean_output(data)}
 
 
 def compliance_data(run):
-    data = read_sweep(run.data, "v-sweep", [f"iout{n}" for n in range(post_wake.CHANNELS)])
+    data = waves.read_wrdata(run.data, [f"iout{n}" for n in range(post_wake.CHANNELS)],
+                             scale="v-sweep")
     return {"voltage": data["v-sweep"], "iout": mean_output(data)}
 
 

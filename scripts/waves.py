@@ -27,7 +27,8 @@ class DataError(Exception):
 # Reading
 # ------------------------------------------------------------------------------
 
-def read_wrdata(path, columns=(), min_rows=MIN_ROWS):
+def read_wrdata(path, columns=(), min_rows=MIN_ROWS, scale="time"):
+    # The first column is the analysis's scale: time, or a DC sweep's own
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
@@ -39,8 +40,8 @@ def read_wrdata(path, columns=(), min_rows=MIN_ROWS):
         raise DataError(f"{path} is empty")
 
     names = lines[0].split()
-    if names[0] != "time":
-        raise DataError(f"{path}: first column is '{names[0]}', not time")
+    if names[0] != scale:
+        raise DataError(f"{path}: first column is '{names[0]}', not {scale}")
     if len(set(names)) != len(names):
         raise DataError(f"{path}: repeated column name in header")
     missing = [name for name in columns if name not in names]
@@ -68,7 +69,7 @@ def read_wrdata(path, columns=(), min_rows=MIN_ROWS):
     steps = np.diff(table[:, 0])
     if np.any(steps <= 0):
         row = int(np.argmax(steps <= 0)) + 3
-        raise DataError(f"{path} line {row}: time does not increase")
+        raise DataError(f"{path} line {row}: {scale} does not increase")
 
     return {name: table[:, index] for index, name in enumerate(names)}
 
@@ -128,13 +129,16 @@ def segment(time, values, start, end):
     return t, v
 
 
+def integral(time, values, start, end):
+    t, v = segment(time, values, start, end)
+    return float(np.sum((v[1:] + v[:-1]) / 2 * np.diff(t)))
+
+
 def final_value(time, values, start, end, window=FINAL_WINDOW):
     if end - start < window * (1 - 1e-9):
         raise DataError(f"interval {start * 1e6:.6g} to {end * 1e6:.6g} us "
                         f"is shorter than the {window * 1e6:.6g} us final window")
-    t, v = segment(time, values, end - window, end)
-    area = np.sum((v[1:] + v[:-1]) / 2 * np.diff(t))
-    return float(area / (t[-1] - t[0]))
+    return integral(time, values, end - window, end) / window
 
 
 def settling_time(time, values, event, end, final, band):

@@ -150,12 +150,12 @@ def test_bad_sweep_fails(tmp_path, spoil, reason):
     path = good_sweep(tmp_path)
     path.write_text(spoil(path.read_text()))
     with pytest.raises(waves.DataError, match=reason):
-        plots.read_sweep(path, "temp-sweep", [f"iout{n}" for n in range(4)])
+        waves.read_wrdata(path, [f"iout{n}" for n in range(4)], scale="temp-sweep")
 
 
 def test_missing_sweep_fails(tmp_path):
     with pytest.raises(waves.DataError, match="cannot read"):
-        plots.read_sweep(tmp_path / "drift.txt", "temp-sweep", ["iout0"])
+        waves.read_wrdata(tmp_path / "drift.txt", ["iout0"], scale="temp-sweep")
 
 
 # ------------------------------------------------------------------------------

@@ -115,7 +115,9 @@ on the machine and is not part of this repository. Only a last line of
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 on the pending list. No package was replaced by another.
 
-The whole CI run (`bash .ci/run` in a clean clone of commit 1b89491, 8 cores,
-with the machine otherwise idle) took 1313 s, about 22 minutes. The
-gate-level sleep bench and the planted faults (473 s) are the longest parts.
-Both configurations ended SIGNOFF PASS.
+The last CI run (`bash .ci/run` in a clean clone of commit 2c8376b beside the
+shared lock, empty HOME, 8 cores, machine otherwise idle) took 1460 s, about
+24 minutes, and printed every figure of the table above unchanged from the
+run of 1b89491. The gate-level sleep bench and the planted faults (482 s)
+are the longest parts. Both configurations ended SIGNOFF PASS, with the
+locked limits compared.

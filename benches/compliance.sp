@@ -4,6 +4,7 @@ annexbias compliance testbench
 * ------------------------------------------------------------------------------
 
 .include ../spice/annexbias.spice
+.include trim_pins.spice
 
 * ---- supplies and controls ---------------------------------------------------
 vdd   VDD 0 {vdd}
@@ -15,7 +16,9 @@ ren   VDD EN     1k
 
 * ---- macro with forced pins --------------------------------------------------
 xdut VDD 0 EN EN EN EN IOUT0 IOUT1 IOUT2 IOUT3
-+    REF_ON DUM_ON RUN BG annexbias_analog
++    REF_ON DUM_ON RUN BG
++    TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 annexbias_analog
+xtrim VDD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 trim_pins
 vp0 VPIN IOUT0 0
 vp1 VPIN IOUT1 0
 vp2 VPIN IOUT2 0

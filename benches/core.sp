@@ -10,6 +10,7 @@ annexbias core testbench
 .include ../build/xschem/ab_mirror.spice
 .include ../build/xschem/ab_dummy.spice
 .include channel_load.spice
+.include trim_pins.spice
 
 * ---- supplies ----------------------------------------------------------------
 * VDD ramps up in 1 us with REF_ON, DUM_ON and RUN low, as in the macro's
@@ -42,7 +43,9 @@ ren3   EN3S EN3    1k
 * reference's load and the NG clamp at power-up. Its NC output only serves
 * as the value that the stack below must match.
 vib     IB NG 0
-xref    VDD 0 REF_ON PB NB IB IBG          ab_ref
+xref    VDD 0 REF_ON PB NB IB IBG
++    TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 ab_ref
+xtrim VDD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 trim_pins
 xstart  VDD 0 REF_ON PB NB ZERO            ab_startup
 xmirror VDD 0 REF_ON PB NG NC_MACRO        ab_mirror
 

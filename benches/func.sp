@@ -5,6 +5,7 @@ annexbias func testbench
 
 .include ../spice/annexbias.spice
 .include channel_load.spice
+.include trim_pins.spice
 
 * ---- supplies ----------------------------------------------------------------
 * VDD ramps up in 1 us with SLEEP high, as the macro requires, so the run
@@ -30,7 +31,9 @@ ren2   EN23S  EN2   1k
 ren3   EN23S  EN3   1k
 
 * ---- macro and channel loads -------------------------------------------------
-xdut VDD 0 SLEEP CLK EN0 EN1 EN2 EN3 IOUT0 IOUT1 IOUT2 IOUT3 BGOOD annexbias
+xdut VDD 0 SLEEP CLK EN0 EN1 EN2 EN3 IOUT0 IOUT1 IOUT2 IOUT3 BGOOD
++    TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 annexbias
+xtrim VDD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 trim_pins
 xl0 VCH IOUT0 channel_load
 xl1 VCH IOUT1 channel_load
 xl2 VCH IOUT2 channel_load

@@ -9,13 +9,16 @@ annexbias reference loop-gain testbench
 * so this one break opens both paths from PB back to PB.
 
 .include ../build/loop/ab_ref_open.spice
+.include trim_pins.spice
 
 * ---- supply and control ------------------------------------------------------
 vdd   VDD 0 {vdd}
 rref  VDD REF_ON 1k
 
 * ---- reference, start-up and loads -------------------------------------------
-xref     VDD     0 REF_ON PB NB IB IBG PBX  ab_ref_open
+xref     VDD     0 REF_ON PB NB IB IBG
++        TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 PBX ab_ref_open
+xtrim    VDD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 trim_pins
 xstart   VDD     0 REF_ON PB NB ZERO        ab_startup
 vib      IB      IB_LOAD 0
 xibload  IB_LOAD IB_LOAD 0   0   sg13_lv_nmos w=4u l=10u ng=1 m=1

@@ -5,6 +5,7 @@ annexbias mismatch testbench
 
 .include ../spice/annexbias.spice
 .include channel_load.spice
+.include trim_pins.spice
 
 * ---- supplies and controls ---------------------------------------------------
 * Controls are tied high through 1 kOhm, so the macro sits in RUN.
@@ -17,7 +18,9 @@ ren   VDD EN     1k
 
 * ---- macro and channel loads -------------------------------------------------
 xdut VDD 0 EN EN EN EN IOUT0 IOUT1 IOUT2 IOUT3
-+    REF_ON DUM_ON RUN BG annexbias_analog
++    REF_ON DUM_ON RUN BG
++    TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 annexbias_analog
+xtrim VDD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 trim_pins
 xl0 VCH IOUT0 channel_load
 xl1 VCH IOUT1 channel_load
 xl2 VCH IOUT2 channel_load

@@ -8,6 +8,7 @@ annexbias model extraction: supply current awake
 
 .include ../spice/annexbias.spice
 .include channel_load.spice
+.include trim_pins.spice
 
 * ---- supplies ----------------------------------------------------------------
 * VDD ramps up in 1 us with SLEEP high, so the run starts from a defined
@@ -25,7 +26,9 @@ rsleep SLEEPS SLEEP 1k
 ren    ENS    EN    1k
 
 * ---- macro and channel loads -------------------------------------------------
-xdut VDD 0 SLEEP CLK EN EN EN EN IOUT0 IOUT1 IOUT2 IOUT3 BGOOD annexbias
+xdut VDD 0 SLEEP CLK EN EN EN EN IOUT0 IOUT1 IOUT2 IOUT3 BGOOD
++    TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 annexbias
+xtrim VDD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 trim_pins
 xl0 VCH IOUT0 channel_load
 xl1 VCH IOUT1 channel_load
 xl2 VCH IOUT2 channel_load

@@ -7,6 +7,7 @@ annexbias model extraction: gate line charge
 * charges and half of it is the charge stored on the line.
 
 .include ../spice/ab_core.spice
+.include trim_pins.spice
 
 * ---- supplies and controls ---------------------------------------------------
 vdd  VDD 0 {vdd}
@@ -14,7 +15,9 @@ vch  VCH 0 {vch}
 ron  VDD ON 1k
 
 * ---- reference and every load on NG ------------------------------------------
-xref    VDD 0 ON PB NB IB IBG                     ab_ref
+xref    VDD 0 ON PB NB IB IBG
++    TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 ab_ref
+xtrim VDD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 trim_pins
 xstart  VDD 0 ON PB NB ZERO                       ab_startup
 xmirror VDD 0 ON PB NG NC                         ab_mirror
 xcore   VDD 0 NG NC ON ON ON ON ON ON

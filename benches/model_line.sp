@@ -6,6 +6,7 @@ annexbias model extraction: gate line, outputs and bias-good trip
 
 .include ../spice/ab_core.spice
 .include channel_load.spice
+.include trim_pins.spice
 
 * ---- supplies and controls ---------------------------------------------------
 vdd  VDD 0 {vdd}
@@ -13,7 +14,9 @@ vch  VCH 0 {vch}
 ron  VDD ON 1k
 
 * ---- reference and every load on NG ------------------------------------------
-xref    VDD 0 ON PB NB IB IBGR                    ab_ref
+xref    VDD 0 ON PB NB IB IBGR
++    TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 ab_ref
+xtrim VDD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 trim_pins
 xstart  VDD 0 ON PB NB ZERO                       ab_startup
 vib     IB  NG   0
 vibg    IBG IBGR 0

@@ -5,13 +5,17 @@ annexbias model extraction: reference start-up
 * The model command defines v_ng and v_ibg, the voltages that the line and the
 * bias-good diode hold on the two copies.
 
+.include trim_pins.spice
+
 * ---- supplies and controls ---------------------------------------------------
 vdd   VDD  0 {vdd}
 vref  REFS 0 pwl(0 0 1u 0 1.002u {vdd})
 rref  REFS REF_ON 1k
 
 * ---- reference with its start-up ---------------------------------------------
-xref    VDD 0 REF_ON PB NB IB IBG                 ab_ref
+xref    VDD 0 REF_ON PB NB IB IBG
++    TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 ab_ref
+xtrim VDD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 trim_pins
 xstart  VDD 0 REF_ON PB NB ZERO                   ab_startup
 vib     IB  LINE 0
 vline   LINE 0 {v_ng}

@@ -8,6 +8,7 @@ annexbias sleep testbench
 
 .include ../spice/annexbias_gates.spice
 .include channel_load.spice
+.include trim_pins.spice
 
 * A truncation tolerance of 1 instead of 7 keeps the steps short where the
 * kit cells switch, for the reason given with the inputs below.
@@ -49,7 +50,9 @@ rsleep SLEEPS SLEEP 1k
 ren    ENS    EN    1k
 
 * ---- macro and channel loads -------------------------------------------------
-xdut VDD 0 SLEEP CLK EN EN EN EN IOUT0 IOUT1 IOUT2 IOUT3 BGOOD annexbias_gates
+xdut VDD 0 SLEEP CLK EN EN EN EN IOUT0 IOUT1 IOUT2 IOUT3 BGOOD
++    TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 annexbias_gates
+xtrim VDD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 trim_pins
 xl0 VCH IOUT0 channel_load
 xl1 VCH IOUT1 channel_load
 xl2 VCH IOUT2 channel_load

@@ -18,11 +18,14 @@ bref  REF_SOURCE 0 v = v(VDD) * v(COMMAND)
 rref  REF_SOURCE REF_ON 1k
 
 .include ../spice/ab_core.spice
+.include trim_pins.spice
 
 * ---- reference and start-up --------------------------------------------------
 vpref   VDD VDD_REF   0
 vpstart VDD VDD_START 0
-xref    VDD_REF   0 REF_ON PB NB IB IBG  ab_ref
+xref    VDD_REF   0 REF_ON PB NB IB IBG
++    TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 ab_ref
+xtrim VDD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 trim_pins
 xstart  VDD_START 0 REF_ON PB NB ZERO    ab_startup
 
 * ---- next stages -------------------------------------------------------------

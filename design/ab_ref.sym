@@ -11,11 +11,11 @@ T {------------------------------------------------------------
 ab_ref.sym  beta-multiplier reference on rppd
 ------------------------------------------------------------} -60 -150 0 0 0.1 0.1 {layer=8}
 L 4 -60 -80 60 -80 {}
-L 4 -60 80 60 80 {}
-L 4 -60 -80 -60 80 {}
-L 4 60 -80 60 80 {}
+L 4 -60 200 60 200 {}
+L 4 -60 -80 -60 200 {}
+L 4 60 -80 60 200 {}
 T {@symname} -40 -105 0 0 0.25 0.25 {}
-T {@name} -40 85 0 0 0.2 0.2 {}
+T {@name} -40 205 0 0 0.2 0.2 {}
 L 7 -80 -60 -60 -60 {}
 B 5 -82.5 -62.5 -77.5 -57.5 {name=VDD dir=inout}
 T {VDD} -55 -66 0 0 0.15 0.15 {}
@@ -37,3 +37,21 @@ T {IB} -55 34 0 0 0.15 0.15 {}
 L 7 -80 60 -60 60 {}
 B 5 -82.5 57.5 -77.5 62.5 {name=IBG dir=out}
 T {IBG} -55 54 0 0 0.15 0.15 {}
+L 7 -80 80 -60 80 {}
+B 5 -82.5 77.5 -77.5 82.5 {name=TRIM0 dir=in}
+T {TRIM0} -55 74 0 0 0.15 0.15 {}
+L 7 -80 100 -60 100 {}
+B 5 -82.5 97.5 -77.5 102.5 {name=TRIM1 dir=in}
+T {TRIM1} -55 94 0 0 0.15 0.15 {}
+L 7 -80 120 -60 120 {}
+B 5 -82.5 117.5 -77.5 122.5 {name=TRIM2 dir=in}
+T {TRIM2} -55 114 0 0 0.15 0.15 {}
+L 7 -80 140 -60 140 {}
+B 5 -82.5 137.5 -77.5 142.5 {name=TRIM3 dir=in}
+T {TRIM3} -55 134 0 0 0.15 0.15 {}
+L 7 -80 160 -60 160 {}
+B 5 -82.5 157.5 -77.5 162.5 {name=TRIM4 dir=in}
+T {TRIM4} -55 154 0 0 0.15 0.15 {}
+L 7 -80 180 -60 180 {}
+B 5 -82.5 177.5 -77.5 182.5 {name=TRIM5 dir=in}
+T {TRIM5} -55 174 0 0 0.15 0.15 {}

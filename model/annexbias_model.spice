@@ -6,7 +6,7 @@
 * the simulator's init file.
 
 .subckt annexbias_analog VDD VSS EN0 EN1 EN2 EN3 IOUT0 IOUT1 IOUT2 IOUT3
-+ REF_ON DUM_ON RUN BG
++ REF_ON DUM_ON RUN BG TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
 
 nmacro VDD VSS EN0 EN1 EN2 EN3 IOUT0 IOUT1 IOUT2 IOUT3
 +      REF_ON DUM_ON RUN BG annexbias_fit

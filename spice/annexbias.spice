@@ -9,9 +9,10 @@
 * The reference's IB branch feeds the mirror input on NG directly.
 
 .subckt annexbias_analog VDD VSS EN0 EN1 EN2 EN3 IOUT0 IOUT1 IOUT2 IOUT3
-+ REF_ON DUM_ON RUN BG
++ REF_ON DUM_ON RUN BG TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
 
-xref    VDD VSS REF_ON PB NB NG IBG                 ab_ref
+xref    VDD VSS REF_ON PB NB NG IBG
++       TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5  ab_ref
 xstart  VDD VSS REF_ON PB NB ZERO                   ab_startup
 xmirror VDD VSS REF_ON PB NG NC                     ab_mirror
 xcore   VDD VSS NG NC EN0 EN1 EN2 EN3 RUN DUM_ON
@@ -26,9 +27,11 @@ xbgood  VDD VSS REF_ON ZERO NG NC IBG BG            ab_bgood
 * The sequencer sits on the switched supply VSEQ behind ab_power.
 
 .subckt annexbias VDD VSS SLEEP CLK EN0 EN1 EN2 EN3 IOUT0 IOUT1 IOUT2 IOUT3 BGOOD
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
 
 xanalog VDD VSS EN0 EN1 EN2 EN3 IOUT0 IOUT1 IOUT2 IOUT3
-+       REF_ON DUM_ON RUN BG                        annexbias_analog
++       REF_ON DUM_ON RUN BG TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
++       annexbias_analog
 xpower  VDD VSS SLEEP BG SEQ_DUM_ON SEQ_RUN SEQ_BGOOD
 +       VSEQ SLEEP_INT REF_ON DUM_ON RUN BGOOD      ab_power
 xseq    VSEQ VSS SLEEP_INT CLK BG

@@ -9,9 +9,11 @@
 .include ../build/gates/annexbias_seq_gates.spice
 
 .subckt annexbias_gates VDD VSS SLEEP CLK EN0 EN1 EN2 EN3 IOUT0 IOUT1 IOUT2 IOUT3 BGOOD
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
 
 xanalog VDD VSS EN0 EN1 EN2 EN3 IOUT0 IOUT1 IOUT2 IOUT3
-+       REF_ON DUM_ON RUN BG                        annexbias_analog
++       REF_ON DUM_ON RUN BG TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
++       annexbias_analog
 xpower  VDD VSS SLEEP BG SEQ_DUM_ON SEQ_RUN SEQ_BGOOD
 +       VSEQ SLEEP_INT REF_ON DUM_ON RUN BGOOD      ab_power
 xseq    VSEQ VSS SLEEP_INT CLK BG

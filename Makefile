@@ -155,8 +155,11 @@ model-duty: model seq gates $(NETLISTS)
 # Each writes its table to build/sweeps/NAME/spec/table.md. A run that misses
 # a row still ends with its table, so the misses can be recorded.
 SWEEP_JOBS ?= 6
+comma := ,
+empty :=
+space := $(empty) $(empty)
 
-.PHONY: crossed mismatch-corners enable-samples power
+.PHONY: crossed mismatch-corners enable-samples power trim-spread trim-ends
 
 crossed: all
 	signoff sim sweeps/crossed.toml loop startup compliance iout enable wake -j $(SWEEP_JOBS) \
@@ -173,6 +176,17 @@ mismatch-corners: all
 enable-samples: all
 	signoff sim sweeps/enable_samples.toml enable -j $(SWEEP_JOBS) --corner slow --samples 30 \
 	    --out $(BUILD)/sweeps/enable
+
+SPREAD_CORNERS := $(foreach p,tt ss ff sf fs,$(foreach r,typ bcs wcs,$(p)_rppd_$(r)))
+TRIM_ENDS      := $(foreach c,tt slow fast,$(c)_least $(c)_most)
+
+trim-spread: all
+	signoff sim sweeps/trim_spread.toml trim -j $(SWEEP_JOBS) --samples 0 \
+	    --corner $(subst $(space),$(comma),$(SPREAD_CORNERS)) --out $(BUILD)/sweeps/trim_spread
+
+trim-ends: all
+	signoff sim sweeps/trim_ends.toml func wake enable startup -j $(SWEEP_JOBS) \
+	    --corner $(subst $(space),$(comma),$(TRIM_ENDS)) --out $(BUILD)/sweeps/trim_ends
 
 # ---- plots -------------------------------------------------------------------
 

@@ -17,7 +17,14 @@ vcmd  COMMAND 0 pwl(0 0  11u 0  11.002u 1  60.999u 1  61.001u 0  101u 0  101.002
 bref  REF_SOURCE 0 v = v(VDD) * v(COMMAND)
 rref  REF_SOURCE REF_ON 1k
 
-.include ../spice/ab_core.spice
+* The blocks come from their own netlists, so the deck also serves the
+* reference's configuration, which supplies ab_ref alone.
+.include ../build/xschem/ab_ref.spice
+.include ../build/xschem/ab_startup.spice
+.include ../build/xschem/ab_mirror.spice
+.include ../build/xschem/ab_dummy.spice
+.include ../build/xschem/ab_bgood.spice
+.include ../build/core/ab_core.spice
 .include trim_pins.spice
 
 * ---- reference and start-up --------------------------------------------------

@@ -99,15 +99,15 @@ C {lab_pin.sym} 920 500 0 0 {name=l58 lab=VSS}
 C {lab_pin.sym} 920 470 0 0 {name=l59 lab=SC}
 C {lab_pin.sym} 920 530 0 0 {name=l60 lab=VSS}
 T {PTAT resistor R1 and its trim groups} 1400 100 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1400 250 0 0 {name=R1F[97:0] w=0.5e-6 l=3.42e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1400 220 0 0 {name=lR1Ft lab=R2,R1F[97:1]}
-C {lab_pin.sym} 1400 280 0 0 {name=lR1Fu lab=R1F[97:1],R1T6}
+C {sg13g2_pr/rppd.sym} 1400 250 0 0 {name=R1F[99:0] w=0.5e-6 l=3.37e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 220 0 0 {name=lR1Ft lab=R2,R1F[99:1]}
+C {lab_pin.sym} 1400 280 0 0 {name=lR1Fu lab=R1F[99:1],R1T6}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 450 0 0 {name=MR1_5 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 450 0 1 {name=lMR1_5g lab=VDD}
 C {lab_pin.sym} 1620 450 0 0 {name=lMR1_5b lab=VSS}
 C {lab_pin.sym} 1620 420 0 0 {name=lMR1_5t lab=R1T6}
 C {lab_pin.sym} 1620 480 0 0 {name=lMR1_5u lab=R1G5[31]}
-C {sg13g2_pr/rppd.sym} 1620 580 0 0 {name=R1U5[31:0] w=0.5e-6 l=3.42e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1620 580 0 0 {name=R1U5[31:0] w=0.5e-6 l=3.37e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1620 550 0 0 {name=lR1U5t lab=R1G5[31:0]}
 C {lab_pin.sym} 1620 610 0 0 {name=lR1U5u lab=R1G5[30:0],R1T5}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 750 0 0 {name=MB1_5 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -120,7 +120,7 @@ C {lab_pin.sym} 1780 450 0 1 {name=lMR1_4g lab=VDD}
 C {lab_pin.sym} 1820 450 0 0 {name=lMR1_4b lab=VSS}
 C {lab_pin.sym} 1820 420 0 0 {name=lMR1_4t lab=R1T5}
 C {lab_pin.sym} 1820 480 0 0 {name=lMR1_4u lab=R1G4[15]}
-C {sg13g2_pr/rppd.sym} 1820 580 0 0 {name=R1U4[15:0] w=0.5e-6 l=3.42e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1820 580 0 0 {name=R1U4[15:0] w=0.5e-6 l=3.37e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1820 550 0 0 {name=lR1U4t lab=R1G4[15:0]}
 C {lab_pin.sym} 1820 610 0 0 {name=lR1U4u lab=R1G4[14:0],R1T4}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 750 0 0 {name=MB1_4 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -133,7 +133,7 @@ C {lab_pin.sym} 1980 450 0 1 {name=lMR1_3g lab=VDD}
 C {lab_pin.sym} 2020 450 0 0 {name=lMR1_3b lab=VSS}
 C {lab_pin.sym} 2020 420 0 0 {name=lMR1_3t lab=R1T4}
 C {lab_pin.sym} 2020 480 0 0 {name=lMR1_3u lab=R1G3[7]}
-C {sg13g2_pr/rppd.sym} 2020 580 0 0 {name=R1U3[7:0] w=0.5e-6 l=3.42e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2020 580 0 0 {name=R1U3[7:0] w=0.5e-6 l=3.37e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2020 550 0 0 {name=lR1U3t lab=R1G3[7:0]}
 C {lab_pin.sym} 2020 610 0 0 {name=lR1U3u lab=R1G3[6:0],R1T3}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 750 0 0 {name=MB1_3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -146,7 +146,7 @@ C {lab_pin.sym} 2180 450 0 1 {name=lMR1_2g lab=VDD}
 C {lab_pin.sym} 2220 450 0 0 {name=lMR1_2b lab=VSS}
 C {lab_pin.sym} 2220 420 0 0 {name=lMR1_2t lab=R1T3}
 C {lab_pin.sym} 2220 480 0 0 {name=lMR1_2u lab=R1G2[3]}
-C {sg13g2_pr/rppd.sym} 2220 580 0 0 {name=R1U2[3:0] w=0.5e-6 l=3.42e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2220 580 0 0 {name=R1U2[3:0] w=0.5e-6 l=3.37e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2220 550 0 0 {name=lR1U2t lab=R1G2[3:0]}
 C {lab_pin.sym} 2220 610 0 0 {name=lR1U2u lab=R1G2[2:0],R1T2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 750 0 0 {name=MB1_2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -159,7 +159,7 @@ C {lab_pin.sym} 2380 450 0 1 {name=lMR1_1g lab=VDD}
 C {lab_pin.sym} 2420 450 0 0 {name=lMR1_1b lab=VSS}
 C {lab_pin.sym} 2420 420 0 0 {name=lMR1_1t lab=R1T2}
 C {lab_pin.sym} 2420 480 0 0 {name=lMR1_1u lab=R1G1[1]}
-C {sg13g2_pr/rppd.sym} 2420 580 0 0 {name=R1U1[1:0] w=0.5e-6 l=3.42e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2420 580 0 0 {name=R1U1[1:0] w=0.5e-6 l=3.37e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2420 550 0 0 {name=lR1U1t lab=R1G1[1:0]}
 C {lab_pin.sym} 2420 610 0 0 {name=lR1U1u lab=R1G1[0],R1T1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 750 0 0 {name=MB1_1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -172,7 +172,7 @@ C {lab_pin.sym} 2580 450 0 1 {name=lMR1_0g lab=VDD}
 C {lab_pin.sym} 2620 450 0 0 {name=lMR1_0b lab=VSS}
 C {lab_pin.sym} 2620 420 0 0 {name=lMR1_0t lab=R1T1}
 C {lab_pin.sym} 2620 480 0 0 {name=lMR1_0u lab=R1G0}
-C {sg13g2_pr/rppd.sym} 2620 580 0 0 {name=R1U0 w=0.5e-6 l=3.42e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2620 580 0 0 {name=R1U0 w=0.5e-6 l=3.37e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2620 550 0 0 {name=lR1U0t lab=R1G0}
 C {lab_pin.sym} 2620 610 0 0 {name=lR1U0u lab=S2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 750 0 0 {name=MB1_0 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -180,20 +180,20 @@ C {lab_pin.sym} 2580 750 0 1 {name=lMB1_0g lab=TRIM0}
 C {lab_pin.sym} 2620 750 0 0 {name=lMB1_0b lab=VSS}
 C {lab_pin.sym} 2620 720 0 0 {name=lMB1_0t lab=R1T1}
 C {lab_pin.sym} 2620 780 0 0 {name=lMB1_0u lab=S2}
-T {98 fixed strips and 63 in groups of 1 to 32, every strip 0.5 um by 3.42 um,} 1380 800 0 0 0.18 0.18 {}
+T {100 fixed strips and 63 in groups of 1 to 32, every strip 0.5 um by 3.37 um,} 1380 800 0 0 0.18 0.18 {}
 T {so the heads take the same share of the slope at every code} 1380 820 0 0 0.18 0.18 {}
 T {MR replicas put one switch in every group path, bypassed or not} 1380 840 0 0 0.18 0.18 {}
 T {W = 4 um keeps a switch under a tenth of a strip at slow} 1380 860 0 0 0.18 0.18 {}
 T {CTAT resistor RC and its trim groups} 1400 1000 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1400 1150 0 0 {name=RCF[195:0] w=0.5e-6 l=3.42e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1400 1120 0 0 {name=lRCFt lab=CT,RCF[195:1]}
-C {lab_pin.sym} 1400 1180 0 0 {name=lRCFu lab=RCF[195:1],RCT6}
+C {sg13g2_pr/rppd.sym} 1400 1150 0 0 {name=RCF[199:0] w=0.5e-6 l=3.37e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 1120 0 0 {name=lRCFt lab=CT,RCF[199:1]}
+C {lab_pin.sym} 1400 1180 0 0 {name=lRCFu lab=RCF[199:1],RCT6}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1350 0 0 {name=MRC_5 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 1350 0 1 {name=lMRC_5g lab=VDD}
 C {lab_pin.sym} 1620 1350 0 0 {name=lMRC_5b lab=VSS}
 C {lab_pin.sym} 1620 1320 0 0 {name=lMRC_5t lab=RCT6}
 C {lab_pin.sym} 1620 1380 0 0 {name=lMRC_5u lab=RCG5[63]}
-C {sg13g2_pr/rppd.sym} 1620 1480 0 0 {name=RCU5[63:0] w=0.5e-6 l=3.42e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1620 1480 0 0 {name=RCU5[63:0] w=0.5e-6 l=3.37e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1620 1450 0 0 {name=lRCU5t lab=RCG5[63:0]}
 C {lab_pin.sym} 1620 1510 0 0 {name=lRCU5u lab=RCG5[62:0],RCT5}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1650 0 0 {name=MBC_5 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -206,7 +206,7 @@ C {lab_pin.sym} 1780 1350 0 1 {name=lMRC_4g lab=VDD}
 C {lab_pin.sym} 1820 1350 0 0 {name=lMRC_4b lab=VSS}
 C {lab_pin.sym} 1820 1320 0 0 {name=lMRC_4t lab=RCT5}
 C {lab_pin.sym} 1820 1380 0 0 {name=lMRC_4u lab=RCG4[31]}
-C {sg13g2_pr/rppd.sym} 1820 1480 0 0 {name=RCU4[31:0] w=0.5e-6 l=3.42e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1820 1480 0 0 {name=RCU4[31:0] w=0.5e-6 l=3.37e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1820 1450 0 0 {name=lRCU4t lab=RCG4[31:0]}
 C {lab_pin.sym} 1820 1510 0 0 {name=lRCU4u lab=RCG4[30:0],RCT4}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1650 0 0 {name=MBC_4 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -219,7 +219,7 @@ C {lab_pin.sym} 1980 1350 0 1 {name=lMRC_3g lab=VDD}
 C {lab_pin.sym} 2020 1350 0 0 {name=lMRC_3b lab=VSS}
 C {lab_pin.sym} 2020 1320 0 0 {name=lMRC_3t lab=RCT4}
 C {lab_pin.sym} 2020 1380 0 0 {name=lMRC_3u lab=RCG3[15]}
-C {sg13g2_pr/rppd.sym} 2020 1480 0 0 {name=RCU3[15:0] w=0.5e-6 l=3.42e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2020 1480 0 0 {name=RCU3[15:0] w=0.5e-6 l=3.37e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2020 1450 0 0 {name=lRCU3t lab=RCG3[15:0]}
 C {lab_pin.sym} 2020 1510 0 0 {name=lRCU3u lab=RCG3[14:0],RCT3}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1650 0 0 {name=MBC_3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -232,7 +232,7 @@ C {lab_pin.sym} 2180 1350 0 1 {name=lMRC_2g lab=VDD}
 C {lab_pin.sym} 2220 1350 0 0 {name=lMRC_2b lab=VSS}
 C {lab_pin.sym} 2220 1320 0 0 {name=lMRC_2t lab=RCT3}
 C {lab_pin.sym} 2220 1380 0 0 {name=lMRC_2u lab=RCG2[7]}
-C {sg13g2_pr/rppd.sym} 2220 1480 0 0 {name=RCU2[7:0] w=0.5e-6 l=3.42e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2220 1480 0 0 {name=RCU2[7:0] w=0.5e-6 l=3.37e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2220 1450 0 0 {name=lRCU2t lab=RCG2[7:0]}
 C {lab_pin.sym} 2220 1510 0 0 {name=lRCU2u lab=RCG2[6:0],RCT2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1650 0 0 {name=MBC_2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -245,7 +245,7 @@ C {lab_pin.sym} 2380 1350 0 1 {name=lMRC_1g lab=VDD}
 C {lab_pin.sym} 2420 1350 0 0 {name=lMRC_1b lab=VSS}
 C {lab_pin.sym} 2420 1320 0 0 {name=lMRC_1t lab=RCT2}
 C {lab_pin.sym} 2420 1380 0 0 {name=lMRC_1u lab=RCG1[3]}
-C {sg13g2_pr/rppd.sym} 2420 1480 0 0 {name=RCU1[3:0] w=0.5e-6 l=3.42e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2420 1480 0 0 {name=RCU1[3:0] w=0.5e-6 l=3.37e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2420 1450 0 0 {name=lRCU1t lab=RCG1[3:0]}
 C {lab_pin.sym} 2420 1510 0 0 {name=lRCU1u lab=RCG1[2:0],RCT1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1650 0 0 {name=MBC_1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -258,7 +258,7 @@ C {lab_pin.sym} 2580 1350 0 1 {name=lMRC_0g lab=VDD}
 C {lab_pin.sym} 2620 1350 0 0 {name=lMRC_0b lab=VSS}
 C {lab_pin.sym} 2620 1320 0 0 {name=lMRC_0t lab=RCT1}
 C {lab_pin.sym} 2620 1380 0 0 {name=lMRC_0u lab=RCG0[1]}
-C {sg13g2_pr/rppd.sym} 2620 1480 0 0 {name=RCU0[1:0] w=0.5e-6 l=3.42e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2620 1480 0 0 {name=RCU0[1:0] w=0.5e-6 l=3.37e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2620 1450 0 0 {name=lRCU0t lab=RCG0[1:0]}
 C {lab_pin.sym} 2620 1510 0 0 {name=lRCU0u lab=RCG0[0],SC}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1650 0 0 {name=MBC_0 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -35,7 +35,7 @@ def zero_rise(time, zero, node, event, end, threshold):
     return rise - event, lowest
 
 
-def measure(data, vdd, min_final=0.2e-6):
+def measure(data, vdd, min_final=0.2e-6, figure="t_worst_us"):
     time = data["time"]
     threshold = vdd / 2
     ref_on = data["ref_on"]
@@ -71,7 +71,7 @@ def measure(data, vdd, min_final=0.2e-6):
     flag = float(np.max(data["bg"][awake_at_zero])) if awake_at_zero.any() else 0.0
 
     return {
-        "t_worst_us":    max(times) * 1e6,
+        figure:          max(times) * 1e6,
         "started":       started,
         "bg_while_zero": flag,
         "t_zero_us":     max(zero_rises) * 1e6,
@@ -83,12 +83,14 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--min-final", type=float, default=0.2e-6, metavar="AMPS",
                         help="smallest final current of a started reference")
+    parser.add_argument("--figure", default="t_worst_us",
+                        help="name printed for the worst start-up time")
     options = parser.parse_args()
 
     folder, vdd = waves.environment()
     columns = ["ref_on", "iref", "zero", "bg", "n"]
     data = waves.read_wrdata(os.path.join(folder, "startup.txt"), columns)
-    return measure(data, vdd, options.min_final)
+    return measure(data, vdd, options.min_final, options.figure)
 
 
 if __name__ == "__main__":

@@ -118,6 +118,11 @@ def test_command_line(tmp_path):
     result = run_post("post_startup.py", tmp_path, args=["--min-final", "0.1e-6"])
     assert figures(result.stdout)["started"] == 1
 
+    result = run_post("post_startup.py", tmp_path, args=["--figure", "t_start_us"])
+    printed = figures(result.stdout)
+    assert printed["t_start_us"] == pytest.approx(50)
+    assert "t_worst_us" not in printed
+
 
 # ------------------------------------------------------------------------------
 # ZERO after a release

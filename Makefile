@@ -196,7 +196,7 @@ trim-ends: all
 # make model-duty; a missing input fails that plot after the others are made.
 PLOT_BUILD := $(BUILD)/plots
 PLOT_RUNS  := wake_tt enable_tt drift_tt drift_slow drift_fast \
-              compliance_tt compliance_slow compliance_fast
+              compliance_tt compliance_slow compliance_fast trim_tt trim_slow trim_fast
 PLOT_GDS   := $(BUILD)/layout/ab_core.gds
 PLOT_DUTY  := $(MODEL_BUILD)/duty/duty.csv
 

@@ -34,9 +34,10 @@ meas dc lowest min mean
 meas dc cold find mean at=-20
 meas dc hot find mean at=85
 let drift_pct_per_c = (highest - lowest) / nominal / 105 * 100
+let slope_pct_per_c = (hot - cold) / nominal / 105 * 100
 let cold_ua = cold * 1e6
 let hot_ua = hot * 1e6
-print drift_pct_per_c cold_ua hot_ua
+print drift_pct_per_c slope_pct_per_c cold_ua hot_ua
 
 let iout0 = i(v.xl0.vdiode)
 let iout1 = i(v.xl1.vdiode)

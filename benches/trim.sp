@@ -67,6 +67,10 @@ alter vhigh = 1.2
 dc vcode 0 63 1
 let swept = (i(v.xl0.vdiode) + i(v.xl1.vdiode) + i(v.xl2.vdiode) + i(v.xl3.vdiode)) / 4
 let swept_zero = v(xdut.zero)
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata trim.txt swept
 set sweep = $curplot
 setplot const
 let target = 1e-6

@@ -130,6 +130,24 @@ def test_compliance_mean_of_four(tmp_path):
     assert data["iout"][120] == pytest.approx(1.1464e-6, rel=1e-9)
 
 
+def test_trim_code_from_internal_code(tmp_path):
+    folder = make_run(tmp_path, "trim", "slow")
+    internal = np.arange(0.0, 64.0)
+    current = 0.78e-6 * 1.009 ** internal
+    write_sweep(folder / "trim.txt", "v-sweep", internal, {"swept": current})
+    data = plots.trim_data(plots.find_runs(tmp_path)[0])
+    assert data["code"][[0, 32, 63]] == pytest.approx([-32, 0, 31])
+    assert data["iout"][32] == pytest.approx(0.78e-6 * 1.009 ** 32, rel=1e-9)
+
+
+def test_trim_missing_column_fails(tmp_path):
+    folder = make_run(tmp_path, "trim", "tt")
+    internal = np.arange(0.0, 64.0)
+    write_sweep(folder / "trim.txt", "v-sweep", internal, {"mean": internal * 1e-8})
+    with pytest.raises(waves.DataError, match="missing column swept"):
+        plots.trim_data(plots.find_runs(tmp_path)[0])
+
+
 def good_sweep(tmp_path):
     path = tmp_path / "sweep.txt"
     temp = np.arange(0.0, 20.0)
@@ -418,6 +436,12 @@ def test_every_plot_is_written_small(tmp_path):
     [run] = plots.find_runs(runs / "compliance")
     assert_png(plots.plot_compliance([(run, plots.compliance_data(run))],
                                      tmp_path / "compliance.png"))
+
+    folder = make_run(runs / "trim", "trim", "slow")
+    internal = np.arange(0.0, 64.0)
+    write_sweep(folder / "trim.txt", "v-sweep", internal, {"swept": 0.78e-6 * 1.009 ** internal})
+    [run] = plots.find_runs(runs / "trim")
+    assert_png(plots.plot_trim([(run, plots.trim_data(run))], tmp_path / "trim.png"))
 
     assert_png(plots.plot_duty(plots.read_duty(CASES / "plots_duty.csv"),
                                tmp_path / "duty.png"))

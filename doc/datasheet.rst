@@ -413,9 +413,9 @@ layout.
      -
 
 Two W = 2 um units carry about 11% more than one W = 4 um device at the same
-gate voltage, because the device model includes narrow-width effects. The
-input device is split in the same way as the sources, so the mirror ratio is
-kept.
+gate voltage, because the kit's model gives a narrow device more current per
+micrometre of width than a wide one (an inverse narrow-width dependence). The input device is
+split in the same way as the sources, so the mirror ratio is kept.
 
 11 Typical curves
 =================

@@ -195,9 +195,11 @@ gives +55 / +47 mV (source / cascode) at slow, +18 / +19 mV at typical and
 saturation voltage, which at the same area means a wider, shorter source
 and a higher gm/I, and the mismatch row (0.5 to 0.6% sigma now, 1% limit)
 would lose most of its margin. The compliance row itself holds at every
-corner (0.06% at slow, 0.23% at typical, 0.96% at fast, limit 3%), and at
-the channel's own working level (about 0.7 V) every device has ample margin.
-The sizes stay until the drawn core is simulated after extraction.
+corner (0.06% at slow, 0.23% at typical, 0.96% at fast, limit 3%). At
+fast the sources stay below saturation even at the channel's own working
+level (about -14 mV at 0.7 V on the extracted core), so the input-to-output
+gain there is about 1% high. The sizes stay until the drawn core is
+simulated after extraction.
 
 15 Threshold of the live-reference check
 ========================================
@@ -234,9 +236,11 @@ clock buffer in place of the routed clock tree. Single rppd devices of 420
 to 560 um in the reference and the NC generator were the second: an
 identical run with those resistors split into segments of at most 140 um
 passed where the long devices stopped, and every rppd is now drawn that way,
-which the layout needs anyway. The clock net carries a 100 fF wire estimate,
-and the two gate-level decks set absolute tolerances of 10 pA and 10 uV,
-which left the sleep figure at fast unchanged to four digits (34.15 nA).
+which the layout needs anyway. The clock net carries a 100 fF wire estimate.
+Absolute tolerances of 10 pA and 10 uV were tried in the two gate-level
+decks and left the sleep figure at fast unchanged to four digits
+(34.15 nA), but neither deck sets them now, so the configuration's own
+options apply.
 
 18 Drawing the core
 ===================
@@ -260,8 +264,9 @@ enlarged along the straps, and the turn was moved down.
 
 The extracted core keeps each W = 2 um unit as its own device. Two such units
 carry 11% more than one W = 4 um device at the same gate voltage, because
-the model has narrow-width effects, so the mirror's input and its sources
-move together and the ratio holds. The saturation margins of the compliance
+the kit's model gives a narrow device more current per micrometre of width
+than a wide one (an inverse narrow-width dependence). The mirror's input and its sources are split alike, so they move
+together and the ratio holds. The saturation margins of the compliance
 bench were at first read from W = 4 um replicas and came out 4 to 5 mV low.
 They are now read from replicas of one unit, which agree with the drawn
 devices to 0.01 mV.

@@ -17,7 +17,10 @@ where the fault would fail a locked row or stop the macro working, medium
 where it would leave a row without margin, and low otherwise. A second reading
 of the plan added case R2.1. The switched sequencer supply and the core layout
 were reviewed in a second round (DR11 to DR16), and the first cut's netlists
-and waveforms in a third (C1 to C6). No limit was eased for any finding.
+and waveforms in a third (C1 to C6). The trimmed output current and the
+reference layout were reviewed in a fourth round (DR17 to DR21), and a second
+reading of the netlists and waveforms of the drawn core added R4.1 to R4.6.
+No limit was eased for any finding.
 
 2 Findings
 ==========
@@ -123,8 +126,9 @@ marked pending is named in signoff/pending until it exists.
        the worst settling of that event and of EN3 alone in t_settle_us.
    * - DR11
      - VDD ramps in 1 us with SLEEP low. VSEQ trails VDD by 15 to 30 mV, so
-       the ratio detector never holds the reset and the flip-flops may start
-       in RUN.
+       the ratio detector gives no power-on reset. It holds the reset only
+       until VDD reaches 0.37 to 1.08 V, depending on the ramp, and the
+       flip-flops may start in RUN.
      - high
      - No power-on reset is claimed. SLEEP must be high while VDD ramps.
      - Every transient bench ramps VDD with SLEEP high. The datasheet's
@@ -233,3 +237,55 @@ marked pending is named in signoff/pending until it exists.
        design (design note 15). The table says 80%. Every figure in the
        README and datasheet comes from one CI run.
      - func at every corner. The README names the run behind its figures.
+   * - DR17
+     - A search that stepped the code with alterparam and a reset could draw
+       a new mismatch sample at each reset, a 0.85% sigma of noise on a
+       0.8% step.
+     - low
+     - The trim bench sets the code by one DC sweep of a code source and by
+       alter, with no reset inside a sample.
+     - trim prints repeat_pct, the first code measured again after the
+       search, held under 0.01% by the project row trim_repeat (largest
+       0.00008% over the 15 process and rppd pairings of make trim-spread,
+       schematic).
+   * - DR18
+     - A bypassed group keeps its switch's Ron, so internal code 31 holds
+       four more Ron than code 32, and the step at that carry, where a
+       typical part trims, reaches 1.4 to 1.6%.
+     - high
+     - Each group holds a replica of its bypass switch in series, gate at
+       VDD, so every path holds one Ron per group in both states. The
+       switches are 4 um by 0.13 um, about 200 ohm at slow against a 2 kOhm
+       strip.
+     - trim prints step_min_pct and step_max_pct over all 64 codes at every
+       corner, held between 0.2 and 1.25% by project rows (0.711 to 1.236%
+       over the 15 pairings of make trim-spread, schematic).
+   * - DR19
+     - A blank register reads 000000, which in plain binary is the least
+       current, and flattening the slope lowers the cold current, so enable
+       at slow loses margin.
+     - high
+     - The code is two's complement with TRIM5 inverted inside ab_ref, so
+       000000 is the centre. The centre code gives 1.00 uA at typical.
+     - enable at slow at the centre code in CI. make trim-ends runs func,
+       wake, enable and startup at codes 100000 and 011111 at every corner,
+       recorded in the datasheet.
+   * - DR20
+     - Sixty-four states of 40 us in a transient would take over an hour a
+       run.
+     - high
+     - Operating points only: one DC sweep of all 64 codes at 27 C and
+       1.2 V, the binary search over the swept points as a test program
+       probes them, then the found code at the corner's own temperature and
+       supply. Points with the reference stopped are counted.
+     - trim at every corner and in 30 fixed-seed samples at typical, about
+       40 s a run; stopped_points held at 0 by the project row trim_running.
+   * - DR21
+     - The reference's start-up row timed from a supply ramp fails by the
+       ramp itself, and the pins forbid a ramp while awake.
+     - high
+     - The row times releases of REF_ON only, after a ramp with REF_ON low
+       and after 40 us of sleep.
+     - signoff/ref.toml runs the start-up deck (releases after a 1 us ramp,
+       after 40 us of sleep and after a 500 us ramp) on ab_ref alone at
+       every corner.

@@ -48,6 +48,10 @@ The macro has the following pins.
      - input
      - 1 MHz sequencer clock; it may keep running in sleep, where it reaches
        only a gate input of the unpowered sequencer
+   * - TRIM0 to TRIM5
+     - input
+     - trim code in two's complement, TRIM5 the sign; 000000 is the
+       untrimmed centre (section 13); held by the host in every state
    * - IOUT0 to IOUT3
      - output
      - 1 uA sinks, 0.4 to 0.9 V compliance
@@ -483,3 +487,128 @@ and sleep times to the duty cycle. The table below is from that model run.
 Each wake draws 39 pC above the settled currents in the model (8.41 to
 8.45 us to wake-up in the twenty cycles), and the model sleeps at 1.38 nA.
 At 1% duty the wake charge adds about 4 nA to the average.
+
+13 Output current trim
+======================
+
+The output current is trimmed once, at 27 C and 1.2 V, by the six-bit code
+on TRIM0 to TRIM5. The code is a step count in two's complement from -32 to
++31. TRIM5 is inverted inside ab_ref, so the pins' 000000, which a blank
+register or unblown fuses give, is the untrimmed centre, and every figure of
+section 5 holds there. The trim acts on the reference's two resistors
+together, so every copy of the reference moves with it: the line, the
+bias-good copy, the NC generator and the dummy's bleed.
+
+R1 and RC are built from one rppd strip, 0.5 um by 3.37 um. R1 holds 100
+fixed strips and 63 trim strips in groups of 1, 2, 4, 8, 16 and 32; RC holds
+twice as many of the same strip, two to each unit. Bit k of the internal
+code closes one NMOS switch (4 um by 0.13 um) across group k of R1 and one
+across group k of RC, so a higher code means less resistance and more
+current. Each group also holds a series replica of its switch with its gate
+at VDD, so every path carries one switch resistance per group in both
+states and the step at the middle carry is no larger than its neighbours.
+Because both resistors are made of the same strip and move by the same
+ratio, the PTAT and CTAT shares stay the same at every code, and the share
+of the strips' heads in the temperature slope does not change with the code.
+The TRIM pins reach only switch gates and one inverter on VDD, so they draw
+no static current, and in sleep the reference's chain is open at its sleep
+switches.
+
+The table below gives the pin codes at the ends and at the centre, with the
+mean output at typical, 27 C and 1.2 V (trim bench at typical, schematic,
+commit b39aee4).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 20 20 35
+
+   * - TRIM5 to TRIM0
+     - Step count
+     - Internal code
+     - Mean output at typical (uA)
+   * - 100000
+     - -32
+     - 0
+     - 0.775 (least current)
+   * - 111111
+     - -1
+     - 31
+     - 0.991
+   * - 000000
+     - 0
+     - 32
+     - 1.000 (centre)
+   * - 000001
+     - +1
+     - 33
+     - 1.009
+   * - 011111
+     - +31
+     - 63
+     - 1.379 (most current)
+
+The step between neighbouring codes grows with the code, because the output
+goes as about R to the power -1.18. Over all 64 codes it lies between 0.711
+and 1.236% of the current at every pairing of MOS and rppd corners below.
+
+.. figure:: plot_trim.png
+
+   Mean output current against trim code at 27 C and 1.2 V at the three
+   corners.
+
+The trim range must cover the untrimmed spread. The table below gives the
+mean output at the centre code at 27 C and 1.2 V for every pairing of the
+MOS corners with the rppd corners, the code that the trim bench finds
+closest to 1 uA for each, and the fewest codes left to the nearer end of the
+range (`make trim-spread`, schematic, commit 2bee37b). Slow MOS raise the
+current and high rppd lowers it, and the sign-off corners pair the two, so
+they lie within 2% of each other while the pairings span -18.2% to +22.4%.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 16 16 16 24 16
+
+   * - MOS
+     - rppd typical (uA)
+     - rppd bcs (uA)
+     - rppd wcs (uA)
+     - Code found, typ / bcs / wcs
+     - Codes to spare
+   * - tt
+     - 1.000
+     - 1.122
+     - 0.900
+     - 0 / -14 / 11
+     - 18
+   * - ss
+     - 1.091
+     - 1.224
+     - 0.984
+     - -10 / -25 / 2
+     - 7
+   * - ff
+     - 0.910
+     - 1.022
+     - 0.818
+     - 10 / -3 / 20
+     - 11
+   * - sf
+     - 1.049
+     - 1.176
+     - 0.945
+     - -5 / -19 / 6
+     - 13
+   * - fs
+     - 0.952
+     - 1.069
+     - 0.857
+     - 5 / -8 / 16
+     - 15
+
+The mean of the four outputs also moves with mismatch, because the
+reference's own devices and strips are shared by every output. Over 30
+fixed-seed samples its sigma is 0.98% at typical (make trim-spread at
+commit 27aa3f1 with 98 fixed strips, schematic). With 3 sigma added, the
+highest pairing (ss with rppd bcs, +22.4%) still trims with about three codes
+to spare, and the lowest (ff with rppd wcs, -18.2%) with about eight.
+

@@ -11,8 +11,10 @@ annexbias four-channel bias macro on SG13G2
 
 annexbias sinks four matched 1 uA currents into the readout channels of a
 duty-cycled sensor chip. A beta-multiplier reference on rppd sets the
-current. A CTAT branch in the reference flattens its temperature slope, so
-the output stays between 1.07 and 1.25 uA over every corner and temperature.
+current. A CTAT branch in the reference flattens its temperature slope, and
+a six-bit code on the TRIM pins, applied to the reference's two resistors
+together, trims the current to 1 uA once at test. The untrimmed centre code
+gives 1.00 uA at typical.
 A low-voltage cascode mirror distributes the current on one gate line, and
 four steering cells each hold an NMOS source that is always on while the
 macro is awake. A differential switch steers each source to its output or to

@@ -14,7 +14,10 @@ Digital-Intensive Current-Mode Transmitter Line-Up" (Y. Shen et al., IEEE
 Journal of Solid-State Circuits, vol. 58, no. 9, 2023), sections III-A and
 III-D. On wake, a sequencer releases the reference, waits for the bias-good
 flag, runs every source into the dummy diode until the line has settled, and
-only then steers the enabled sources to their outputs.
+only then steers the enabled sources to their outputs. A six-bit code on the
+TRIM pins, in two's complement with 000000 as the untrimmed centre, trims
+the output current once at test by bypassing binary groups of equal rppd
+strips in both of the reference's resistors.
 
 ```
  +------------+ PB,NB +----------+  PB  +--------------+  NC   +--------------------+
@@ -105,8 +108,11 @@ the whole sign-off.
 
 `make check` runs the Python measurement tests under pytest, then
 `signoff run` on every configuration in signoff/ (annexbias.toml for the
-macro, core.toml for the drawn core). `make crossed`, `make mismatch-corners`,
-`make enable-samples` and `make power` run the longer sweeps outside CI.
+macro, core.toml for the drawn core, ref.toml for the reference alone).
+`make crossed`, `make mismatch-corners`, `make enable-samples`, `make power`,
+`make trim-spread` (the trim bench on every pairing of MOS and rppd corners)
+and `make trim-ends` (func, wake, enable and startup at both ends of the
+trim code) run the longer sweeps outside CI.
 `make layout` draws the core into build/layout, `make model-duty` runs the
 model's duty-cycle record and `make plots` remakes the datasheet's plots.
 

@@ -17,36 +17,10 @@ vcmd  COMMAND 0 pwl(0 0  11u 0  11.002u 1  60.999u 1  61.001u 0  101u 0  101.002
 bref  REF_SOURCE 0 v = v(VDD) * v(COMMAND)
 rref  REF_SOURCE REF_ON 1k
 
-* The blocks come from their own netlists, so the deck also serves the
-* reference's configuration, which supplies ab_ref alone.
-.include ../build/xschem/ab_ref.spice
-.include ../build/xschem/ab_startup.spice
-.include ../build/xschem/ab_mirror.spice
-.include ../build/xschem/ab_dummy.spice
-.include ../build/xschem/ab_bgood.spice
-.include ../build/core/ab_core.spice
+.include ../spice/ab_core.spice
 .include trim_pins.spice
 
-* ---- reference and start-up --------------------------------------------------
-vpref   VDD VDD_REF   0
-vpstart VDD VDD_START 0
-xref    VDD_REF   0 REF_ON PB NB IB IBG
-+    TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 ab_ref
-xtrim VDD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 trim_pins
-xstart  VDD_START 0 REF_ON PB NB ZERO    ab_startup
-
-* ---- next stages -------------------------------------------------------------
-* IB feeds the mirror input through the probe, and IBG the comparator, which
-* flags the line. The steering cells are idle and their outputs held.
-vib      IB  NG 0
-xmirror  VDD 0 REF_ON PB NG NC                      ab_mirror
-xcore    VDD 0 NG NC 0 0 0 0 0 0 HOLD HOLD HOLD HOLD DUM ab_core
-xdummy   VDD 0 REF_ON NG DUM                        ab_dummy
-xbgood   VDD 0 REF_ON ZERO NG NC IBG BG             ab_bgood
-vhold    HOLD 0 0.7
-cwng     NG  0 50f
-cwnc     NC  0 30f
-cwdum    DUM 0 30f
+.include reference_stage.spice
 
 .control
 * N is the comparator's node, whose clamp must hold from each release.

@@ -30,7 +30,7 @@ xl2 VCH IOUT2 channel_load
 xl3 VCH IOUT3 channel_load
 
 .control
-save v(SLEEP) v(xdut.bg) v(BGOOD) i(v.xl0.vdiode) i(v.xl1.vdiode) i(v.xl2.vdiode) i(v.xl3.vdiode)
+save v(SLEEP) v(xdut.bg) v(BGOOD) i(vdd) i(v.xl0.vdiode) i(v.xl1.vdiode) i(v.xl2.vdiode) i(v.xl3.vdiode)
 tran 10n 50u
 let sleep = v(SLEEP)
 let bg = v(xdut.bg)
@@ -39,9 +39,10 @@ let iout0 = i(v.xl0.vdiode)
 let iout1 = i(v.xl1.vdiode)
 let iout2 = i(v.xl2.vdiode)
 let iout3 = i(v.xl3.vdiode)
+let idd = -i(vdd)
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata wake.txt sleep bg bgood iout0 iout1 iout2 iout3
+wrdata wake.txt sleep bg bgood iout0 iout1 iout2 iout3 idd
 .endc
 .end

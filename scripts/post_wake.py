@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# post_wake.py  wake-up and bias-good times
+# post_wake.py  wake-up, bias-good and supply figures
 # ------------------------------------------------------------------------------
 
 import os
 import sys
+
+import numpy as np
 
 import waves
 
@@ -69,11 +71,34 @@ def measure(data, vdd):
     }
 
 
+def supply_transient(data, event, end):
+    # Peak supply current and the charge drawn above the settled awake
+    # current, from a release to the end of its wake
+    time, current = data["time"], data["idd"]
+    settled = waves.final_value(time, current, event, end)
+    if not settled > 0:
+        raise waves.DataError(f"settled supply current {settled:.6g} A after the release "
+                              f"at {event * 1e6:.6g} us is not positive")
+    _, values = waves.segment(time, current, event, end)
+    charge = waves.integral(time, current, event, end) - settled * (end - event)
+    return float(np.max(values)), charge
+
+
+def measure_supply(data, vdd):
+    # Worst release
+    peaks, charges = zip(*(supply_transient(data, event, end)
+                           for event, end in releases(data, vdd)))
+    return {
+        "idd_peak_ua": max(peaks) * 1e6,
+        "q_wake_pc":   max(charges) * 1e12,
+    }
+
+
 def main():
     folder, vdd = waves.environment()
-    columns = ["sleep", "bg"] + [f"iout{channel}" for channel in range(CHANNELS)]
+    columns = ["sleep", "bg", "idd"] + [f"iout{channel}" for channel in range(CHANNELS)]
     data = waves.read_wrdata(os.path.join(folder, "wake.txt"), columns)
-    return measure(data, vdd)
+    return {**measure(data, vdd), **measure_supply(data, vdd)}
 
 
 if __name__ == "__main__":

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_post_wake.py  known answers for the wake-up figures
+# test_post_wake.py  known answers for the wake-up and supply figures
 # ------------------------------------------------------------------------------
 
 import math
@@ -12,6 +12,8 @@ from conftest import (VDD, assert_fails, figures, pulse, run_post, timebase,
                       write_wrdata)
 
 LEVELS = [1.00e-6, 1.02e-6, 0.98e-6, 1.01e-6]
+I_AWAKE = 5e-6
+I_SLEEP = 1e-9
 
 # Asleep until 20 us and again from 80 to 100 us, so each wake lasts 60 us
 SLEEP_EDGES = [20e-6, 80e-6, 100e-6]
@@ -42,7 +44,19 @@ def wake_waves(outputs, flags):
         asleep = (time > 80e-6) & (time <= 100e-6)
         current[asleep] = current[time <= 80e-6][-1] * np.exp(-(time[asleep] - 80e-6) / 0.1e-6)
         data[f"iout{channel}"] = current
+
+    awake = np.zeros_like(time, dtype=bool)
+    for wake, end in WAKES.items():
+        awake |= (time >= wake) & (time <= end)
+    data["idd"] = np.where(awake, I_AWAKE, I_SLEEP)
     return data
+
+
+def add_spike(data, start, height, width=200e-9):
+    # A triangle on the supply current, whose area is height * width / 2
+    time = data["time"]
+    data["idd"] = data["idd"] + np.interp(time, [start, start + width / 2, start + width],
+                                          [0.0, height, 0.0], left=0.0, right=0.0)
 
 
 def outputs_with(slow_at, slow):
@@ -98,7 +112,41 @@ def test_command_line(tmp_path):
         "woke": 1,
         "t_bg_us": pytest.approx(4.0, rel=1e-3),
         "bg_rose": 1,
+        "idd_peak_ua": pytest.approx(I_AWAKE * 1e6, rel=1e-3),
+        "q_wake_pc": pytest.approx(0, abs=1e-6),
     }
+
+
+# ------------------------------------------------------------------------------
+# Supply current
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("first, second", [(40e-6, 30e-6), (30e-6, 40e-6)])
+def test_supply_worst_wake_in_either_order(first, second):
+    data = plain_waves()
+    add_spike(data, 20e-6 + 1e-6, first)
+    add_spike(data, 100e-6 + 1e-6, second)
+    result = post_wake.measure_supply(data, VDD)
+    assert result["idd_peak_ua"] == pytest.approx((I_AWAKE + 40e-6) * 1e6, rel=1e-3)
+    assert result["q_wake_pc"] == pytest.approx(40e-6 * 100e-9 * 1e12, rel=1e-3)
+
+
+def test_supply_charge_adds_up_within_a_wake():
+    # The release spike and a later one, smaller, at the run edge
+    data = plain_waves()
+    add_spike(data, 20e-6, 60e-6)
+    add_spike(data, 28e-6, 20e-6, width=100e-9)
+    result = post_wake.measure_supply(data, VDD)
+    assert result["idd_peak_ua"] == pytest.approx((I_AWAKE + 60e-6) * 1e6, rel=1e-3)
+    assert result["q_wake_pc"] == pytest.approx((6e-12 + 1e-12) * 1e12, rel=1e-3)
+
+
+def test_supply_while_asleep_is_not_counted():
+    data = plain_waves()
+    add_spike(data, 90e-6, 500e-6)
+    result = post_wake.measure_supply(data, VDD)
+    assert result["idd_peak_ua"] == pytest.approx(I_AWAKE * 1e6, rel=1e-3)
+    assert result["q_wake_pc"] == pytest.approx(0, abs=1e-6)
 
 
 # ------------------------------------------------------------------------------
@@ -131,6 +179,20 @@ def test_time_not_increasing_fails(tmp_path):
 def test_empty_file_fails(tmp_path):
     (tmp_path / "wake.txt").write_text("")
     assert_fails(run_post("post_wake.py", tmp_path), "is empty")
+
+
+def test_missing_supply_fails(tmp_path):
+    data = plain_waves()
+    del data["idd"]
+    write_wrdata(tmp_path / "wake.txt", data)
+    assert_fails(run_post("post_wake.py", tmp_path), "missing column idd")
+
+
+def test_supply_of_wrong_sign_fails(tmp_path):
+    data = plain_waves()
+    data["idd"] = -data["idd"]
+    write_wrdata(tmp_path / "wake.txt", data)
+    assert_fails(run_post("post_wake.py", tmp_path), "is not positive")
 
 
 def test_no_release_fails(tmp_path):

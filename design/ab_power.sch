@@ -42,12 +42,12 @@ C {lab_pin.sym} 880 0 0 1 {name=l13 lab=SLEEPB}
 C {lab_pin.sym} 920 0 0 0 {name=l14 lab=VSS}
 C {lab_pin.sym} 920 -30 0 0 {name=l15 lab=HG}
 C {lab_pin.sym} 920 30 0 0 {name=l16 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=MHDR l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MHDR l=1u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 0 0 1 {name=l17 lab=HG}
 C {lab_pin.sym} 1220 0 0 0 {name=l18 lab=VDD}
 C {lab_pin.sym} 1220 -30 0 0 {name=l19 lab=VDD}
 C {lab_pin.sym} 1220 30 0 0 {name=l20 lab=VSEQ}
-T {thick-oxide header: off-current about 0.014 nA per um at ff and 85 C (thin oxide 0.3 to 4 nA), no gate current; 8 um give about 3 kOhm at slow (26 kOhm um)} 1140 60 0 0 0.18 0.18 {}
+T {current-limited header: saturates at 18, 24 and 31 uA (slow, tt, fast), so VSEQ ramps over about 0.2 us in place of a 0.2 to 0.34 mA spike; thin oxide, because a thick-oxide one at 1.08 V has too little overdrive and spreads eight times over the corners; off-current 0.15 nA at fast} 1140 60 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 0 0 0 {name=MCLP l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 0 0 1 {name=l21 lab=HG}
 C {lab_pin.sym} 1520 0 0 0 {name=l22 lab=VSS}
@@ -57,9 +57,15 @@ T {thick-oxide clamp: no gate current from HG in sleep; it carries only the head
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=MPR l=0.25u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 260 0 1 {name=l25 lab=SLEEP}
 C {lab_pin.sym} 20 260 0 0 {name=l26 lab=VDD}
-C {lab_pin.sym} 20 230 0 0 {name=l27 lab=VDD}
+C {lab_pin.sym} 20 230 0 0 {name=l27 lab=RL}
 C {lab_pin.sym} 20 290 0 0 {name=l28 lab=REF_ON}
 T {REF_ON on VDD, so the reference starts at once} -60 320 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 260 0 0 {name=MPRL l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -320 260 0 1 {name=l169 lab=VSS}
+C {lab_pin.sym} -280 260 0 0 {name=l170 lab=VDD}
+C {lab_pin.sym} -280 230 0 0 {name=l171 lab=VDD}
+C {lab_pin.sym} -280 290 0 0 {name=l172 lab=RL}
+T {always on, limits REF_ON's rise to some 50 ns: the start-up's long pull-up channels then draw their charge over that time, not in a 100 uA spike} -360 320 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 260 0 0 {name=MNR l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 260 0 1 {name=l29 lab=SLEEP}
 C {lab_pin.sym} 320 260 0 0 {name=l30 lab=VSS}
@@ -246,9 +252,9 @@ C {lab_pin.sym} 2120 1300 0 0 {name=l162 lab=VSS}
 C {lab_pin.sym} 2120 1270 0 0 {name=l163 lab=BGOOD}
 C {lab_pin.sym} 2120 1330 0 0 {name=l164 lab=VSS}
 T {0.3 um N pulls BGOOD low at once on entry} 2040 1360 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1560 0 0 {name=MCAP l=10u w=10u ng=1 m=20 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1560 0 0 {name=MCAP l=10u w=10u ng=1 m=16 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 1560 0 1 {name=l165 lab=VSEQ}
 C {lab_pin.sym} 20 1560 0 0 {name=l166 lab=VSS}
 C {lab_pin.sym} 20 1530 0 0 {name=l167 lab=VSS}
 C {lab_pin.sym} 20 1590 0 0 {name=l168 lab=VSS}
-T {thick-oxide MOS capacitor, 4.0 to 4.4 fF per um2 and no gate current (thin oxide leaks 3.8 nA per um2 at fast): 20 x 10 um x 10 um, about 8.5 pF, hold the droop of a clock edge (up to 0.3 pC) to 23 to 34 mV} -60 1620 0 0 0.18 0.18 {}
+T {thick-oxide MOS capacitor, 4.0 to 4.4 fF per um2 and no gate current (thin oxide leaks 3.8 nA per um2 at fast): 16 x 10 um x 10 um, about 6.8 pF, hold the droop of a clock edge (up to 0.3 pC) under 45 mV} -60 1620 0 0 0.18 0.18 {}

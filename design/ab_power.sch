@@ -252,9 +252,9 @@ C {lab_pin.sym} 2120 1300 0 0 {name=l162 lab=VSS}
 C {lab_pin.sym} 2120 1270 0 0 {name=l163 lab=BGOOD}
 C {lab_pin.sym} 2120 1330 0 0 {name=l164 lab=VSS}
 T {0.3 um N pulls BGOOD low at once on entry} 2040 1360 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1560 0 0 {name=MCAP l=10u w=10u ng=1 m=16 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1560 0 0 {name=MCAP l=10u w=10u ng=1 m=18 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 1560 0 1 {name=l165 lab=VSEQ}
 C {lab_pin.sym} 20 1560 0 0 {name=l166 lab=VSS}
 C {lab_pin.sym} 20 1530 0 0 {name=l167 lab=VSS}
 C {lab_pin.sym} 20 1590 0 0 {name=l168 lab=VSS}
-T {thick-oxide MOS capacitor, 4.0 to 4.4 fF per um2 and no gate current (thin oxide leaks 3.8 nA per um2 at fast): 16 x 10 um x 10 um, about 6.8 pF, hold the droop of a clock edge (up to 0.3 pC) under 45 mV} -60 1620 0 0 0.18 0.18 {}
+T {thick-oxide MOS capacitor, 4.0 to 4.4 fF per um2 and no gate current (thin oxide leaks 3.8 nA per um2 at fast): 18 x 10 um x 10 um, about 7.7 pF: a clock edge draws up to 0.29 pC, and the header drops about 6 mV at fast, so 16 units left only 3.5 mV of the 50 mV droop budget} -60 1620 0 0 0.18 0.18 {}

@@ -15,7 +15,9 @@ vdd  VDD 0 pwl(0 0 1u {vdd})
 vch  VCH 0 {vch}
 
 * ---- inputs through 1 kOhm ---------------------------------------------------
-* SLEEP falls 10 ns after a rising CLK edge, the worst phase.
+* SLEEP falls 10 ns after a rising CLK edge. The reset follows SEQ_OK, 0.2 to
+* 0.35 us later, so a release that much earlier in the cycle frees the reset
+* just after an edge and wakes up to 0.35 us later than this run.
 vclk   CLKS   0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
 vsleep SLEEPS 0 pwl(0 0 1u {vdd} 5.51u {vdd} 5.512u 0)
 ven    ENS    0 {vdd}

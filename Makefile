@@ -156,7 +156,7 @@ model-duty: model seq gates $(NETLISTS)
 # a row still ends with its table, so the misses can be recorded.
 SWEEP_JOBS ?= 6
 
-.PHONY: crossed mismatch-corners enable-samples power
+.PHONY: crossed mismatch-corners enable-samples power powerup
 
 crossed: all
 	signoff sim sweeps/crossed.toml loop startup compliance iout enable wake -j $(SWEEP_JOBS) \
@@ -165,6 +165,15 @@ crossed: all
 
 power: all
 	signoff sim sweeps/crossed.toml power -j 3 --corner tt,slow,fast --out $(BUILD)/sweeps/power
+
+# A supply ramp with SLEEP low, which the pins forbid, at three ramp times on
+# the gate-level sequencer. A run takes 8 minutes for the 1 us ramp and
+# longer for the others; POWERUP_CORNERS=tt,slow,fast runs all three corners.
+POWERUP_CORNERS ?= tt
+
+powerup: all
+	signoff sim sweeps/powerup.toml powerup -j 2 --corner $(POWERUP_CORNERS) \
+	    --at t_ramp=1u,10u,100u --out $(BUILD)/sweeps/powerup
 
 mismatch-corners: all
 	signoff sim signoff/annexbias.toml mismatch -j $(SWEEP_JOBS) --corner slow,fast --samples 30 \

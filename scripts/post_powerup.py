@@ -91,6 +91,15 @@ def measure(data, vdd):
             spread = max(abs(level - mean) for level in levels) / mean
             figures["iout_spread_pct"] = spread * 100
             recovered = int(spread < BAND)
+
+            # how far the outputs were from final when BGOOD rose
+            total = sum(data[f"iout{channel}"] for channel in range(CHANNELS)) / CHANNELS
+            settled = waves.settling_time(time, total, float(time[0]), float(time[-1]),
+                                          mean, BAND * mean)
+            figures |= {
+                "iout_at_bgood_pct": float(np.interp(bgood_rises[-1], time, total)) / mean * 100,
+                "vdd_settled_v":     float(np.interp(settled, time, supply)),
+            }
     figures["recovered"] = recovered
     return figures
 

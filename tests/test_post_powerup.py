@@ -55,6 +55,8 @@ def test_recovery_figures(tmp_path):
     assert values["vdd_bgood_v"] == pytest.approx(VDD, abs=1e-3)
     assert values["iout_mean_ua"] == pytest.approx(1.0, abs=1e-3)
     assert values["iout_spread_pct"] == pytest.approx(0.0, abs=1e-3)
+    assert values["iout_at_bgood_pct"] == pytest.approx(100 * (1 - np.exp(-2 / 0.3)), abs=0.01)
+    assert values["vdd_settled_v"] == pytest.approx(VDD, abs=1e-3)
     assert (values["reset_asserted"], values["reset_released"]) == (1, 1)
     assert (values["run_end"], values["bgood_end"], values["recovered"]) == (1, 1, 1)
 
@@ -67,6 +69,15 @@ def test_release_during_slow_ramp(tmp_path):
     assert values["vdd_release_v"] == pytest.approx(0.48, abs=0.01)
     assert values["vdd_bgood_v"] == pytest.approx(0.6, abs=0.01)
     assert values["t_bgood_ramp_us"] == pytest.approx(-9.8, abs=0.05)
+    # outputs within 2% from 8 + 0.3 ln 50 us, at 0.06 V/us
+    assert values["vdd_settled_v"] == pytest.approx(0.06 * (8 + 0.3 * np.log(50)), abs=0.005)
+
+
+def test_outputs_at_early_bgood(tmp_path):
+    # BGOOD one time constant after RUN, outputs at 63%
+    result = run(tmp_path, powerup_waves(bgood=(RUN_AT + 0.3e-6,)))
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["iout_at_bgood_pct"] == pytest.approx(63.2, abs=1.0)
 
 
 def test_bgood_glitch_counted(tmp_path):

@@ -77,6 +77,11 @@ def measure(data, vdd):
             "vdd_bgood_v":      float(np.interp(last, time, supply)),
         }
 
+    # BGOOD's highest level before the macro runs, which a host on its own
+    # supply may read while VDD is still low
+    before_run = time < (run_rises[-1] if run_rises else time[-1])
+    figures["bgood_early_max_v"] = float(np.max(data["bgood"][before_run]))
+
     # outputs after the last rise of RUN
     recovered = 0
     if run_end and bgood_end:

@@ -56,6 +56,7 @@ def test_recovery_figures(tmp_path):
     assert values["iout_mean_ua"] == pytest.approx(1.0, abs=1e-3)
     assert values["iout_spread_pct"] == pytest.approx(0.0, abs=1e-3)
     assert values["iout_at_bgood_pct"] == pytest.approx(100 * (1 - np.exp(-2 / 0.3)), abs=0.01)
+    assert values["bgood_early_max_v"] == pytest.approx(0.0, abs=1e-6)
     assert values["vdd_settled_v"] == pytest.approx(VDD, abs=1e-3)
     assert (values["reset_asserted"], values["reset_released"]) == (1, 1)
     assert (values["run_end"], values["bgood_end"], values["recovered"]) == (1, 1, 1)
@@ -85,6 +86,7 @@ def test_bgood_glitch_counted(tmp_path):
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
     assert values["bgood_rises"] == 2
+    assert values["bgood_early_max_v"] == pytest.approx(VDD, abs=1e-3)
     assert values["t_bgood_us"] == pytest.approx(10, abs=0.02)
 
 

@@ -167,8 +167,9 @@ power: all
 	signoff sim sweeps/crossed.toml power -j 3 --corner tt,slow,fast --out $(BUILD)/sweeps/power
 
 # A supply ramp with SLEEP low, which the pins forbid, at three ramp times on
-# the gate-level sequencer. A run takes 8 minutes for the 1 us ramp and
-# longer for the others; POWERUP_CORNERS=tt,slow,fast runs all three corners.
+# the gate-level sequencer. A corner takes about 8 minutes for each of the
+# 1 and 10 us ramps and 20 minutes for the 100 us ramp, two runs at a time.
+# POWERUP_CORNERS=tt,slow,fast runs all three corners.
 POWERUP_CORNERS ?= tt
 
 powerup: all

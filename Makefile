@@ -159,7 +159,7 @@ comma := ,
 empty :=
 space := $(empty) $(empty)
 
-.PHONY: crossed mismatch-corners enable-samples power trim-spread trim-ends
+.PHONY: crossed mismatch-corners enable-samples power powerup trim-spread trim-ends
 
 crossed: all
 	signoff sim sweeps/crossed.toml loop startup compliance iout enable wake -j $(SWEEP_JOBS) \
@@ -168,6 +168,16 @@ crossed: all
 
 power: all
 	signoff sim sweeps/crossed.toml power -j 3 --corner tt,slow,fast --out $(BUILD)/sweeps/power
+
+# A supply ramp with SLEEP low, which the pins forbid, at three ramp times on
+# the gate-level sequencer. A corner takes about 8 minutes for each of the
+# 1 and 10 us ramps and 20 minutes for the 100 us ramp, two runs at a time.
+# POWERUP_CORNERS=tt,slow,fast runs all three corners.
+POWERUP_CORNERS ?= tt
+
+powerup: all
+	signoff sim sweeps/powerup.toml powerup -j 2 --corner $(POWERUP_CORNERS) \
+	    --at t_ramp=1u,10u,100u --out $(BUILD)/sweeps/powerup
 
 mismatch-corners: all
 	signoff sim signoff/annexbias.toml mismatch -j $(SWEEP_JOBS) --corner slow,fast --samples 30 \

@@ -156,7 +156,7 @@ model-duty: model seq gates $(NETLISTS)
 # a row still ends with its table, so the misses can be recorded.
 SWEEP_JOBS ?= 6
 
-.PHONY: crossed mismatch-corners enable-samples power
+.PHONY: crossed mismatch-corners enable-samples power bgood-trip clk-range
 
 crossed: all
 	signoff sim sweeps/crossed.toml loop startup compliance iout enable wake -j $(SWEEP_JOBS) \
@@ -173,6 +173,9 @@ mismatch-corners: all
 enable-samples: all
 	signoff sim sweeps/enable_samples.toml enable -j $(SWEEP_JOBS) --corner slow --samples 30 \
 	    --out $(BUILD)/sweeps/enable
+
+bgood-trip: all
+	signoff sim sweeps/bgood.toml trip -j 3 --corner tt,slow,fast --out $(BUILD)/sweeps/bgood
 
 # ---- plots -------------------------------------------------------------------
 

@@ -21,28 +21,33 @@ C {lab_pin.sym} 20 0 0 0 {name=l2 lab=VDD}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 30 0 0 {name=l4 lab=IBG}
 T {small units, so the threshold copy settles well ahead of NG} -60 60 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MPT1 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MPT1 l=2u w=1.04u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 0 0 1 {name=l5 lab=IBG}
 C {lab_pin.sym} 320 0 0 0 {name=l6 lab=VDD}
 C {lab_pin.sym} 320 -30 0 0 {name=l7 lab=VDD}
 C {lab_pin.sym} 320 30 0 0 {name=l8 lab=N}
-T {three units of the IBG diode give 0.75 of the reference} 240 60 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MPT2 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {three units 4% wider than the IBG diode: the 0.25 IBG copy reads 1 to 2% low, and the trip lands at 0.76 to 0.79 of the line} 240 60 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MPT2 l=2u w=1.04u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 0 0 1 {name=l9 lab=IBG}
 C {lab_pin.sym} 620 0 0 0 {name=l10 lab=VDD}
 C {lab_pin.sym} 620 -30 0 0 {name=l11 lab=VDD}
 C {lab_pin.sym} 620 30 0 0 {name=l12 lab=N}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MPT3 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MPT3 l=2u w=1.04u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 880 0 0 1 {name=l13 lab=IBG}
 C {lab_pin.sym} 920 0 0 0 {name=l14 lab=VDD}
 C {lab_pin.sym} 920 -30 0 0 {name=l15 lab=VDD}
 C {lab_pin.sym} 920 30 0 0 {name=l16 lab=N}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MRS l=15u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MRS1 l=15u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 0 0 1 {name=l17 lab=NG}
 C {lab_pin.sym} 1220 0 0 0 {name=l18 lab=VSS}
 C {lab_pin.sym} 1220 -30 0 0 {name=l19 lab=RX}
 C {lab_pin.sym} 1220 30 0 0 {name=l20 lab=VSS}
-T {exact copy of a source, since narrower or longer devices do not scale in weak inversion} 1140 60 0 0 0.18 0.18 {}
+T {two W = 2 um units like a drawn source, because one W = 4 um device carries 8 to 15% more at the line voltage (narrow-width effect)} 1140 60 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -260 0 0 {name=MRS2 l=15u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 -260 0 1 {name=l65 lab=NG}
+C {lab_pin.sym} 1220 -260 0 0 {name=l66 lab=VSS}
+C {lab_pin.sym} 1220 -290 0 0 {name=l67 lab=RX}
+C {lab_pin.sym} 1220 -230 0 0 {name=l68 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=MRC l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 0 0 1 {name=l21 lab=NC}
 C {lab_pin.sym} 1520 0 0 0 {name=l22 lab=VSS}

@@ -177,6 +177,11 @@ enable-samples: all
 bgood-trip: all
 	signoff sim sweeps/bgood.toml trip -j 3 --corner tt,slow,fast --out $(BUILD)/sweeps/bgood
 
+clk-range: all
+	signoff sim sweeps/clk_range.toml func -j 2 \
+	    --corner tt_2mhz,slow_2mhz,fast_2mhz,tt_0p5mhz,slow_0p5mhz,fast_0p5mhz \
+	    --out $(BUILD)/sweeps/clk_range
+
 # ---- plots -------------------------------------------------------------------
 
 # The datasheet's plots, made outside CI. The benches run one at a time, each at

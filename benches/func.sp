@@ -15,8 +15,10 @@ vch  VCH 0 {vch}
 
 * ---- inputs through 1 kOhm ---------------------------------------------------
 * sleep to 10.51 us, wake, EN1 off 50-80 us, EN2 and EN3 off 110-140 us,
-* sleep 170-200.51 us, wake again, a 300 ns sleep pulse at 240 us in RUN
-vclk   CLKS   0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
+* sleep 170-200.51 us, wake again, a 300 ns sleep pulse at 240 us in RUN.
+* Both wakes fall just after a rising CLK edge for periods of 0.5, 1 and 2 us.
+.param tclk = 1u
+vclk   CLKS   0 pulse(0 {vdd} 0.5u 2n 2n {tclk/2-2n} {tclk})
 vsleep SLEEPS 0 pwl(0 0 1u {vdd} 10.51u {vdd} 10.512u 0 170u 0 170.002u {vdd} 200.51u {vdd}
 +                   200.512u 0 240u 0 240.002u {vdd} 240.3u {vdd} 240.302u 0)
 ven0   EN0S   0 {vdd}
@@ -37,9 +39,15 @@ xl2 VCH IOUT2 channel_load
 xl3 VCH IOUT3 channel_load
 
 .control
+* The sources are open until DUM_ON rises, and the drawn core's devices are
+* renumbered, so a source's current is read from the comparator's replica,
+* two drawn-source units under a cascode on NG and NC. It follows a source
+* until the comparator trips and N falls.
 save v(SLEEP) v(BGOOD) v(xdut.bg) v(EN0) v(EN1) v(EN2) v(EN3) i(vdd)
 +    i(v.xl0.vdiode) i(v.xl1.vdiode) i(v.xl2.vdiode) i(v.xl3.vdiode)
 +    v(xdut.xanalog.nb) v(xdut.xanalog.ng) v(xdut.dum_on) v(xdut.run)
++    @n.xdut.xanalog.xbgood.xmrs1.nsg13_lv_nmos[ids]
++    @n.xdut.xanalog.xbgood.xmrs2.nsg13_lv_nmos[ids]
 tran 10n 275u
 let sleep = v(SLEEP)
 let bgood = v(BGOOD)
@@ -57,9 +65,12 @@ let nb = v(xdut.xanalog.nb)
 let ng = v(xdut.xanalog.ng)
 let dum_on = v(xdut.dum_on)
 let run = v(xdut.run)
+let isource = @n.xdut.xanalog.xbgood.xmrs1.nsg13_lv_nmos[ids]
++           + @n.xdut.xanalog.xbgood.xmrs2.nsg13_lv_nmos[ids]
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
 wrdata func.txt sleep bgood bg en0 en1 en2 en3 iout0 iout1 iout2 iout3 idd nb ng dum_on run
++       isource
 .endc
 .end

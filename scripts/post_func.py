@@ -27,12 +27,12 @@ DIVISION_BAND = 0.05
 # there, so the threshold is set about halfway.
 NB_ALIVE = 0.08
 REFERENCE_START = 10e-6
-# BG stays low while NG is below this share of its final voltage. The flag
-# follows the present reference, which at fast and 85 C is still about 15%
-# low when the line passes 75% of it, so the flag rises with NG about 10%
-# under its final voltage. At 80% the line carries about a fifth of its
-# current, where a missing or inverted threshold shows.
-NG_SHARE = 0.8
+# BG must not rise before a source carries this share of its final current.
+# The comparator trips at 0.76 to 0.79 of the running line, so a missing,
+# inverted or low threshold, or a flag that rises in the zero state, shows.
+# The source's current is the comparator's replica, a copy of a source that
+# holds only until N falls, so its final value is the outputs' mean.
+LINE_SHARE = 0.75
 
 
 def sleep_spans(time, sleep, threshold):
@@ -77,16 +77,34 @@ def measure(data, vdd):
     figures["flags_asleep"] = flags_asleep
     fails += flags_asleep > 0
 
-    # bias-good held low until the gate line is near its level
+    # bias-good raised only once a source carries its share of final current
     awake_spans = [(wake, min([s for s, _ in asleep if s > wake], default=float(time[-1])))
                    for wake in wakes]
-    early = 0
+    bg_rising, _ = waves.edges(time, data["bg"], threshold)
+    lead = -np.inf
     for start, end in awake_spans:
-        level = waves.final_value(time, data["ng"], start, end)
-        window = (time >= start) & (time <= end)
-        early += int(np.sum(window & (data["ng"] < NG_SHARE * level) & (data["bg"] > threshold)))
-    figures["bg_early"] = early
-    fails += early > 0
+        flag = [t for t in bg_rising if start < t < end]
+        if not flag:
+            continue
+        enabled = [channel for channel in range(CHANNELS)
+                   if np.interp(end - 1e-6, time, data[f"en{channel}"]) > threshold]
+        if not enabled:
+            raise waves.DataError(f"no output enabled to give the source current after the "
+                                  f"wake at {start * 1e6:.3g} us")
+        final = np.mean([waves.final_value(time, data[f"iout{channel}"], start, end)
+                         for channel in enabled])
+        if not final > 0:
+            raise waves.DataError(f"no source current after the wake at {start * 1e6:.3g} us")
+        line_rising, _ = waves.edges(time, data["isource"], LINE_SHARE * final)
+        line = [t for t in line_rising if start <= t < end]
+        reached = line[0] if line else end
+        if np.interp(start, time, data["isource"]) > LINE_SHARE * final:
+            reached = start
+        lead = max(lead, reached - flag[0])
+    if lead == -np.inf:
+        raise waves.DataError("BG never rose while awake")
+    figures["bg_lead_us"] = lead * 1e6
+    fails += lead > 0
 
     # gate-line step across each steering edge while awake
     step = 0.0
@@ -182,7 +200,7 @@ def measure(data, vdd):
 
 def main():
     folder, vdd = waves.environment()
-    columns = ["sleep", "bgood", "bg", "idd", "nb", "ng", "dum_on", "run"]
+    columns = ["sleep", "bgood", "bg", "idd", "nb", "ng", "dum_on", "run", "isource"]
     columns += [f"en{channel}" for channel in range(CHANNELS)]
     columns += [f"iout{channel}" for channel in range(CHANNELS)]
     data = waves.read_wrdata(os.path.join(folder, "func.txt"), columns)

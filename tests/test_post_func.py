@@ -31,6 +31,11 @@ NG_TAU = 1e-6
 NG_LEVEL = 0.33
 NB_TAU = 0.5e-6
 NB_LEVEL = 0.35
+# The replica follows a source until the comparator trips, then carries the
+# pull-up's 80% of the outputs' mean.
+SOURCE_LEVEL = sum(LEVELS) / len(LEVELS)
+PULL_UP = 0.8 * SOURCE_LEVEL
+LINE_REACHED = NG_DELAY + NG_TAU * math.log(4)    # a source at 75% of final
 IDD_AWAKE = 4.3e-6
 IDD_ASLEEP = 40e-9
 
@@ -89,6 +94,9 @@ def func_waves(bgood=(BGOOD_DELAY, BGOOD_DELAY), bg=(BG_DELAY, BG_DELAY),
                                  (WAKES[1] + NG_DELAY, NG_LEVEL)], NG_TAU)
     data["nb"] = response(time, [(WAKES[0], NB_LEVEL), (SECOND_SLEEP, 0.0),
                                  (WAKES[1], NB_LEVEL)], NB_TAU)
+    source = response(time, [(WAKES[0] + NG_DELAY, SOURCE_LEVEL), (SECOND_SLEEP, 0.0),
+                             (WAKES[1] + NG_DELAY, SOURCE_LEVEL)], NG_TAU)
+    data["isource"] = np.minimum(source, PULL_UP)
     return data
 
 
@@ -99,7 +107,7 @@ def window(data, start, end):
 HEALTHY = {
     "sleep_iout_na":      max(LEAKS) * 1e9,
     "flags_asleep":       0,
-    "bg_early":           0,
+    "bg_lead_us":         (LINE_REACHED - BG_DELAY) * 1e6,
     "ng_step_pct":        100 * math.exp(-(DUM_DELAY - NG_DELAY) / NG_TAU) * -math.expm1(-0.5e-6 / NG_TAU),
     "wake_us":            BGOOD_DELAY * 1e6,
     "wrong_level":        0,
@@ -111,7 +119,7 @@ HEALTHY = {
 
 
 # crossings to within a sample step, and sample counts to within one
-TOLERANCES = {"wake_us": STEP * 1e6, "bg_early": 1, "ng_step_pct": 0.01}
+TOLERANCES = {"wake_us": STEP * 1e6, "bg_lead_us": STEP * 1e6, "ng_step_pct": 0.01}
 
 
 def expect(result, **moved):
@@ -163,11 +171,27 @@ def test_flag_high_asleep(name, start):
     expect(post_func.measure(data, VDD), flags_asleep=300, fails=1)
 
 
-def test_bg_before_gate_line():
-    # BG rises with NG at half its level and stays early until NG reaches 80%
-    half = NG_DELAY + NG_TAU * math.log(2)
-    result = post_func.measure(func_waves(bg=(BG_DELAY, half)), VDD)
-    expect(result, bg_early=NG_TAU * math.log(2.5) / STEP, fails=1)
+@pytest.mark.parametrize("bg", [(1.0e-6, 1.5e-6), (1.5e-6, 1.0e-6)])
+def test_bg_before_line(bg):
+    # BG rises with a source at 40% and 63% of its final current
+    expect(post_func.measure(func_waves(bg=bg), VDD),
+           bg_lead_us=(LINE_REACHED - 1.0e-6) * 1e6, fails=1)
+
+
+def test_bg_without_line():
+    # the line stays at half its current until 20 us after the second wake
+    data = func_waves()
+    late = window(data, WAKES[1], WAKES[1] + 20e-6)
+    data["isource"][late] = np.minimum(data["isource"][late], 0.5 * SOURCE_LEVEL)
+    expect(post_func.measure(data, VDD), bg_lead_us=(20e-6 - BG_DELAY) * 1e6, fails=1)
+
+
+def test_low_threshold():
+    # the pull-up holds the replica at 70% of the outputs, so it never reaches 75%
+    data = func_waves()
+    data["isource"] = np.minimum(data["isource"], 0.7 * SOURCE_LEVEL)
+    expect(post_func.measure(data, VDD),
+           bg_lead_us=(SECOND_SLEEP - WAKES[0] - BG_DELAY) * 1e6, fails=1)
 
 
 @pytest.mark.parametrize("big, small", [(WAKES[0] + DUM_DELAY, WAKES[1] + RUN_DELAY),
@@ -258,11 +282,35 @@ def test_missing_file_fails(tmp_path):
     assert_fails(run_post("post_func.py", tmp_path), "cannot read")
 
 
-def test_missing_column_fails(tmp_path):
+@pytest.mark.parametrize("name", ["ng", "isource"])
+def test_missing_column_fails(tmp_path, name):
     data = func_waves()
-    del data["ng"]
+    del data[name]
     write_wrdata(tmp_path / "func.txt", data)
-    assert_fails(run_post("post_func.py", tmp_path), "missing column ng")
+    assert_fails(run_post("post_func.py", tmp_path), f"missing column {name}")
+
+
+def test_no_source_current_fails(tmp_path):
+    data = func_waves()
+    for channel in range(4):
+        data[f"iout{channel}"] = np.zeros_like(data["time"])
+    write_wrdata(tmp_path / "func.txt", data)
+    assert_fails(run_post("post_func.py", tmp_path), "no source current")
+
+
+def test_no_output_enabled_fails(tmp_path):
+    data = func_waves()
+    for channel in range(4):
+        data[f"en{channel}"] = np.zeros_like(data["time"])
+    write_wrdata(tmp_path / "func.txt", data)
+    assert_fails(run_post("post_func.py", tmp_path), "no output enabled")
+
+
+def test_bg_never_high_fails(tmp_path):
+    data = func_waves()
+    data["bg"] = np.zeros_like(data["time"])
+    write_wrdata(tmp_path / "func.txt", data)
+    assert_fails(run_post("post_func.py", tmp_path), "BG never rose")
 
 
 def test_garbled_number_fails(tmp_path):

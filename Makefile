@@ -156,7 +156,7 @@ model-duty: model seq gates $(NETLISTS)
 # a row still ends with its table, so the misses can be recorded.
 SWEEP_JOBS ?= 6
 
-.PHONY: crossed mismatch-corners enable-samples power bgood-trip clk-range
+.PHONY: crossed mismatch-corners enable-samples power bias-good clk-range
 
 crossed: all
 	signoff sim sweeps/crossed.toml loop startup compliance iout enable wake -j $(SWEEP_JOBS) \
@@ -174,8 +174,8 @@ enable-samples: all
 	signoff sim sweeps/enable_samples.toml enable -j $(SWEEP_JOBS) --corner slow --samples 30 \
 	    --out $(BUILD)/sweeps/enable
 
-bgood-trip: all
-	signoff sim sweeps/bgood.toml trip -j 3 --corner tt,slow,fast --out $(BUILD)/sweeps/bgood
+bias-good: all
+	signoff sim sweeps/bgood.toml trip ref_wake -j 2 --corner tt,slow,fast --out $(BUILD)/sweeps/bgood
 
 clk-range: all
 	signoff sim sweeps/clk_range.toml func -j 2 \

@@ -71,12 +71,12 @@ C {lab_pin.sym} 1780 -600 0 1 {name=l41 lab=REFB}
 C {lab_pin.sym} 1820 -600 0 0 {name=l42 lab=VDD}
 C {lab_pin.sym} 1820 -630 0 0 {name=l43 lab=PU3}
 C {lab_pin.sym} 1820 -570 0 0 {name=l44 lab=SENSE}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -300 0 0 {name=MSN l=2u w=0.625u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -300 0 0 {name=MSN l=2u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 880 -300 0 1 {name=l45 lab=NB}
 C {lab_pin.sym} 920 -300 0 0 {name=l46 lab=VSS}
 C {lab_pin.sym} 920 -330 0 0 {name=l47 lab=SENSE}
 C {lab_pin.sym} 920 -270 0 0 {name=l48 lab=SN}
-T {M1 / 8 outruns the pull-up once the reference runs} 840 -240 0 0 0.18 0.18 {}
+T {a copy of M1, so ZERO falls and the injection stops before the reference overshoots by more than half (M1 / 8 let it reach 2.5 times)} 840 -240 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=CS model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 -30 0 0 {name=l73 lab=SENSE}
 C {lab_pin.sym} 900 30 0 0 {name=l74 lab=VDD}

@@ -16,7 +16,8 @@ vch  VCH 0 {vch}
 * ---- inputs through 1 kOhm ---------------------------------------------------
 * sleep to 10.51 us, wake, EN1 off 50-80 us, EN2 and EN3 off 110-140 us,
 * sleep 170-200.51 us, wake again, a 300 ns sleep pulse at 240 us in RUN.
-* Both wakes fall just after a rising CLK edge for periods of 0.5, 1 and 2 us.
+* The wakes at 10.51 and 200.51 us fall just after a rising CLK edge for a
+* period tclk of 0.5, 1 or 2 us.
 .param tclk = 1u
 vclk   CLKS   0 pulse(0 {vdd} 0.5u 2n 2n {tclk/2-2n} {tclk})
 vsleep SLEEPS 0 pwl(0 0 1u {vdd} 10.51u {vdd} 10.512u 0 170u 0 170.002u {vdd} 200.51u {vdd}

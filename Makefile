@@ -159,7 +159,8 @@ comma := ,
 empty :=
 space := $(empty) $(empty)
 
-.PHONY: crossed mismatch-corners enable-samples power powerup trim-spread trim-ends
+.PHONY: crossed mismatch-corners enable-samples power powerup trim-spread trim-ends \
+        bias-good clk-range
 
 crossed: all
 	signoff sim sweeps/crossed.toml loop startup compliance iout enable wake -j $(SWEEP_JOBS) \
@@ -197,6 +198,14 @@ trim-spread: all
 trim-ends: all
 	signoff sim sweeps/trim_ends.toml func wake enable startup -j $(SWEEP_JOBS) \
 	    --corner $(subst $(space),$(comma),$(TRIM_ENDS)) --out $(BUILD)/sweeps/trim_ends
+
+bias-good: all
+	signoff sim sweeps/bgood.toml trip ref_wake -j 2 --corner tt,slow,fast --out $(BUILD)/sweeps/bgood
+
+clk-range: all
+	signoff sim sweeps/clk_range.toml func -j 2 \
+	    --corner tt_2mhz,slow_2mhz,fast_2mhz,tt_0p5mhz,slow_0p5mhz,fast_0p5mhz \
+	    --out $(BUILD)/sweeps/clk_range
 
 # ---- plots -------------------------------------------------------------------
 

@@ -418,9 +418,9 @@ layout.
      - 320
      -
 
-Two W = 2 um units carry about 11% more than one W = 4 um device at the same
-gate voltage, because the kit's model gives a narrow device more current per
-micrometre of width than a wide one (an inverse narrow-width dependence). The input device is
+One W = 4 um device carries 8 to 15% more than two W = 2 um units at the same
+gate voltage, because the kit's model gives a narrow device less current per
+micrometre of width (the narrow-width effect). The input device is
 split in the same way as the sources, so the mirror ratio is kept.
 
 11 Typical curves

@@ -262,10 +262,10 @@ kit's DRC then found the landing pads under the metal1 and metal2 minimum
 areas, and a metal3 turn 0.12 um from an output's via. The pads were
 enlarged along the straps, and the turn was moved down.
 
-The extracted core keeps each W = 2 um unit as its own device. Two such units
-carry 11% more than one W = 4 um device at the same gate voltage, because
-the kit's model gives a narrow device more current per micrometre of width
-than a wide one (an inverse narrow-width dependence). The mirror's input and its sources are split alike, so they move
+The extracted core keeps each W = 2 um unit as its own device. One W = 4 um
+device carries 8 to 15% more than two such units at the same gate voltage,
+because the kit's model gives a narrow device less current per micrometre of
+width (the narrow-width effect). The mirror's input and its sources are split alike, so they move
 together and the ratio holds. The saturation margins of the compliance
 bench were at first read from W = 4 um replicas and came out 4 to 5 mV low.
 They are now read from replicas of one unit, which agree with the drawn

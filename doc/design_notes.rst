@@ -270,3 +270,91 @@ together and the ratio holds. The saturation margins of the compliance
 bench were at first read from W = 4 um replicas and came out 4 to 5 mV low.
 They are now read from replicas of one unit, which agree with the drawn
 devices to 0.01 mV.
+
+19 Trim range and step size
+===========================
+
+The first trimmed reference used 98 fixed strips in each resistor. At the
+fast corner's process and rppd models (27 C, 1.2 V) its largest step, at the
+highest internal code, was 1.262%, over the 1.25% that the trim rows allow,
+because the output goes as about R to the power -1.18 and the step grows as
+the resistance falls. With 100 fixed strips and a strip of 3.37 um in place
+of 3.42 um the centre stays at 1.000 uA at typical and the largest step is
+1.236% (trim bench, schematic). More fixed strips would shorten the range at
+the low end, where the highest pairing of the spread (ss with rppd bcs)
+trims with only about three codes to spare once three sigma of the mean's
+mismatch is added.
+
+An RC of the same strip count as R1 was also simulated. It needs an MCT of
+about 50 um by 8 um to flatten the slope, so RC is twice R1, made of the
+same strip two to a unit, with MCT at 7.5 um by 8 um.
+
+20 Simulation time of the strip resistors
+=========================================
+
+R1 and RC hold 489 rppd strips, each with its own thermal node in the kit's
+model. A 60 us start-up transient took 78 s of CPU against 39 s with the
+untrimmed reference's seven long segments. Longer fixed strips would halve
+the count, but then the share of the strips' heads in the slope would change
+with the code, and the layout would no longer be one array of equal strips.
+The strips stay equal. The trim bench avoids 64 separate operating points
+(5 s each) with one DC sweep of the code, which starts each point from the
+last, and the reference's own configuration times its row on a 151 us deck
+in place of the macro's 722 us start-up deck.
+
+21 Supply current at wake
+=========================
+
+The wake bench's supply current showed 209 uA at typical and 344 uA at fast
+within 2 ns of SLEEP's release. The thick-oxide header switched fully on at
+once into VSEQ and its 8.5 pF, and REF_ON, rising in under a nanosecond, made
+the start-up's three long pull-up channels draw about 100 uA. A Miller-slewed
+gate on the thick-oxide header could not meet both SEQ_OK at slow and the
+peak at fast, because its gate first falls by about 0.9 V and the pull-down
+current spreads almost three times over the corners. The header is now a
+thin-oxide PMOS of 0.8 um by 1 um that saturates at 18 to 31 uA, so VSEQ
+reaches 0.8 VDD in 0.20 to 0.35 us. REF_ON rises through an always-on long
+PMOS. The capacitor on VSEQ has 18 units, because the header's static drop of
+about 6 mV at fast adds to the clock-edge droop. Each RUN edge still draws
+110 to 223 uA, from the four cells' delay capacitors switching together. A
+RUN ramp of up to 2 us lowered it by only 12%, because the cells' inverters
+restore a fast edge, so that fix belongs in ab_steer and the drawn core.
+
+22 Bias-good threshold against the drawn core
+=============================================
+
+The replica was one W = 4 um, L = 15 um device, while the drawn core makes
+each source and the input device from two W = 2 um units. At the line's gate
+voltage one 4 um device carries 8 to 15% more than two 2 um units, so BG rose
+at 0.667 (typical) and 0.621 (slow) of the line current. The replica is now
+two separate 2 um units under its cascode. The IBG copy reads 0.245 to 0.250
+of the line, so the three pull-up copies were widened from 1 to 1.04 um, and
+the trip is 0.777, 0.763 and 0.785 of the line at typical, slow and fast.
+Over 30 mismatch samples at typical it spreads from 0.689 to 0.827 (sigma
+0.031), so the 0.75 to 0.8 window holds at the nominal corners only.
+
+23 Reference overshoot at wake
+==============================
+
+The start-up's sense device was M1/8 and discharged 150 fF, so ZERO fell 0.4
+to 0.6 us after the reference reached 95%. The injection ran on, the
+reference peaked at 2.29 to 2.47 times its final current, and BG rose when
+ZERO fell at that peak. At 2 MHz the sequencer then raised BGOOD while the
+outputs were still 3% high at fast. The sense device is now a copy of M1
+(5 um by 2 um). ZERO falls at 0.78 to 1.26 us and the peak is 1.35 to 1.50
+times final. func judged BG against 80% of NG's final voltage, which BG
+passed trivially on the overshoot. It now compares BG's rise with the time a
+source copy (the comparator's replica, valid until N falls) reaches 0.75 of
+the outputs' final mean.
+
+24 Model fault that stopped the bench
+=====================================
+
+The first fault on a model row drew the start-up's injection device 100 um
+long. It stopped the model bench at fast instead of failing the row, because
+the 2 ns REF_ON edge couples a spike into IB that passes 10% of the final
+current, so the rise fit took the edge and the dead time came out negative.
+A fault that closed the dummy header in sleep stopped model_sleep.sp at slow
+with a time step too small. The fault now draws the dummy bleed source ten
+times too wide, which the model's awake-current figure shows at every
+corner. The rise fit's sensitivity to the edge spike is left open.

@@ -19,7 +19,7 @@ of the plan added case R2.1. The switched sequencer supply and the core layout
 were reviewed in a second round (DR11 to DR16), and the first cut's netlists
 and waveforms in a third (C1 to C6). The trimmed output current and the
 reference layout were reviewed in a fourth round (DR17 to DR21), and a second
-reading of the netlists and waveforms of the drawn core added R4.1 to R4.6.
+reading of the netlists and waveforms of the drawn core added R4.1 to R4.5.
 No limit was eased for any finding.
 
 2 Findings
@@ -289,3 +289,56 @@ marked pending is named in signoff/pending until it exists.
      - signoff/ref.toml runs the start-up deck (releases after a 1 us ramp,
        after 40 us of sleep and after a 500 us ramp) on ab_ref alone at
        every corner.
+   * - R4.1
+     - VDD peaks at 209 uA (typical) and 344 uA (fast) within 2 ns of
+       SLEEP's release, from the header charging VSEQ with no limit and the
+       start-up's pull-ups, and each RUN edge adds 110 to 223 uA from the four
+       cells' delay capacitors.
+     - medium
+     - A current-limited thin-oxide header (18 to 31 uA), REF_ON slewed by an
+       always-on long PMOS, and 18 units on VSEQ. The RUN edge stays open: a
+       slower RUN does not spread it, so the fix belongs in ab_steer and the
+       drawn core (signoff/pending, run_edge_current).
+     - wake prints idd_peak_ua and q_wake_pc at every corner, against the
+       stretch row wake_peak_current (50 uA goal, unmet). The power bench
+       prints t_seqok_us and droop_mv (make power).
+   * - R4.2
+     - ab_bgood's replica is one W = 4 um device, while a drawn source is two
+       W = 2 um units, so bias-good trips at 0.62 to 0.67 of the line instead
+       of 0.75 to 0.8.
+     - medium
+     - The replica is two 2 um units under its cascode, and the pull-up
+       copies are 1.04 um wide, so the trip is 0.763 to 0.785 of the line.
+     - make bias-good runs the trip deck at every corner against the row
+       bgood_threshold (0.75 to 0.8). Mismatch spreads the trip to 0.689 to
+       0.827 over 30 samples at typical, recorded in the datasheet.
+   * - R4.3
+     - BG rises when ZERO falls, at the peak of a reference overshoot of 2.25
+       to 2.47 times its final current, and func judged BG against NG's
+       voltage. At 2 MHz BGOOD rose with the outputs 3% high at fast.
+     - medium
+     - The start-up's sense device is a copy of M1, so ZERO falls before the
+       overshoot grows (peak 1.35 to 1.50 times final). func compares BG's
+       rise with the time a source copy reaches 0.75 of the line's final
+       current. The datasheet states the CLK range.
+     - func prints bg_lead_us at every corner. make bias-good runs ref_wake
+       (overshoot, ZERO and BG after a release); make clk-range runs func at
+       0.5 and 2 MHz at every corner.
+   * - R4.4
+     - A VDD ramp with SLEEP low, which the pins forbid, releases the
+       sequencer's reset at 0.37 to 1.08 V of VDD depending on the ramp.
+     - high
+     - The rule stays. The datasheet states what a ramp with SLEEP low does
+       and when BGOOD can be trusted.
+     - make powerup (benches/powerup.sp, gate-level sequencer) at 1, 10 and
+       100 us ramps at every corner: every run reached RUN with BGOOD high.
+   * - R4.5
+     - Claims found false: the datasheet's output range over every corner,
+       the sign of the width effect, ample margin at 0.7 V at fast, DR11's
+       detector that never holds the reset, the gate-level decks'
+       tolerances, and wake.sp's worst phase.
+     - low
+     - Each text was corrected: the description, datasheet section 10, notes
+       14, 17 and 18, DR11 and the wake deck's comment.
+     - Read against the runs named in each text.
+

@@ -48,8 +48,9 @@ The macro has the following pins.
      - channel enables, acted on at once while the macro runs
    * - CLK
      - input
-     - 1 MHz sequencer clock; it may keep running in sleep, where it reaches
-       only a gate input of the unpowered sequencer
+     - sequencer clock, 1 MHz nominal, 0.5 to 2 MHz (section 4); it may keep
+       running in sleep, where it reaches only a gate input of the unpowered
+       sequencer
    * - TRIM0 to TRIM5
      - input
      - trim code in two's complement, TRIM5 the sign; 000000 is the
@@ -71,8 +72,8 @@ sequencer's supply VSEQ while an NMOS clamp holds it at VSS. When SLEEP
 falls, the reference is released at once. Its start-up circuit has held its
 zero-current flag high through the sleep, so it injects current from the
 first moment and keeps the bias-good comparator clamped until the reference
-runs. The header charges VSEQ in 0.04 to 0.16 us, a detector then releases
-the sequencer's reset, and the sequencer waits for the bias-good flag behind
+runs. A current-limited header charges VSEQ at 18 to 31 uA, a detector
+releases the sequencer's reset 0.23 to 0.35 us after the release, and the sequencer waits for the bias-good flag behind
 a two-stage synchroniser. Every source already runs into the dummy diode
 from the release, so the gate line settles once with its full load. After the
 flag has been high for three clock cycles in a row the enabled sources are
@@ -89,9 +90,32 @@ diode two to three cycles later.
 4 Integration rules
 ===================
 
-SLEEP must be high while VDD ramps. The supply detector compares VSEQ with
-VDD and gives no power-on reset, so a ramp with SLEEP low may start the
-sequencer in any state. Each output drives a channel whose input is a
+SLEEP must be high while VDD ramps. The rule covers every ramp rate,
+because SLEEP holds the sequencer's supply off and its flip-flops in reset
+until it is released with VDD in range. The supply detector compares VSEQ
+with VDD and gives no power-on reset.
+
+A ramp with SLEEP low was simulated at 1, 10 and 100 us with CLK running
+(`make powerup`, gate-level sequencer, commit a85677e, extracted core, at
+typical, slow and fast). In every run the detector held the reset during the
+ramp and released it at 0.45 to 1.08 V of VDD, and the macro reached RUN with
+BGOOD high and the same outputs as after a normal wake. For ramps of 10 us or
+faster BGOOD rose 3.6 to 9.5 us after VDD reached its final value. For a
+100 us ramp BGOOD rose while VDD was still 0.57 to 0.87 V, with the outputs
+7 to 27% low, and they came within 2% only at 0.93 to 1.09 V. Below about
+0.5 V of VDD, BGOOD is undefined and reached 0.29 V. A flip-flop that does
+not take the reset at the supply where it is released is not covered by
+simulation; from any state the sequencer reaches RUN once BG is high, and
+BGOOD may then be high for up to three clock cycles before the bias is good.
+A system that cannot hold SLEEP high during power-up should ignore BGOOD
+until VDD has been within 1.08 to 1.32 V for 20 us.
+
+Wake-up takes ten CLK periods after the release, so the wake-up limit of
+20 us allows CLK from 0.5 MHz, and then only because the comparator flag
+rises within the first period (1.52 us at slow). func passed at 0.5 and
+2 MHz at every corner (`make clk-range`, commit da2313b, extracted core):
+wake-up 19.995 us at 0.5 MHz and 5.20 to 5.50 us at 2 MHz, where the mean
+output is within 0.83% of final when BGOOD rises. Each output drives a channel whose input is a
 diode-connected PMOS from the channel's own supply (1.2 V in the benches).
 EN0 to EN3 act at once while the macro runs and are ignored otherwise. An
 output enabled while BGOOD is high settles to 1% within the enable time of
@@ -220,7 +244,11 @@ bench at typical and fast on the extracted core (commit 1b89491) gave
 The always-on interface ab_power was measured on its own bench
 (benches/power.sp, run by `make power`, outside CI) with the synthesised
 sequencer on VSEQ. The figures below are schematic, from that bench's runs
-at each corner.
+at each corner before the current-limited header. The header that replaced
+the thick-oxide switch was run at slow and fast (commit 8f34688, schematic):
+SEQ_OK rises 0.348 us (slow) and 0.234 us (fast) after the release, the
+droop at a clock edge is 27.0 and 42.4 mV, and ab_power's sleep draw is 0.067
+and 5.76 nA. Typical was not rerun.
 
 .. list-table::
    :header-rows: 1

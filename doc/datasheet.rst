@@ -296,6 +296,46 @@ static: the charge it draws over the ramp, less its leakage over the same
 time, divided by VDD. The d_cosim benches hang 0.27 pF on VSEQ in place of
 the cells.
 
+The bias-good comparator and the reference's wake were measured by
+`make bias-good` (commit da2313b, extracted core). The table below gives the
+line current at which BG rises, as a fraction of the running line current,
+and the reference's current peak after a release with the start-up's
+sense device at a copy of M1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 12 12 12 12
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+     - Target
+   * - Bias-good trip, fraction of the line current
+     - 0.777
+     - 0.763
+     - 0.785
+     - 0.75 to 0.8
+   * - Reference peak after a release, over its final current
+     - 1.50
+     - 1.35
+     - 1.42
+     -
+   * - ZERO falls after the release (us)
+     - 0.98
+     - 1.26
+     - 0.78
+     -
+   * - BG rises after the release (us)
+     - 1.34
+     - 1.53
+     - 1.31
+     -
+
+Over 30 fixed-seed mismatch samples at typical the trip spreads from 0.689
+to 0.827 of the line (sigma 0.031), so the 0.75 to 0.8 target holds at the
+nominal corners only.
+
 7 Crossed corners
 =================
 

@@ -223,7 +223,7 @@ PLOT_DUTY  := $(MODEL_BUILD)/duty/duty.csv
 
 plots: all model-duty
 	for run in $(PLOT_RUNS); do \
-	    signoff sim signoff/annexbias.toml $${run%_*} --corner $${run##*_} \
+	    signoff sim signoff/annexbias.toml $${run%_*} --corner $${run##*_} --samples 0 \
 	        --out $(PLOT_BUILD)/$$run || exit 1; \
 	done
 	python3 scripts/plots.py --doc doc --layout $(PLOT_GDS) --duty $(PLOT_DUTY) \

@@ -31,6 +31,10 @@ vinject INJECT 0   dc 0 ac 1
 bdrain  DRAIN  0   v = v(xref.nc)
 xgate   DRAIN  PB VDD VDD sg13_lv_pmos w=16u l=16u ng=2 m=1
 
+* The operating point at fast failed to converge from the solver's own start
+* once the start-up's sense device grew, so it starts near the running state.
+.nodeset v(PB)=0.85 v(PBX)=0.85 v(NB)=0.3 v(xref.nc)=0.42
+
 .control
 op
 let iref_ua = i(vib) * 1e6

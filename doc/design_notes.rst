@@ -358,3 +358,15 @@ A fault that closed the dummy header in sleep stopped model_sleep.sp at slow
 with a time step too small. The fault now draws the dummy bleed source ten
 times too wide, which the model's awake-current figure shows at every
 corner. The rise fit's sensitivity to the edge spike is left open.
+
+25 Loop bench operating point at fast
+=====================================
+
+After the start-up's sense device became a copy of M1, the loop bench's
+operating point at fast failed: gmin and source stepping found no solution
+and the transient fallback stopped with a time step too small. The loop is
+closed at DC through the break's inductor, so the circuit has both the
+running and the stopped state, and the larger sense device moved the
+solver's path between them. The deck now sets nodesets near the running
+state (PB and PBX 0.85 V, NB 0.3 V, NC 0.42 V), and the operating point
+converges at every corner with the same loop gain as before at fast (0.371).

@@ -67,16 +67,17 @@ class Run:
     def data(self):
         return self.folder / BENCHES[self.bench]
 
-    def label(self, temperature=True):
+    def label(self, temperature=True, supply=True):
         details = []
         if self.conditions["process"] != self.corner:
             details.append(self.conditions["process"])
-        details.append(f"{self.conditions['vdd']:g} V")
+        if supply:
+            details.append(f"{self.conditions['vdd']:g} V")
         if temperature:
             details.append(f"{self.conditions['temp']:g} C")
         if self.conditions["res"] != "typ":
             details.append(f"rppd {self.conditions['res']}")
-        return f"{self.corner} ({', '.join(details)})"
+        return f"{self.corner} ({', '.join(details)})" if details else self.corner
 
 
 def find_runs(folder):
@@ -412,7 +413,8 @@ def plot_trim(entries, path):
     axes.axhline(1.0, color="0.6", linewidth=0.8)
     for run, data in entries:
         axes.plot(data["code"], data["iout"] * 1e6, color=colour(run), marker="o",
-                  markersize=2, linewidth=0.8, label=run.label(temperature=False))
+                  markersize=2, linewidth=0.8,
+                  label=run.label(temperature=False, supply=False))
     axes.set_xlabel("Trim code, two's complement on TRIM5 to TRIM0")
     axes.set_ylabel("Output current, mean of four (uA)")
     axes.set_xlim(-CENTRE_CODE, CENTRE_CODE - 1)

@@ -60,6 +60,7 @@ def test_conditions_and_label(tmp_path):
     assert run.conditions == {"temp": -20.0, "vdd": 1.08, "process": "ss", "res": "wcs"}
     assert run.label() == "slow (ss, 1.08 V, -20 C, rppd wcs)"
     assert run.label(temperature=False) == "slow (ss, 1.08 V, rppd wcs)"
+    assert run.label(temperature=False, supply=False) == "slow (ss, rppd wcs)"
 
 
 def test_typical_label_is_short(tmp_path):
@@ -67,6 +68,7 @@ def test_typical_label_is_short(tmp_path):
     make_run(tmp_path, "wake", "tt", deck.replace("1.08", "1.2").replace("-20", "27"))
     [run] = plots.find_runs(tmp_path)
     assert run.label() == "tt (1.2 V, 27 C)"
+    assert run.label(temperature=False, supply=False) == "tt"
 
 
 def test_runs_in_corner_order(tmp_path):

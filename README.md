@@ -53,48 +53,72 @@ tests in tests/.
 ## Results
 
 The table below holds every locked row of the specification with its figure
-at each corner. The steering core ab_core is drawn (layout/ab_core.tcl), and
-every bench of the macro simulates its extracted netlist (capacitance only)
-with the other blocks as schematic transistors. The model row compares the
-Verilog-A model with those transistors, and the sequencer rows come from the
-RTL and the OpenROAD flow. The figures were made by the CI run (`bash .ci/run`
-in a clean clone of commit 1b89491, 2026-12-21). The corners are tt (1.2 V,
+at each corner, at the centre trim code 000000, followed by the project's
+own rows on the trim. The steering core ab_core is drawn (layout/ab_core.tcl),
+and every bench of the macro simulates its extracted netlist (capacitance
+only) with the other blocks, the reference among them, as schematic
+transistors. The model rows come from the Verilog-A model and the block
+simulations behind it, and the sequencer rows from the RTL and the OpenROAD
+flow. The figures were made by the CI run (`bash .ci/run` in a clean clone of commit 49ecdc4, 2026-12-21). The corners are tt (1.2 V,
 27 C), slow (ss, 1.08 V, -20 C, rppd wcs) and fast (ff, 1.32 V, 85 C, rppd
 bcs).
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| supply current, all channels on | at most 14 uA | 5.74 uA | | | extracted core, synthesised sequencer |
-| sleep current | at most 100 nA | 1.21 nA | 0.12 nA | 34.3 nA | extracted core, synthesised sequencer |
-| wake-up to 2% | at most 20 us | 8.57 us | 8.60 us | 8.54 us | extracted core, sequencer |
-| enable settling to 1% | at most 1 us | 0.623 us | 0.639 us | 0.612 us | extracted core |
-| enable disturbance | at most 2% | 0.050% | 0.069% | 0.047% | extracted core |
-| mismatch sigma, outputs 0 to 3 | at most 1% | 0.47, 0.51, 0.52, 0.48% | | | extracted core, 30 fixed-seed samples |
-| lowest output, -20 / 27 / 85 C | at least 0.6 uA | 1.221 / 1.164 / 1.086 uA | 1.202 / 1.148 / 1.072 uA | 1.248 / 1.188 / 1.113 uA | extracted core |
+| supply current, all channels on | at most 14 uA | 4.99 uA | | | extracted core, synthesised sequencer |
+| sleep current | at most 100 nA | 1.87 nA | 0.24 nA | 36.4 nA | extracted core, synthesised sequencer |
+| wake-up to 2% | at most 20 us | 8.65 us | 8.71 us | 8.57 us | extracted core, sequencer |
+| enable settling to 1% | at most 1 us | 0.701 us | 0.754 us | 0.644 us | extracted core |
+| enable disturbance | at most 2% | 0.045% | 0.066% | 0.050% | extracted core |
+| mismatch sigma, outputs 0 to 3 | at most 1% | 0.49, 0.55, 0.40, 0.46% | | | extracted core, 30 fixed-seed samples |
+| lowest output, -20 / 27 / 85 C | at least 0.6 uA | 0.997 / 1.000 / 1.000 uA | 0.974 / 0.975 / 0.971 uA | 1.023 / 1.029 / 1.037 uA | extracted core |
 | highest output, -20 / 27 / 85 C | at most 1.6 uA | as above | as above | as above | extracted core |
-| line sensitivity, -20 / 85 C | at most 3% | 0.92 / 1.07% | 0.95 / 1.06% | 0.91 / 1.11% | extracted core |
-| compliance, 0.4 to 0.9 V | at most 3% | | 0.061% | | extracted core |
+| line sensitivity, -20 / 85 C | at most 3% | 0.86 / 1.01% | 0.90 / 1.03% | 0.81 / 0.97% | extracted core |
+| compliance, 0.4 to 0.9 V | at most 3% | | 0.073% | | extracted core |
 | function, typical and every corner | 0 fails | 0 | 0 | 0 | extracted core, sequencer |
-| reference start-up to 95% | at most 10 us | 3.65 us | 3.66 us | 4.12 us | extracted core |
-| reference loop gain | at most 0.9 | 0.359 | 0.293 | 0.441 | schematic |
-| model against transistors, wake-up | at most 15% | 1.7% | 2.5% | 0.6% | model and extracted core |
+| reference start-up to 95% | at most 10 us | 3.00 us | 2.91 us | 2.97 us | extracted core |
+| reference loop gain | at most 0.9 | 0.305 | 0.252 | 0.371 | schematic |
+| model against transistors, wake-up | at most 15% | 1.98% | 3.00% | 0.66% | model and extracted core |
 | sequencer bench failures | 0 | 0 | | | RTL in Icarus |
 | sequencer unknown outputs after reset | 0 | 0 | | | RTL in Icarus |
 | routed sequencer, violations | 0 | 0 | | | OpenROAD flow |
 | routed sequencer, setup slack (slow Liberty, 5% derate) | at least 0 ns | 99.6 ns | | | OpenROAD flow |
 | routed sequencer, hold slack (fast Liberty, 5% derate) | at least 0 ns | 0.115 ns | | | OpenROAD flow |
-| sleep current at typical (stretch) | at most 20 nA | 1.21 nA | | | extracted core, synthesised sequencer |
-| output drift (stretch) | at most 0.3 %/C | 0.111 %/C | | | extracted core |
+| sleep current at typical (stretch) | at most 20 nA | 1.87 nA | | | extracted core, synthesised sequencer |
+| output drift (stretch) | at most 0.3 %/C | 0.0032 %/C | | | extracted core |
+| model's awake supply current (project) | at most 7.5 uA | 4.99 uA | 4.79 uA | 5.69 uA | model |
+| wake peak supply current (goal) | at most 50 uA | 165 uA | 108 uA | 223 uA | extracted core, sequencer; unmet |
 
-The core's own configuration (signoff/core.toml) holds ab_core alone. In the
-same CI run its layout passed the kit's KLayout DRC deck with no error and
-matched the schematic in netgen, its area is 5245 um2 with 320 fF of
-extracted wiring, and its enable settling to 1% with the reference's own
-current was 0.623 / 0.638 / 0.613 us (tt / slow / fast, limit 1 us).
-signoff/pending holds no open row. The crossed corners, the mismatch runs at
-slow and fast, the enable over mismatch samples and ab_power's own bench are
-make targets outside CI, recorded in the datasheet. They were run on the
-schematic before the core was drawn.
+The trim rows are the project's own. The trim bench sweeps all 64 codes at
+27 C and 1.2 V with each corner's process and rppd models, takes the code
+closest to 1 uA, and holds that code at the corner's own temperature and
+supply. In 30 fixed-seed mismatch samples at typical a binary search over
+the same points finds the code.
+
+| trim row | limit | tt | slow | fast |
+|---|---|---|---|---|
+| error at 27 C and 1.2 V | at most 1% | 0.03% | 0.18% | 0.39% |
+| error at the corner's temperature and supply | at most 3% (goal 2%) | 0.03% | 0.91% | 1.07% |
+| slope from -20 to 85 C, centre code | within 0.03 %/C | 0.0029 %/C | -0.0027 %/C | 0.0121 %/C |
+| smallest step | at least 0.2% | 0.715% | 0.711% | 0.721% |
+| largest step | at most 1.25% | 1.211% | 1.193% | 1.236% |
+| codes to the nearer end | at least 3 | 31 | 29 | 29 |
+| first code measured again | at most 0.01% | 0.00006% | 0.00003% | 0.00004% |
+| points with the reference stopped | 0 | 0 | 0 | 0 |
+| search error, 30 samples | at most 1% | 0.44% worst | | |
+
+The core's own configuration (signoff/core.toml) holds ab_core alone, and
+the reference's (signoff/ref.toml) holds ab_ref alone. In the
+same CI run the core's layout passed the kit's KLayout DRC deck with no
+error and matched the schematic in netgen, and its enable settling to 1%
+with the reference's own current was CORE_FIGS (tt / slow / fast, limit
+1 us). The reference is not drawn yet, so its start-up row is judged on the
+schematic (REF_FIGS us, limit 10 us) and stands on signoff/pending until
+layout/ab_ref.tcl exists. signoff/pending also holds the RUN edge's supply
+current, a goal that needs the steering cells changed. The crossed corners,
+the mismatch runs at slow and fast and the enable over mismatch samples in
+the datasheet were run before the trim and before the core was drawn, and
+were not repeated.
 
 ## Running it
 
@@ -110,9 +134,11 @@ the whole sign-off.
 `signoff run` on every configuration in signoff/ (annexbias.toml for the
 macro, core.toml for the drawn core, ref.toml for the reference alone).
 `make crossed`, `make mismatch-corners`, `make enable-samples`, `make power`,
-`make trim-spread` (the trim bench on every pairing of MOS and rppd corners)
-and `make trim-ends` (func, wake, enable and startup at both ends of the
-trim code) run the longer sweeps outside CI.
+`make trim-spread` (the trim bench on every pairing of MOS and rppd corners),
+`make trim-ends` (func, wake, enable and startup at both ends of the trim
+code), `make bias-good` (the comparator's trip and the reference's wake),
+`make clk-range` (func at 0.5 and 2 MHz) and `make powerup` (a supply ramp
+with SLEEP low) run the longer sweeps outside CI.
 `make layout` draws the core into build/layout, `make model-duty` runs the
 model's duty-cycle record and `make plots` remakes the datasheet's plots.
 

@@ -126,14 +126,14 @@ that time has passed after its enable.
 =================
 
 The figures below were simulated by `signoff run` in the CI run of commit
-1b89491 (2026-12-21). The steering core is simulated from its extracted
-layout (capacitance only) and every other block from its schematic, so the
-supply, wake-up and enable rows are stated on the extracted core as the
-specification requires. The reference loop gain is a bench of the reference
-alone. Typical is tt, 1.2 V, 27 C. Slow is ss, 1.08 V, -20 C with rppd at
-its high corner. Fast is ff, 1.32 V, 85 C with rppd at its low corner. The
-sleep and supply currents include the synthesised sequencer on its switched
-supply.
+49ecdc4 (2026-12-21), at the centre trim code 000000. The steering core is
+simulated from its extracted layout (capacitance only) and every other
+block, the reference among them, from its schematic, so the supply, wake-up
+and enable rows are stated on the extracted core as the specification
+requires. The reference loop gain is a bench of the reference alone.
+Typical is tt, 1.2 V, 27 C. Slow is ss, 1.08 V, -20 C with rppd at its high
+corner. Fast is ff, 1.32 V, 85 C with rppd at its low corner. The sleep and
+supply currents include the synthesised sequencer on its switched supply.
 
 .. list-table::
    :header-rows: 1
@@ -145,98 +145,101 @@ supply.
      - Fast
      - Limit
    * - Output current at 27 C (uA)
-     - 1.164
-     - 1.148
-     - 1.188
+     - 1.000
+     - 0.975
+     - 1.029
      - 0.6 to 1.6
    * - Output current from -20 to 85 C (uA)
-     - 1.086 to 1.221
-     - 1.072 to 1.202
-     - 1.113 to 1.248
+     - 0.997 to 1.000
+     - 0.971 to 0.975
+     - 1.023 to 1.037
      - 0.6 to 1.6
    * - Mismatch sigma against the mean of four (%)
-     - 0.47 to 0.52
+     - 0.40 to 0.55
      -
      -
      - at most 1
    * - Supply sensitivity, 1.08 to 1.32 V (%)
-     - 1.07
-     - 1.06
-     - 1.11
+     - 1.01
+     - 1.03
+     - 0.97
      - at most 3
    * - Compliance change, 0.4 to 0.9 V (%)
      -
-     - 0.061
+     - 0.073
      -
      - at most 3
    * - Supply current, all channels on (uA)
-     - 5.74
+     - 4.99
      -
      -
      - at most 14
    * - Sleep current (nA)
-     - 1.21
-     - 0.12
-     - 34.3
+     - 1.87
+     - 0.24
+     - 36.4
      - at most 100
    * - Wake-up to 2% of final (us)
+     - 8.65
+     - 8.71
      - 8.57
-     - 8.60
-     - 8.54
      - at most 20
-   * - Comparator flag after release (us)
-     - 1.34
-     - 1.78
-     - 1.23
-     -
+   * - Peak supply current during wake-up (uA)
+     - 165
+     - 108
+     - 223
+     - 50 (goal)
    * - Enable settling to 1% (us)
-     - 0.623
-     - 0.639
-     - 0.612
+     - 0.701
+     - 0.754
+     - 0.644
      - at most 1
    * - Enable settling to 1%, core alone (us)
-     - 0.623
-     - 0.638
-     - 0.613
+     - CORE_TT
+     - CORE_SLOW
+     - CORE_FAST
      - at most 1
    * - Disturbance on the other channels (%)
+     - 0.045
+     - 0.066
      - 0.050
-     - 0.069
-     - 0.047
      - at most 2
-   * - Gate-line step at a steering edge (%)
-     - 0.41
-     - 0.36
-     - 0.74
-     -
    * - Reference start-up to 95% (us)
-     - 3.65
-     - 3.66
-     - 4.12
+     - 3.00
+     - 2.91
+     - 2.97
      - at most 10
    * - Reference loop gain
-     - 0.359
-     - 0.293
-     - 0.441
+     - 0.305
+     - 0.252
+     - 0.371
      - at most 0.9
+   * - Output slope, -20 to 85 C (%/C)
+     - 0.0029
+     - -0.0027
+     - 0.0121
+     - within 0.03
    * - Output drift, box method (%/C)
-     - 0.111
+     - 0.0032
      -
      -
      - 0.3 (stretch)
 
-The comparator flag is the internal bias-good flag. The BGOOD pin rises
-later, at 9.99 us after release at typical, once the sources are steered.
-The core-alone row is ab_core's own configuration (benches/core.sp): the
-macro's reference feeds its input, a kit-device stack biases NC, and one
-channel is enabled with the other three running.
+The peak supply current during wake-up is set by the RUN edge, where the
+four steering cells' delay capacitors switch together. The release itself
+now draws 49 uA (typical) to 80 uA (fast) through the current-limited
+header (wake bench, commit 8f34688). The core-alone row is ab_core's own
+configuration (benches/core.sp): the macro's reference feeds its input, a
+kit-device stack biases NC, and one channel is enabled with the other three
+running.
 
 The Verilog-A model of the analog macro agrees with the transistors on
-wake-up time within 1.7% (typical), 2.5% (slow) and 0.6% (fast). At 0.4 V on
-every output the smallest saturation margin (Vds - Vdsat) of the sources and
-cascodes is +55 / +47 mV at slow in the same CI run. Runs of the compliance
-bench at typical and fast on the extracted core (commit 1b89491) gave
-+18 / +28 mV and -27 / -27 mV (design note 14).
+wake-up time within 1.98% (typical), 3.00% (slow) and 0.66% (fast), and its
+awake supply current is 4.99, 4.79 and 5.69 uA. The saturation margins of
+the sources and cascodes at 0.4 V were not remeasured for this datasheet;
+on the extracted core before the trim (commit 1b89491) they were
++18 / +28 mV at typical, +55 / +47 mV at slow and -27 / -27 mV at fast
+(design note 14).
 
 6 Block figures
 ===============

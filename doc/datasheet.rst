@@ -685,3 +685,47 @@ commit 27aa3f1 with 98 fixed strips, schematic). With 3 sigma added, the
 highest pairing (ss with rppd bcs, +22.4%) still trims with about three codes
 to spare, and the lowest (ff with rppd wcs, -18.2%) with about eight.
 
+
+The table below gives the trimmed accuracy at the sign-off corners from the
+trim bench in the CI run of commit 49ecdc4 (schematic reference, extracted
+core). The code is found at 27 C and 1.2 V with the corner's process and
+rppd models and then held at the corner's own temperature and supply.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+     - Limit
+   * - Code found, step count
+     - 0
+     - +2
+     - -3
+     -
+   * - Error at 27 C and 1.2 V (%)
+     - 0.03
+     - 0.18
+     - 0.39
+     - at most 1
+   * - Error at the corner's own temperature and supply (%)
+     - 0.03
+     - 0.91
+     - 1.07
+     - at most 3 (goal 2)
+   * - Smallest and largest step (%)
+     - 0.715 to 1.211
+     - 0.711 to 1.193
+     - 0.721 to 1.236
+     - 0.2 to 1.25
+   * - Codes to the nearer end
+     - 31
+     - 29
+     - 29
+     - at least 3
+
+In the same run a binary search over the swept points, as a test program
+would run it, found a code in each of 30 fixed-seed mismatch samples at
+typical with an error of at most 0.44% at 27 C and 1.2 V.

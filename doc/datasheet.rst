@@ -729,3 +729,61 @@ rppd models and then held at the corner's own temperature and supply.
 In the same run a binary search over the swept points, as a test program
 would run it, found a code in each of 30 fixed-seed mismatch samples at
 typical with an error of at most 0.44% at 27 C and 1.2 V.
+
+A trimmed part can sit at either end of the code, so func, wake and enable
+were run at the pin codes 100000 (least current) and 011111 (most) at every
+corner (`make trim-ends`, commit 1b5a1da, schematic reference, extracted
+core). The table below gives their figures. The start-up bench of the same
+target was stopped before its runs finished, to free the machine for the CI
+run, so the start-up row was not recorded at the ends of the code; func's
+releases at the ends woke the reference every time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 11 11 11
+
+   * - Figure
+     - tt least
+     - tt most
+     - slow least
+     - slow most
+     - fast least
+     - fast most
+   * - func fails
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Wake-up to 2% (us)
+     - 8.79
+     - 8.51
+     - 8.87
+     - 8.55
+     - 8.70
+     - 8.45
+   * - Comparator flag after release (us)
+     - 1.33
+     - 1.34
+     - 1.55
+     - 1.55
+     - 1.30
+     - 1.30
+   * - Enable settling to 1% (us)
+     - 0.854
+     - 0.548
+     - 0.921
+     - 0.590
+     - 0.783
+     - 0.505
+   * - Disturbance on the other channels (%)
+     - 0.050
+     - 0.053
+     - 0.060
+     - 0.069
+     - 0.058
+     - 0.039
+
+The least-current code at slow is the slowest enable, 0.921 us against the
+1 us limit, because the channel's node slews at the output current.

@@ -267,9 +267,11 @@ marked pending is named in signoff/pending until it exists.
      - high
      - The code is two's complement with TRIM5 inverted inside ab_ref, so
        000000 is the centre. The centre code gives 1.00 uA at typical.
-     - enable at slow at the centre code in CI. make trim-ends runs func,
-       wake, enable and startup at codes 100000 and 011111 at every corner,
-       recorded in the datasheet.
+     - enable at slow at the centre code in CI (0.754 us). make trim-ends
+       runs func, wake, enable and startup at codes 100000 and 011111 at
+       every corner; func, wake and enable are recorded in datasheet
+       section 13 (enable at slow and the least code 0.921 us), and the
+       startup runs were stopped before they finished.
    * - DR20
      - Sixty-four states of 40 us in a transient would take over an hour a
        run.

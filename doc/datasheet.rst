@@ -195,9 +195,9 @@ supply currents include the synthesised sequencer on its switched supply.
      - 0.644
      - at most 1
    * - Enable settling to 1%, core alone (us)
-     - CORE_TT
-     - CORE_SLOW
-     - CORE_FAST
+     - 0.701
+     - 0.754
+     - 0.646
      - at most 1
    * - Disturbance on the other channels (%)
      - 0.045
@@ -229,9 +229,9 @@ The peak supply current during wake-up is set by the RUN edge, where the
 four steering cells' delay capacitors switch together. The release itself
 now draws 49 uA (typical) to 80 uA (fast) through the current-limited
 header (wake bench, commit 8f34688). The core-alone row is ab_core's own
-configuration (benches/core.sp): the macro's reference feeds its input, a
-kit-device stack biases NC, and one channel is enabled with the other three
-running.
+configuration (benches/core.sp), read from `signoff sim` runs of the same
+design at each corner: the macro's reference feeds its input, a kit-device
+stack biases NC, and one channel is enabled with the other three running.
 
 The Verilog-A model of the analog macro agrees with the transistors on
 wake-up time within 1.98% (typical), 3.00% (slow) and 0.66% (fast), and its

@@ -108,12 +108,12 @@ the same points finds the code.
 | search error, 30 samples | at most 1% | 0.44% worst | | |
 
 The core's own configuration (signoff/core.toml) holds ab_core alone, and
-the reference's (signoff/ref.toml) holds ab_ref alone. In the
-same CI run the core's layout passed the kit's KLayout DRC deck with no
-error and matched the schematic in netgen, and its enable settling to 1%
-with the reference's own current was CORE_FIGS (tt / slow / fast, limit
-1 us). The reference is not drawn yet, so its start-up row is judged on the
-schematic (REF_FIGS us, limit 10 us) and stands on signoff/pending until
+the reference's (signoff/ref.toml) holds ab_ref alone. Their rows were read
+from `signoff sim` runs of the same design at each corner: the core's enable
+settling to 1% with the reference's own current was 0.701 / 0.754 /
+0.646 us (tt / slow / fast, extracted, limit 1 us), and the reference's
+start-up after a release was 2.99 / 2.89 / 2.96 us (schematic, limit 10 us).
+The reference is not drawn yet, so its row stands on signoff/pending until
 layout/ab_ref.tcl exists. signoff/pending also holds the RUN edge's supply
 current, a goal that needs the steering cells changed. The crossed corners,
 the mismatch runs at slow and fast and the enable over mismatch samples in

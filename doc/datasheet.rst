@@ -679,11 +679,12 @@ they lie within 2% of each other while the pairings span -18.2% to +22.4%.
      - 15
 
 The mean of the four outputs also moves with mismatch, because the
-reference's own devices and strips are shared by every output. Over 30
-fixed-seed samples its sigma is 0.98% at typical (make trim-spread at
-commit 27aa3f1 with 98 fixed strips, schematic). With 3 sigma added, the
-highest pairing (ss with rppd bcs, +22.4%) still trims with about three codes
-to spare, and the lowest (ff with rppd wcs, -18.2%) with about eight.
+reference's own devices and strips are shared by every output. Over the 30
+fixed-seed samples of the trim bench at typical in the CI run of commit
+49ecdc4 its sigma is 0.89% (0.978 to 1.011 uA, schematic reference). With
+3 sigma added, the highest pairing (ss with rppd bcs, +22.4%) still trims
+with about three codes to spare, and the lowest (ff with rppd wcs, -18.2%)
+with about eight.
 
 
 The table below gives the trimmed accuracy at the sign-off corners from the

@@ -147,9 +147,11 @@ on the machine and is not part of this repository. Only a last line of
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 on the pending list. No package was replaced by another.
 
-The last CI run (`bash .ci/run` in a clean clone of commit 2c8376b beside the
-shared lock, empty HOME, 8 cores, machine otherwise idle) took 1460 s, about
-24 minutes, and printed every figure of the table above unchanged from the
-run of 1b89491. The gate-level sleep bench and the planted faults (482 s)
-are the longest parts. Both configurations ended SIGNOFF PASS, with the
-locked limits compared.
+The CI run of commit 49ecdc4 (`bash .ci/run` in a clean clone beside the
+shared lock, empty HOME, 8 cores) started at 09:43 on 2026-12-21. Other
+simulations shared the machine for its first 13 minutes, so its times are
+not those of an idle machine. The Python tests passed (310), and the
+macro's sign-off checks (every row at every corner, the trim samples
+included) took 1992 s on their own, so the whole run is well over the
+30-minute aim. The 489 rppd strips of the trimmed reference roughly double
+the cost of every transient of the macro (design note 20).

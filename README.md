@@ -149,7 +149,7 @@ on the pending list. No package was replaced by another.
 
 The CI run of commit 49ecdc4 (`bash .ci/run` in a clean clone beside the
 shared lock, empty HOME, 8 cores) started at 09:43 on 2026-12-21. Other
-simulations shared the machine for its first 13 minutes, so its times are
+simulations shared the machine for part of the run, so its times are
 not those of an idle machine. The Python tests passed (310), and the
 macro's sign-off checks (every row at every corner, the trim samples
 included) took 1992 s on their own, so the whole run is well over the

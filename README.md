@@ -154,4 +154,9 @@ not those of an idle machine. The Python tests passed (310), and the
 macro's sign-off checks (every row at every corner, the trim samples
 included) took 1992 s on their own, so the whole run is well over the
 30-minute aim. The 489 rppd strips of the trimmed reference roughly double
-the cost of every transient of the macro (design note 20).
+the cost of every transient of the macro (design note 20). annexbias.toml
+ended SIGNOFF PASS (its four planted faults caught in 1166 s) and ref.toml
+SIGNOFF OPEN with only the reference's undrawn layout pending. core.toml
+stopped with an error because its output folder held files of an earlier,
+stopped run in the same folder; run again alone in the same clone once that
+folder was removed, it ended SIGNOFF PASS.

@@ -160,7 +160,7 @@ empty :=
 space := $(empty) $(empty)
 
 .PHONY: crossed mismatch-corners enable-samples power powerup trim-spread trim-ends \
-        bias-good clk-range
+        bias-good clk-range step-check
 
 crossed: all
 	signoff sim sweeps/crossed.toml loop startup compliance iout enable wake -j $(SWEEP_JOBS) \
@@ -207,6 +207,18 @@ clk-range: all
 	    --corner tt_2mhz,slow_2mhz,fast_2mhz,tt_0p5mhz,slow_0p5mhz,fast_0p5mhz \
 	    --out $(BUILD)/sweeps/clk_range
 
+# Every transient bench of CI at typical, with its largest step as written
+# and halved. A figure must move by less than a tenth of its margin.
+STEP_BENCHES := func supply sleep wake enable startup
+
+step-check: all
+	signoff sim signoff/annexbias.toml $(STEP_BENCHES) -j $(SWEEP_JOBS) --corner tt \
+	    --at step_scale=1,0.5 --out $(BUILD)/sweeps/step/annexbias
+	signoff sim signoff/core.toml core -j 2 --corner tt --at step_scale=1,0.5 \
+	    --out $(BUILD)/sweeps/step/core
+	signoff sim signoff/ref.toml ref -j 2 --corner tt --at step_scale=1,0.5 \
+	    --out $(BUILD)/sweeps/step/ref
+
 # ---- plots -------------------------------------------------------------------
 
 # The datasheet's plots, made outside CI. The benches run one at a time, each at
@@ -236,9 +248,15 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 test:
 	python3 -m pytest -q tests
 
-# Every configuration runs, and the target fails if any of them failed.
+# The configurations run side by side, because DRC, LVS and extraction are
+# single-threaded while the benches use every core. Each run's output is
+# printed whole when it ends, and the target fails if any of them failed.
 check: test
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	+@$(MAKE) --no-print-directory --output-sync=target -k -j$(words $(CONFIGS)) \
+	    $(CONFIGS:signoff/%.toml=signoff-%)
+
+signoff-%:
+	signoff run signoff/$*.toml
 
 clean:
 	rm -rf $(BUILD)

@@ -69,10 +69,16 @@ xl1 VCH IOUT1 channel_load
 xl2 VCH IOUT2 channel_load
 xl3 VCH IOUT3 channel_load
 
+* ---- time step ---------------------------------------------------------------
+* The largest step is stated, since ngspice takes the print step otherwise.
+* make step-check runs the deck again with step_scale at 0.5.
+.param step_scale = 1
+.csparam tmax = {step_scale * 20n}
+
 .control
 save v(EN0) v(EN1) v(EN2) v(EN3) v(RUN) v(NC) v(NC_MACRO) v(NG) v(IOUT3) i(vib)
 +    i(v.xl0.vdiode) i(v.xl1.vdiode) i(v.xl2.vdiode) i(v.xl3.vdiode)
-tran 10n 140u
+tran 10n 140u 0 $&tmax
 
 * bias before the enable
 meas tran i_ref avg i(vib) from=55u to=60u

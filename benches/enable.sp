@@ -37,10 +37,16 @@ xl1 VCH IOUT1 channel_load
 xl2 VCH IOUT2 channel_load
 xl3 VCH IOUT3 channel_load
 
+* ---- time step ---------------------------------------------------------------
+* The largest step is stated, since ngspice takes the print step otherwise.
+* make step-check runs the deck again with step_scale at 0.5.
+.param step_scale = 1
+.csparam tmax = {step_scale * 40n}
+
 .control
 save v(EN0) v(EN1) v(EN2) v(EN3) i(v.xl0.vdiode) i(v.xl1.vdiode) i(v.xl2.vdiode) i(v.xl3.vdiode)
 +    v(IOUT3) v(VCH)
-tran 10n 220u
+tran 10n 220u 0 $&tmax
 
 * load gm and idle node voltage of channel 3
 meas tran v_idle3 avg v(IOUT3) from=55u to=60u

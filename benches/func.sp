@@ -42,6 +42,12 @@ xl1 VCH IOUT1 channel_load
 xl2 VCH IOUT2 channel_load
 xl3 VCH IOUT3 channel_load
 
+* ---- time step ---------------------------------------------------------------
+* The largest step is stated, since ngspice takes the print step otherwise.
+* make step-check runs the deck again with step_scale at 0.5.
+.param step_scale = 1
+.csparam tmax = {step_scale * 40n}
+
 .control
 * The sources are open until DUM_ON rises, and the drawn core's devices are
 * renumbered, so a source's current is read from the comparator's replica,
@@ -52,7 +58,7 @@ save v(SLEEP) v(BGOOD) v(xdut.bg) v(EN0) v(EN1) v(EN2) v(EN3) i(vdd)
 +    v(xdut.xanalog.nb) v(xdut.xanalog.ng) v(xdut.dum_on) v(xdut.run)
 +    @n.xdut.xanalog.xbgood.xmrs1.nsg13_lv_nmos[ids]
 +    @n.xdut.xanalog.xbgood.xmrs2.nsg13_lv_nmos[ids]
-tran 10n 275u
+tran 10n 275u 0 $&tmax
 let sleep = v(SLEEP)
 let bgood = v(BGOOD)
 let bg = v(xdut.bg)

@@ -36,7 +36,7 @@ xl3 VCH IOUT3 channel_load
 
 .control
 save i(vdd) v(BGOOD)
-tran 10n 45u
+tran 10n 45u 0 40n
 meas tran i_vdd     avg i(vdd) from=40u to=45u
 meas tran i_before  avg i(vdd) from=35u to=40u
 meas tran bgood_min min v(BGOOD) from=40u to=45u

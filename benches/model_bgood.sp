@@ -21,7 +21,7 @@ vng    NGS 0 pwl(0 0 1u 0 1.002u {v_step})
 rng    NGS NG 1k
 
 .control
-tran 1n 5u
+tran 1n 5u 0 1n
 let supply = v(vdd)
 let half = supply[0] / 2
 let ng_half = v(ngs)[length(v(ngs)) - 1] / 2

@@ -31,7 +31,7 @@ vib    IB NG 0
 vforce NG 0 pwl(0 0 2u 0 7u {v_ng} 8u {v_ng} 13u 0 14u 0)
 
 .control
-tran 5n 14u
+tran 5n 14u 0 5n
 meas tran q_up   integ i(vforce) from=2u to=7u
 meas tran q_down integ i(vforce) from=8u to=13u
 let q_line = (q_down - q_up) / 2

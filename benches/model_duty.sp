@@ -35,7 +35,7 @@ xl3 VCH IOUT3 channel_load
 
 .control
 save i(vdd) v(SLEEP) v(xdut.bg) i(v.xl0.vdiode) i(v.xl1.vdiode) i(v.xl2.vdiode) i(v.xl3.vdiode)
-tran 10n 1600u
+tran 10n 1600u 0 10n
 let sleep = v(SLEEP)
 let bg = v(xdut.bg)
 let iout0 = i(v.xl0.vdiode)

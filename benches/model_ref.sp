@@ -23,7 +23,7 @@ vibg    IBGS IBG 0
 vbgood  IBGS 0 {v_ibg}
 
 .control
-tran 5n 21u
+tran 5n 21u 0 5n
 let supply = v(vdd)
 let half = supply[0] / 2
 meas tran t_on when v(ref_on)=$&half rise=1

@@ -28,7 +28,7 @@ xl3 VCH IOUT3 channel_load
 
 .control
 save i(vdd)
-tran 10n 20u
+tran 10n 20u 0 10n
 meas tran i_vdd avg i(vdd) from=10u to=20u
 let i_sleep = -i_vdd
 echo "i_sleep = $&i_sleep"

@@ -28,7 +28,7 @@ cwdum   DUM 0 30f
 
 .control
 save v(VDD) v(ZERO) v(BG) i(vib)
-tran 10n 50u
+tran 10n 50u 0 10n
 let half = v(VDD)[length(v(VDD)) - 1] / 2
 meas tran i_final avg i(vib) from=45u to=50u
 meas tran i_peak max i(vib) from=10u to=40u

@@ -58,10 +58,16 @@ xl1 VCH IOUT1 channel_load
 xl2 VCH IOUT2 channel_load
 xl3 VCH IOUT3 channel_load
 
+* ---- time step ---------------------------------------------------------------
+* The kit cells need a largest step of 5 ns, for the reason given with the
+* inputs. make step-check runs the deck again with step_scale at 0.5.
+.param step_scale = 1
+.csparam tmax = {step_scale * 5n}
+
 .control
 save i(vdd) i(v.xl0.vpin) i(v.xl1.vpin) i(v.xl2.vpin) i(v.xl3.vpin) v(SLEEP) v(BGOOD)
 +    v(xdut.run) v(xdut.vseq) i(v.xl0.vdiode) i(v.xl1.vdiode) i(v.xl2.vdiode) i(v.xl3.vdiode)
-tran 10n 90.3u 0 5n
+tran 10n 90.3u 0 $&tmax
 let isupply = -i(vdd) + i(v.xl0.vpin) + i(v.xl1.vpin) + i(v.xl2.vpin) + i(v.xl3.vpin)
 meas tran isleep avg isupply from=80.3u to=90.3u
 meas tran idd_sleep avg i(vdd) from=80.3u to=90.3u

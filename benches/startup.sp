@@ -22,10 +22,16 @@ rref  REF_SOURCE REF_ON 1k
 
 .include reference_stage.spice
 
+* ---- time step ---------------------------------------------------------------
+* The largest step is stated, since ngspice takes the print step otherwise.
+* make step-check runs the deck again with step_scale at 0.5.
+.param step_scale = 1
+.csparam tmax = {step_scale * 40n}
+
 .control
 * N is the comparator's node, whose clamp must hold from each release.
 save v(REF_ON) v(ZERO) v(BG) v(xbgood.n) i(vib) i(vpref) i(vpstart)
-tran 10n 722u
+tran 10n 722u 0 $&tmax
 
 * block supply currents, running before the sleep and 30 us into it
 meas tran start_awake avg i(vpstart) from=56u to=61u

@@ -54,9 +54,15 @@ xl1 VCH IOUT1 channel_load
 xl2 VCH IOUT2 channel_load
 xl3 VCH IOUT3 channel_load
 
+* ---- time step ---------------------------------------------------------------
+* The kit cells need a largest step of 5 ns, for the reason given with the
+* inputs. make step-check runs the deck again with step_scale at 0.5.
+.param step_scale = 1
+.csparam tmax = {step_scale * 5n}
+
 .control
 save i(vdd) v(BGOOD)
-tran 10n 50u 0 5n
+tran 10n 50u 0 $&tmax
 meas tran idd avg i(vdd) from=40u to=50u
 meas tran bgood_end find v(BGOOD) at=50u
 let idd_ua = -idd * 1e6

@@ -34,9 +34,15 @@ xl1 VCH IOUT1 channel_load
 xl2 VCH IOUT2 channel_load
 xl3 VCH IOUT3 channel_load
 
+* ---- time step ---------------------------------------------------------------
+* The largest step is stated, since ngspice takes the print step otherwise.
+* make step-check runs the deck again with step_scale at 0.5.
+.param step_scale = 1
+.csparam tmax = {step_scale * 40n}
+
 .control
 save v(SLEEP) v(xdut.bg) v(BGOOD) i(vdd) i(v.xl0.vdiode) i(v.xl1.vdiode) i(v.xl2.vdiode) i(v.xl3.vdiode)
-tran 10n 50u
+tran 10n 50u 0 $&tmax
 let sleep = v(SLEEP)
 let bg = v(xdut.bg)
 let bgood = v(BGOOD)

@@ -10,6 +10,7 @@ import re
 import sys
 import time
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -187,9 +188,14 @@ def bench():
     folder = Path(folder).resolve()
     header, netlist = model_params.corner_files()
 
-    parameters = model_params.extract(folder, header, netlist, model_params.temperature(), vdd)
-    model = run_wake(BENCHES / "wake.sp", folder / "model_wake", header, netlist, parameters)
-    transistor = run_wake(BENCHES / "wake.sp", folder / "transistor_wake", header, netlist)
+    # The transistors' wake needs no parameter, so it runs beside the extraction.
+    with ThreadPoolExecutor(1) as pool:
+        transistor = pool.submit(run_wake, BENCHES / "wake.sp", folder / "transistor_wake",
+                                 header, netlist)
+        parameters = model_params.extract(folder, header, netlist, model_params.temperature(),
+                                          vdd)
+        model = run_wake(BENCHES / "wake.sp", folder / "model_wake", header, netlist, parameters)
+    transistor = transistor.result()
 
     figures = compare(wake_figures(model, vdd, "model"),
                       wake_figures(transistor, vdd, "transistors"))

@@ -8,6 +8,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import waves
@@ -32,6 +33,9 @@ FAILURE = re.compile(r"^[ \t]*(error|fatal)\b|timestep too small|simulation\(s\)
                      re.I | re.M)
 SUFFIXES = [("meg", 1e6), ("t", 1e12), ("g", 1e9), ("k", 1e3), ("m", 1e-3),
             ("u", 1e-6), ("n", 1e-9), ("p", 1e-12), ("f", 1e-15)]
+
+# ngspice runs at once during the extraction
+BLOCK_RUNS = 4
 
 # Model parameter, printed name and scale
 PARAMETERS = [
@@ -298,19 +302,27 @@ def extract(folder, header, netlist, celsius, vdd):
         deck = write_deck(BENCHES / f"{name}.sp", folder, header, netlist, parameters)
         return results(simulate(deck), names, deck.name)
 
-    # The gate-level run first, as it needs a netlist from make gates
-    sequencer = run("model_seq", {}, ["i_seq", "dum_min", "run_min", "good_min"])
-    macro = run("model_awake", {}, ["i_macro", "i_settle", "bgood_min"])
-    awake = awake_current(macro, sequencer, vdd)
+    # The line's operating point feeds three of the runs, which follow it in
+    # one lane. The lanes run side by side, since a model fault reruns this
+    # bench at every corner.
+    def line_runs():
+        line = run("model_line", {},
+                   ["i_line", "v_ng", "v_nc", "i_bg", "v_ibg", "k_out", "v_75", "f_bg", "v_90"])
+        charge = run("model_charge", {"v_ng": line["v_ng"]}, ["q_line"])
+        reference = run("model_ref", {"v_ng": line["v_ng"], "v_ibg": line["v_ibg"]},
+                        ["i_ref", "rise_10", "rise_63"])
+        comparator = run("model_bgood", {"v_step": step_voltage(line), "v_nc": line["v_nc"],
+                                         "i_bg": line["i_bg"]}, ["t_bg"])
+        return line, charge, reference, comparator
 
-    line = run("model_line", {},
-               ["i_line", "v_ng", "v_nc", "i_bg", "v_ibg", "k_out", "v_75", "f_bg", "v_90"])
-    charge = run("model_charge", {"v_ng": line["v_ng"]}, ["q_line"])
-    reference = run("model_ref", {"v_ng": line["v_ng"], "v_ibg": line["v_ibg"]},
-                    ["i_ref", "rise_10", "rise_63"])
-    comparator = run("model_bgood", {"v_step": step_voltage(line), "v_nc": line["v_nc"],
-                                     "i_bg": line["i_bg"]}, ["t_bg"])
-    sleep = run("model_sleep", {}, ["i_sleep"])
+    with ThreadPoolExecutor(BLOCK_RUNS) as pool:
+        lanes = [pool.submit(run, "model_seq", {}, ["i_seq", "dum_min", "run_min", "good_min"]),
+                 pool.submit(run, "model_awake", {}, ["i_macro", "i_settle", "bgood_min"]),
+                 pool.submit(line_runs),
+                 pool.submit(run, "model_sleep", {}, ["i_sleep"])]
+    # Failures are reported in lane order, the gate-level run first.
+    sequencer, macro, (line, charge, reference, comparator), sleep = [lane.result() for lane in lanes]
+    awake = awake_current(macro, sequencer, vdd)
     return derive(line, charge, reference, comparator, sleep, awake, celsius)
 
 

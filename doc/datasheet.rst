@@ -734,10 +734,9 @@ typical with an error of at most 0.44% at 27 C and 1.2 V.
 A trimmed part can sit at either end of the code, so func, wake and enable
 were run at the pin codes 100000 (least current) and 011111 (most) at every
 corner (`make trim-ends`, commit 1b5a1da, schematic reference, extracted
-core). The table below gives their figures. The start-up bench of the same
-target was stopped before its runs finished, to free the machine for the CI
-run, so the start-up row was not recorded at the ends of the code; func's
-releases at the ends woke the reference every time.
+core). The start-up bench was run at the same six points later, with its
+40 ns largest step (`signoff sim sweeps/trim_ends.toml startup`, commit
+689cc2f, schematic reference). The table below gives their figures.
 
 .. list-table::
    :header-rows: 1
@@ -785,6 +784,15 @@ releases at the ends woke the reference every time.
      - 0.069
      - 0.058
      - 0.039
+   * - Reference start-up to 95% (us)
+     - 3.55
+     - 2.18
+     - 3.36
+     - 2.21
+     - 3.75
+     - 1.17
 
 The least-current code at slow is the slowest enable, 0.921 us against the
-1 us limit, because the channel's node slews at the output current.
+1 us limit, because the channel's node slews at the output current. The
+least current also starts slowest, 3.75 us at fast against the 10 us limit,
+and the reference started at every release of the six runs.

@@ -20,7 +20,8 @@ were reviewed in a second round (DR11 to DR16), and the first cut's netlists
 and waveforms in a third (C1 to C6). The trimmed output current and the
 reference layout were reviewed in a fourth round (DR17 to DR21), and a second
 reading of the netlists and waveforms of the drawn core added R4.1 to R4.5.
-No limit was eased for any finding.
+The plan for the remaining leaves and the simulation budget was reviewed in
+a fifth round (DR22 to DR26). No limit was eased for any finding.
 
 2 Findings
 ==========
@@ -270,8 +271,8 @@ marked pending is named in signoff/pending until it exists.
      - enable at slow at the centre code in CI (0.754 us). make trim-ends
        runs func, wake, enable and startup at codes 100000 and 011111 at
        every corner; func, wake and enable are recorded in datasheet
-       section 13 (enable at slow and the least code 0.921 us), and the
-       startup runs were stopped before they finished.
+       section 13 (enable at slow and the least code 0.921 us, start-up
+       at fast and the least code 3.75 us).
    * - DR20
      - Sixty-four states of 40 us in a transient would take over an hour a
        run.
@@ -288,8 +289,8 @@ marked pending is named in signoff/pending until it exists.
      - high
      - The row times releases of REF_ON only, after a ramp with REF_ON low
        and after 40 us of sleep.
-     - signoff/ref.toml runs the start-up deck (releases after a 1 us ramp,
-       after 40 us of sleep and after a 500 us ramp) on ab_ref alone at
+     - signoff/ref.toml runs benches/ref.sp (releases after a 1 us ramp
+       with REF_ON low and after 40 us of sleep, 151 us) on ab_ref alone at
        every corner.
    * - R4.1
      - VDD peaks at 209 uA (typical) and 344 uA (fast) within 2 ns of
@@ -343,4 +344,53 @@ marked pending is named in signoff/pending until it exists.
      - Each text was corrected: the description, datasheet section 10, notes
        14, 17 and 18, DR11 and the wake deck's comment.
      - Read against the runs named in each text.
-
+   * - DR22
+     - The start-up, reference and dummy faults patch only the schematic and
+       remake its netlist. Once those blocks are drawn, every bench simulates
+       the unpatched extraction and the faults are no longer caught.
+     - high
+     - A fault on a drawn block patches the schematic and the layout script
+       together, and its build remakes both.
+     - Open until the leaves are drawn (signoff/pending: startup, mirror,
+       bgood, dummy and power). Today every faulted block is simulated
+       from its schematic, so the patched netlist is the one simulated.
+   * - DR23
+     - func reads the bias-good replica as a device parameter of a schematic
+       instance, which extraction renames, and compliance senses a
+       flattened net of the extracted core.
+     - high
+     - Benches read only ports and nets named alike in both views, and
+       device currents through replicas or 0 V sources in the bench.
+     - Open until the leaves are drawn. Today ab_bgood is a schematic and
+       ab_core is simulated extracted in every configuration that holds it.
+   * - DR24
+     - A wake-up row on ab_bgood cannot see a replica drawn as one 4 um
+       device, and a core kept as a schematic of merged 4 um devices moves
+       the trip to 0.85 to 0.93 of the line.
+     - medium
+     - bgood.limits.toml holds the comparator's function from the trip deck,
+       and ab_core's schematic draws every 4 um device as two 2 um units.
+     - Open until ab_bgood is drawn (signoff/pending: bgood).
+   * - DR25
+     - The measured corner runs need more than the 30-minute budget: sleep,
+       supply, func, startup and enable at ngspice's default largest step
+       (the print step), the trim's 33 runs, and a start-up fault that
+       reruns the 722 us deck at every corner on two cores.
+     - medium
+     - Every transient of CI states its largest step (40 ns for the
+       macro's decks, 20 ns for the core's, 5 ns for the gate-level decks),
+       with the halving check of design note 26. The start-up fault is
+       caught by the reference's 151 us deck in signoff/ref.toml. The
+       model bench runs its block simulations side by side, and make check
+       runs the configurations side by side.
+     - The CI wall time in the README, from a clean clone. make step-check
+       reruns each transient bench at typical with its step halved.
+   * - DR26
+     - One cell's share of the RUN edges is 40 to 55 uA rising and 68 to
+       92 uA falling, so staggering the four cells cannot reach the 50 uA
+       goal, and the falling edge (a loss of BG in RUN) is in no bench.
+     - low
+     - Each cell's drive current is limited, and a short deck that starts
+       awake drops RUN with DUM_ON high against its own goal row.
+     - Open (signoff/pending: run_edge_current). The wake bench prints the
+       rising edge's peak at every corner against wake_peak_current.

@@ -370,3 +370,107 @@ running and the stopped state, and the larger sense device moved the
 solver's path between them. The deck now sets nodesets near the running
 state (PB and PBX 0.85 V, NB 0.3 V, NC 0.42 V), and the operating point
 converges at every corner with the same loop gain as before at fast (0.371).
+
+26 Sign-off time
+================
+
+A clean CI run at 455af0b took 1773 s on a machine shared with one other
+simulation job, at the edge of the 30-minute aim before any leaf is drawn.
+ngspice takes the print
+step (10 ns) as its largest step when a deck gives none, so the 722 us
+start-up deck ran at least 72,000 steps at every corner, and its planted
+fault reran that deck at every corner on two cores. The model bench ran its
+nine simulations one after another, about 400 s a corner, and its fault
+reran it at every corner two at a time. The configurations ran one after
+another.
+
+Every transient of CI now states its largest step: 40 ns in the macro's
+decks and the reference's, 20 ns in the core's, 5 ns in the gate-level
+decks (note 17) and in the model's sequencer run, the print step in the
+model's other block runs, and 40 ns in the model's awake run. The start-up
+fault is caught by the reference's own 151 us deck (signoff/ref.toml), the
+model bench runs its block simulations in four lanes beside the
+transistors' wake, and make check runs the configurations side by side. The
+model bench at fast took 107 s after the change.
+
+The table below gives the halving check, made once for each bench at
+typical with the step as written and halved (step_scale 1 and 0.5, schematic
+reference, extracted core). Every figure moved by less than a tenth of its
+margin. The core's deck moved by 0.025 us between 40 and 20 ns, a twelfth of
+its margin at typical and about a tenth at slow, so it runs at 20 ns. The
+run times are from the same runs, with six to ten runs sharing the 8 cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 12 14 14 12 12
+
+   * - Bench
+     - Figure
+     - Step
+     - At the step
+     - At half
+     - Margin
+     - Run time
+   * - func
+     - fails, wake_us
+     - 40 ns
+     - 0, 10.204 us
+     - 0, 10.204 us
+     - 0 fails
+     - 309 s (453 s at 10 ns)
+   * - enable
+     - t_settle_us
+     - 40 ns
+     - 0.686 us
+     - 0.697 us
+     - 0.314 us
+     - 225 s (346 s)
+   * - startup
+     - t_worst_us
+     - 40 ns
+     - 2.998 us
+     - 3.001 us
+     - 7.0 us
+     - 131 s (472 s)
+   * - wake
+     - t_wake_us
+     - 40 ns
+     - 8.641 us
+     - 8.646 us
+     - 11.4 us
+     - 62 s (86 s)
+   * - ref
+     - t_start_us
+     - 40 ns
+     - 2.982 us
+     - 2.984 us
+     - 7.0 us
+     - 31 s (100 s)
+   * - core
+     - t_settle_us
+     - 20 ns
+     - 0.696 us
+     - 0.701 us
+     - 0.304 us
+     - 49 s (96 s)
+   * - supply
+     - idd_ua
+     - 5 ns
+     - 4.9924 uA
+     - 4.9923 uA
+     - 9.0 uA
+     - 753 s
+   * - sleep
+     - isleep_na
+     - 5 ns
+     - 1.8737 nA
+     - 1.8737 nA
+     - 98 nA
+     - 995 s
+   * - model (awake run)
+     - i_macro, at fast
+     - 40 ns
+     - 5.0151 uA
+     - 5.0151 uA
+     - 1.8 uA
+     - 101 s at half

@@ -249,14 +249,20 @@ test:
 	python3 -m pytest -q tests
 
 # The configurations run side by side, because DRC, LVS and extraction are
-# single-threaded while the benches use every core. Each run's output is
-# printed whole when it ends, and the target fails if any of them failed.
+# single-threaded while the benches use every core. The macro's takes the
+# longest, so the others run at a lower priority on the cores it leaves idle.
+# Each run's output is printed whole when it ends, and the target fails if
+# any of them failed.
+SIGNOFF_NICE := 10
+
 check: test
 	+@$(MAKE) --no-print-directory --output-sync=target -k -j$(words $(CONFIGS)) \
 	    $(CONFIGS:signoff/%.toml=signoff-%)
 
+signoff-annexbias: SIGNOFF_NICE := 0
+
 signoff-%:
-	signoff run signoff/$*.toml
+	nice -n $(SIGNOFF_NICE) signoff run signoff/$*.toml
 
 clean:
 	rm -rf $(BUILD)

@@ -27,6 +27,7 @@ vch  VCH 0 {vch}
 * cells' PSP models have no voltage limiting, and a long step across an edge
 * made the Newton iteration diverge and stop the run with a time step too
 * small. CLK rises at 0.5 us and falls at 1.0 us, repeated every 1 us.
+* SLEEP is released at 2.51 us and rises again at 16.3 us, 6 us after RUN.
 vclk   CLKS   0 pwl(
 + 0n 0 500n 0 500.5n {0.25*vdd} 501n {0.5*vdd} 501.5n {0.75*vdd}
 + 502n {vdd} 502.5n {vdd} 503n {vdd} 504n {vdd} 506n {vdd} 510n {vdd}
@@ -36,13 +37,13 @@ vclk   CLKS   0 pwl(
 vsleep SLEEPS 0 pwl(
 + 0n 0 1000n {vdd} 2510n {vdd} 2510.5n {0.75*vdd} 2511n {0.5*vdd}
 + 2511.5n {0.25*vdd} 2512n 0 2512.5n 0 2513n 0 2514n 0 2516n 0 2520n 0
-+ 30300n 0 30300.5n {0.25*vdd} 30301n {0.5*vdd} 30301.5n {0.75*vdd}
-+ 30302n {vdd} 30302.5n {vdd} 30303n {vdd} 30304n {vdd} 30306n {vdd}
-+ 30310n {vdd}
++ 16300n 0 16300.5n {0.25*vdd} 16301n {0.5*vdd} 16301.5n {0.75*vdd}
++ 16302n {vdd} 16302.5n {vdd} 16303n {vdd} 16304n {vdd} 16306n {vdd}
++ 16310n {vdd}
 + )
 vpacew PACEW  0 pulse(0 1 2.5u 0.5n 0.5n 0 1n 800)
 rpacew PACEW  0 1meg
-vpacee PACEE  0 pulse(0 1 30.3u 0.5n 0.5n 0 1n 500)
+vpacee PACEE  0 pulse(0 1 16.3u 0.5n 0.5n 0 1n 500)
 rpacee PACEE  0 1meg
 ven    ENS    0 {vdd}
 rclk   CLKS   CLK   1k
@@ -67,15 +68,17 @@ xl3 VCH IOUT3 channel_load
 .control
 save i(vdd) i(v.xl0.vpin) i(v.xl1.vpin) i(v.xl2.vpin) i(v.xl3.vpin) v(SLEEP) v(BGOOD)
 +    v(xdut.run) v(xdut.vseq) i(v.xl0.vdiode) i(v.xl1.vdiode) i(v.xl2.vdiode) i(v.xl3.vdiode)
-tran 10n 90.3u 0 $&tmax
+tran 10n 76.3u 0 $&tmax
 let isupply = -i(vdd) + i(v.xl0.vpin) + i(v.xl1.vpin) + i(v.xl2.vpin) + i(v.xl3.vpin)
-meas tran isleep avg isupply from=80.3u to=90.3u
-meas tran idd_sleep avg i(vdd) from=80.3u to=90.3u
-meas tran vseq_sleep avg v(xdut.vseq) from=80.3u to=90.3u
+meas tran isleep avg isupply from=66.3u to=76.3u
+meas tran isleep_before avg isupply from=56.3u to=66.3u
+meas tran idd_sleep avg i(vdd) from=66.3u to=76.3u
+meas tran vseq_sleep avg v(xdut.vseq) from=66.3u to=76.3u
 let isleep_na = isleep * 1e9
+let isleep_before_na = isleep_before * 1e9
 let ivdd_na = -idd_sleep * 1e9
 let vseq_sleep_mv = vseq_sleep * 1e3
-print isleep_na ivdd_na vseq_sleep_mv
+print isleep_na isleep_before_na ivdd_na vseq_sleep_mv
 
 * the wake before the entry, for the post script
 linearize v(SLEEP) v(BGOOD) v(xdut.run) i(v.xl0.vdiode) i(v.xl1.vdiode) i(v.xl2.vdiode) i(v.xl3.vdiode)

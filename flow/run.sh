@@ -14,6 +14,10 @@ export RESULTS_DIR=$work/results/ihp-sg13g2/annexbias_seq/base
 # Yosys's abc hangs when TMPDIR is long.
 export TMPDIR=/tmp
 
+# The flow's Makefile is not safe under a caller's -j, which a make that
+# starts the sign-off passes down in MAKEFLAGS.
+unset MAKEFLAGS MFLAGS MAKELEVEL
+
 # ---- RTL to GDS --------------------------------------------------------------
 
 rm -rf "$work"

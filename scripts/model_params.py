@@ -34,8 +34,10 @@ FAILURE = re.compile(r"^[ \t]*(error|fatal)\b|timestep too small|simulation\(s\)
 SUFFIXES = [("meg", 1e6), ("t", 1e12), ("g", 1e9), ("k", 1e3), ("m", 1e-3),
             ("u", 1e-6), ("n", 1e-9), ("p", 1e-12), ("f", 1e-15)]
 
-# ngspice runs at once during the extraction
+# ngspice runs at once during the extraction. The sign-off counts the bench
+# as one run, so its simulations yield to the others on a busy machine.
 BLOCK_RUNS = 4
+NICE = 5
 
 # Model parameter, printed name and scale
 PARAMETERS = [
@@ -185,7 +187,8 @@ def simulate(deck):
     log = deck.with_suffix(".log")
     environment = dict(os.environ, PDK="ihp-sg13g2")
     with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, env=environment,
+        done = subprocess.run(["nice", "-n", str(NICE), "ngspice", "-b", deck.name],
+                              cwd=deck.parent, env=environment,
                               stdout=handle, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     check_log(text, deck.name)

@@ -68,12 +68,15 @@ xl3 VCH IOUT3 channel_load
 .control
 save i(vdd) i(v.xl0.vpin) i(v.xl1.vpin) i(v.xl2.vpin) i(v.xl3.vpin) v(SLEEP) v(BGOOD)
 +    v(xdut.run) v(xdut.vseq) i(v.xl0.vdiode) i(v.xl1.vdiode) i(v.xl2.vdiode) i(v.xl3.vdiode)
-tran 10n 76.3u 0 $&tmax
+tran 10n 46.3u 0 $&tmax
 let isupply = -i(vdd) + i(v.xl0.vpin) + i(v.xl1.vpin) + i(v.xl2.vpin) + i(v.xl3.vpin)
-meas tran isleep avg isupply from=66.3u to=76.3u
-meas tran isleep_before avg isupply from=56.3u to=66.3u
-meas tran idd_sleep avg i(vdd) from=66.3u to=76.3u
-meas tran vseq_sleep avg v(xdut.vseq) from=66.3u to=76.3u
+* The current still falls by about 2% in each 10 us here, so the window 20
+* to 30 us after the entry reads it a little high, and the window before it
+* is printed to show the trend.
+meas tran isleep avg isupply from=36.3u to=46.3u
+meas tran isleep_before avg isupply from=26.3u to=36.3u
+meas tran idd_sleep avg i(vdd) from=36.3u to=46.3u
+meas tran vseq_sleep avg v(xdut.vseq) from=36.3u to=46.3u
 let isleep_na = isleep * 1e9
 let isleep_before_na = isleep_before * 1e9
 let ivdd_na = -idd_sleep * 1e9

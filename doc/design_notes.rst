@@ -393,6 +393,21 @@ model bench runs its block simulations in four lanes beside the
 transistors' wake, and make check runs the configurations side by side. The
 model bench at fast took 107 s after the change.
 
+The gate-level sleep deck was then the longest run, about 1,000 s a corner
+with three others sharing the machine and 1,320 s in a full CI run, since
+the 489 strips of the trimmed reference slow every step. A 5 ns pacer up to
+the entry with a 40 ns largest step after it stopped with a time step too
+small on CLK at 2.7 us at every corner, so the global 5 ns step stays. The
+deck now enters sleep 6 us after RUN instead of 20, and averages the current
+20 to 30 us after the entry instead of 50 to 60. Windows of 10 us after the
+entry (runs at each corner with the new entry) showed the current still
+falling, 2.09, 1.99, 1.93 and 1.87 nA at typical from 20 to 60 us, and at
+slow and fast alike, so the earlier window reads 2 to 11% high; the deck
+prints the window before it to show the trend. The supply bench's current
+held within 0.01% from 15 to 50 us, so it is averaged from 20 to 30 us and
+the deck ends at 30 us. Neither change moved the step, so the halving
+check below stands.
+
 The table below gives the halving check, made once for each bench at
 typical with the step as written and halved (step_scale 1 and 0.5, schematic
 reference, extracted core). Every figure moved by less than a tenth of its

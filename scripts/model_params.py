@@ -266,7 +266,7 @@ def derive(line, charge, reference, comparator, sleep, awake, celsius):
 # Awake supply current with all channels on, as the supply bench defines it:
 # the VDD current of the macro with its synthesised sequencer, less the four
 # output currents. That bench runs the kit cells from their own power-up for
-# 50 us, too long here, so the figure is the sum of two shorter runs.
+# 30 us, too long here, so the figure is the sum of two shorter runs.
 # model_awake.sp holds the analog macro, ab_power and the d_cosim sequencer,
 # whose bridges draw nothing, and gives all of the figure but the sequencer's
 # cells. model_seq.sp gives those cells' current in RUN, clocked at 1 MHz, on

@@ -131,14 +131,19 @@ the whole sign-off.
     bash .ci/run
 
 `make check` runs the Python measurement tests under pytest, then
-`signoff run` on every configuration in signoff/ (annexbias.toml for the
-macro, core.toml for the drawn core, ref.toml for the reference alone).
+`signoff run` on every configuration in signoff/ side by side
+(annexbias.toml for the macro, core.toml for the drawn core, ref.toml for
+the reference alone), and prints each run's output when it ends. The locked
+files of the five other leaves (startup, mirror, bgood, dummy and power) are
+in signoff/ too, and their configurations stand on signoff/pending until
+those blocks are drawn.
 `make crossed`, `make mismatch-corners`, `make enable-samples`, `make power`,
 `make trim-spread` (the trim bench on every pairing of MOS and rppd corners),
 `make trim-ends` (func, wake, enable and startup at both ends of the trim
 code), `make bias-good` (the comparator's trip and the reference's wake),
-`make clk-range` (func at 0.5 and 2 MHz) and `make powerup` (a supply ramp
-with SLEEP low) run the longer sweeps outside CI.
+`make clk-range` (func at 0.5 and 2 MHz), `make powerup` (a supply ramp
+with SLEEP low) and `make step-check` (every transient bench at typical
+with its largest step halved) run the longer sweeps outside CI.
 `make layout` draws the core into build/layout, `make model-duty` runs the
 model's duty-cycle record and `make plots` remakes the datasheet's plots.
 

@@ -126,7 +126,7 @@ that time has passed after its enable.
 =================
 
 The figures below were simulated by `signoff run` in the CI run of commit
-49ecdc4 (2026-12-21), at the centre trim code 000000. The steering core is
+43bb7b9 (2026-12-21), at the centre trim code 000000. The steering core is
 simulated from its extracted layout (capacitance only) and every other
 block, the reference among them, from its schematic, so the supply, wake-up
 and enable rows are stated on the extracted core as the specification
@@ -175,13 +175,13 @@ supply currents include the synthesised sequencer on its switched supply.
      -
      - at most 14
    * - Sleep current (nA)
-     - 1.87
-     - 0.24
-     - 36.4
+     - 2.09
+     - 0.256
+     - 37.2
      - at most 100
    * - Wake-up to 2% of final (us)
-     - 8.65
-     - 8.71
+     - 8.64
+     - 8.69
      - 8.57
      - at most 20
    * - Peak supply current during wake-up (uA)
@@ -190,24 +190,24 @@ supply currents include the synthesised sequencer on its switched supply.
      - 223
      - 50 (goal)
    * - Enable settling to 1% (us)
-     - 0.701
-     - 0.754
-     - 0.644
+     - 0.686
+     - 0.729
+     - 0.634
      - at most 1
    * - Enable settling to 1%, core alone (us)
-     - 0.701
-     - 0.754
-     - 0.646
+     - 0.696
+     - 0.749
+     - 0.642
      - at most 1
    * - Disturbance on the other channels (%)
-     - 0.045
+     - 0.046
      - 0.066
      - 0.050
      - at most 2
    * - Reference start-up to 95% (us)
      - 3.00
-     - 2.91
-     - 2.97
+     - 2.90
+     - 2.95
      - at most 10
    * - Reference loop gain
      - 0.305
@@ -229,17 +229,22 @@ The peak supply current during wake-up is set by the RUN edge, where the
 four steering cells' delay capacitors switch together. The release itself
 now draws 49 uA (typical) to 80 uA (fast) through the current-limited
 header (wake bench, commit 8f34688). The core-alone row is ab_core's own
-configuration (benches/core.sp), read from `signoff sim` runs of the same
-design at each corner: the macro's reference feeds its input, a kit-device
-stack biases NC, and one channel is enabled with the other three running.
+configuration (benches/core.sp) in the same CI run: the macro's reference
+feeds its input, a kit-device stack biases NC, and one channel is enabled
+with the other three running. The sleep current is averaged 20 to 30 us
+after SLEEP rises from RUN. It still falls slowly there, from 2.26 nA in the
+10 us before (typical, same run) to 1.87 nA 50 to 60 us after the entry (the
+settling runs of design note 26), so the figure reads a little high.
 
 The Verilog-A model of the analog macro agrees with the transistors on
-wake-up time within 1.98% (typical), 3.00% (slow) and 0.66% (fast), and its
+wake-up time within 2.11% (typical), 3.04% (slow) and 0.76% (fast), and its
 awake supply current is 4.99, 4.79 and 5.69 uA. The saturation margins of
-the sources and cascodes at 0.4 V were not remeasured for this datasheet;
-on the extracted core before the trim (commit 1b89491) they were
+the sources and cascodes at 0.4 V were measured at slow only in the CI run
+above, where the compliance bench runs: +34 mV (source) and +86 mV
+(cascode). On the extracted core before the trim (commit 1b89491) they were
 +18 / +28 mV at typical, +55 / +47 mV at slow and -27 / -27 mV at fast
-(design note 14).
+(design note 14). The change at slow since then was not investigated, and
+typical and fast were not remeasured.
 
 6 Block figures
 ===============
@@ -681,14 +686,14 @@ they lie within 2% of each other while the pairings span -18.2% to +22.4%.
 The mean of the four outputs also moves with mismatch, because the
 reference's own devices and strips are shared by every output. Over the 30
 fixed-seed samples of the trim bench at typical in the CI run of commit
-49ecdc4 its sigma is 0.89% (0.978 to 1.011 uA, schematic reference). With
+43bb7b9 its sigma is 0.89% (0.978 to 1.011 uA, schematic reference). With
 3 sigma added, the highest pairing (ss with rppd bcs, +22.4%) still trims
 with about three codes to spare, and the lowest (ff with rppd wcs, -18.2%)
 with about eight.
 
 
 The table below gives the trimmed accuracy at the sign-off corners from the
-trim bench in the CI run of commit 49ecdc4 (schematic reference, extracted
+trim bench in the CI run of commit 43bb7b9 (schematic reference, extracted
 core). The code is found at 27 C and 1.2 V with the corner's process and
 rppd models and then held at the corner's own temperature and supply.
 

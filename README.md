@@ -59,32 +59,32 @@ and every bench of the macro simulates its extracted netlist (capacitance
 only) with the other blocks, the reference among them, as schematic
 transistors. The model rows come from the Verilog-A model and the block
 simulations behind it, and the sequencer rows from the RTL and the OpenROAD
-flow. The figures were made by the CI run (`bash .ci/run` in a clean clone of commit 49ecdc4, 2026-12-21). The corners are tt (1.2 V,
+flow. The figures were made by the CI run (`bash .ci/run` in a clean clone of commit 43bb7b9, 2026-12-21). The corners are tt (1.2 V,
 27 C), slow (ss, 1.08 V, -20 C, rppd wcs) and fast (ff, 1.32 V, 85 C, rppd
 bcs).
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
 | supply current, all channels on | at most 14 uA | 4.99 uA | | | extracted core, synthesised sequencer |
-| sleep current | at most 100 nA | 1.87 nA | 0.24 nA | 36.4 nA | extracted core, synthesised sequencer |
-| wake-up to 2% | at most 20 us | 8.65 us | 8.71 us | 8.57 us | extracted core, sequencer |
-| enable settling to 1% | at most 1 us | 0.701 us | 0.754 us | 0.644 us | extracted core |
-| enable disturbance | at most 2% | 0.045% | 0.066% | 0.050% | extracted core |
+| sleep current | at most 100 nA | 2.09 nA | 0.256 nA | 37.2 nA | extracted core, synthesised sequencer |
+| wake-up to 2% | at most 20 us | 8.64 us | 8.69 us | 8.57 us | extracted core, sequencer |
+| enable settling to 1% | at most 1 us | 0.686 us | 0.729 us | 0.634 us | extracted core |
+| enable disturbance | at most 2% | 0.046% | 0.066% | 0.050% | extracted core |
 | mismatch sigma, outputs 0 to 3 | at most 1% | 0.49, 0.55, 0.40, 0.46% | | | extracted core, 30 fixed-seed samples |
 | lowest output, -20 / 27 / 85 C | at least 0.6 uA | 0.997 / 1.000 / 1.000 uA | 0.974 / 0.975 / 0.971 uA | 1.023 / 1.029 / 1.037 uA | extracted core |
 | highest output, -20 / 27 / 85 C | at most 1.6 uA | as above | as above | as above | extracted core |
 | line sensitivity, -20 / 85 C | at most 3% | 0.86 / 1.01% | 0.90 / 1.03% | 0.81 / 0.97% | extracted core |
 | compliance, 0.4 to 0.9 V | at most 3% | | 0.073% | | extracted core |
 | function, typical and every corner | 0 fails | 0 | 0 | 0 | extracted core, sequencer |
-| reference start-up to 95% | at most 10 us | 3.00 us | 2.91 us | 2.97 us | extracted core |
+| reference start-up to 95% | at most 10 us | 3.00 us | 2.90 us | 2.95 us | extracted core |
 | reference loop gain | at most 0.9 | 0.305 | 0.252 | 0.371 | schematic |
-| model against transistors, wake-up | at most 15% | 1.98% | 3.00% | 0.66% | model and extracted core |
+| model against transistors, wake-up | at most 15% | 2.11% | 3.04% | 0.76% | model and extracted core |
 | sequencer bench failures | 0 | 0 | | | RTL in Icarus |
 | sequencer unknown outputs after reset | 0 | 0 | | | RTL in Icarus |
 | routed sequencer, violations | 0 | 0 | | | OpenROAD flow |
 | routed sequencer, setup slack (slow Liberty, 5% derate) | at least 0 ns | 99.6 ns | | | OpenROAD flow |
 | routed sequencer, hold slack (fast Liberty, 5% derate) | at least 0 ns | 0.115 ns | | | OpenROAD flow |
-| sleep current at typical (stretch) | at most 20 nA | 1.87 nA | | | extracted core, synthesised sequencer |
+| sleep current at typical (stretch) | at most 20 nA | 2.09 nA | | | extracted core, synthesised sequencer |
 | output drift (stretch) | at most 0.3 %/C | 0.0032 %/C | | | extracted core |
 | model's awake supply current (project) | at most 7.5 uA | 4.99 uA | 4.79 uA | 5.69 uA | model |
 | wake peak supply current (goal) | at most 50 uA | 165 uA | 108 uA | 223 uA | extracted core, sequencer; unmet |
@@ -108,11 +108,11 @@ the same points finds the code.
 | search error, 30 samples | at most 1% | 0.44% worst | | |
 
 The core's own configuration (signoff/core.toml) holds ab_core alone, and
-the reference's (signoff/ref.toml) holds ab_ref alone. Their rows were read
-from `signoff sim` runs of the same design at each corner: the core's enable
-settling to 1% with the reference's own current was 0.701 / 0.754 /
-0.646 us (tt / slow / fast, extracted, limit 1 us), and the reference's
-start-up after a release was 2.99 / 2.89 / 2.96 us (schematic, limit 10 us).
+the reference's (signoff/ref.toml) holds ab_ref alone. In the same CI run
+the core's enable
+settling to 1% with the reference's own current was 0.696 / 0.749 /
+0.642 us (tt / slow / fast, extracted, limit 1 us), and the reference's
+start-up after a release was 2.98 / 2.89 / 2.95 us (schematic, limit 10 us).
 The reference is not drawn yet, so its row stands on signoff/pending until
 layout/ab_ref.tcl exists. signoff/pending also holds the RUN edge's supply
 current, a goal that needs the steering cells changed. The crossed corners,
@@ -152,16 +152,15 @@ on the machine and is not part of this repository. Only a last line of
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 on the pending list. No package was replaced by another.
 
-The CI run of commit 49ecdc4 (`bash .ci/run` in a clean clone beside the
-shared lock, empty HOME, 8 cores) started at 09:43 on 2026-12-21. Other
-simulations shared the machine for part of the run, so its times are
-not those of an idle machine. The Python tests passed (310), and the
-macro's sign-off checks (every row at every corner, the trim samples
-included) took 1992 s on their own, so the whole run is well over the
-30-minute aim. The 489 rppd strips of the trimmed reference roughly double
-the cost of every transient of the macro (design note 20). annexbias.toml
-ended SIGNOFF PASS (its four planted faults caught in 1166 s) and ref.toml
-SIGNOFF OPEN with only the reference's undrawn layout pending. core.toml
-stopped with an error because its output folder held files of an earlier,
-stopped run in the same folder; run again alone in the same clone once that
-folder was removed, it ended SIGNOFF PASS.
+The CI run of commit 43bb7b9 (`bash .ci/run` in a clean clone beside the
+shared lock, empty HOME, 8 cores, no other job on the machine) started at
+15:31 on 2026-12-21 and exited 0 after 1,533 s, within the 30-minute aim.
+The packages were already installed on that machine, so the install step
+took a few seconds. The Python tests passed (310, 75 s). The three
+configurations ran side by side: annexbias.toml ended SIGNOFF PASS (its 34
+rows in 1,199 s, then its three planted faults caught in 240 s), core.toml
+SIGNOFF PASS and ref.toml SIGNOFF OPEN with only the reference's undrawn
+layout pending (its start-up fault caught). The longest single runs were
+func (about 600 s a corner), sleep (about 650 s) and supply (527 s), all
+with every core busy; design note 26 gives the time steps and windows that
+brought the run within the aim.

@@ -268,7 +268,7 @@ marked pending is named in signoff/pending until it exists.
      - high
      - The code is two's complement with TRIM5 inverted inside ab_ref, so
        000000 is the centre. The centre code gives 1.00 uA at typical.
-     - enable at slow at the centre code in CI (0.754 us). make trim-ends
+     - enable at slow at the centre code in CI (0.729 us, 43bb7b9). make trim-ends
        runs func, wake, enable and startup at codes 100000 and 011111 at
        every corner; func, wake and enable are recorded in datasheet
        section 13 (enable at slow and the least code 0.921 us, start-up
@@ -282,7 +282,7 @@ marked pending is named in signoff/pending until it exists.
        probes them, then the found code at the corner's own temperature and
        supply. Points with the reference stopped are counted.
      - trim at every corner and in 30 fixed-seed samples at typical, about
-       40 s a run; stopped_points held at 0 by the project row trim_running.
+       about 20 s a run in CI; stopped_points held at 0 by the project row trim_running.
    * - DR21
      - The reference's start-up row timed from a supply ramp fails by the
        ramp itself, and the pins forbid a ramp while awake.

@@ -324,7 +324,8 @@ def extract(folder, header, netlist, celsius, vdd):
                  pool.submit(line_runs),
                  pool.submit(run, "model_sleep", {}, ["i_sleep"])]
     # Failures are reported in lane order, the gate-level run first.
-    sequencer, macro, (line, charge, reference, comparator), sleep = [lane.result() for lane in lanes]
+    sequencer, macro, line_lane, sleep = [lane.result() for lane in lanes]
+    line, charge, reference, comparator = line_lane
     awake = awake_current(macro, sequencer, vdd)
     return derive(line, charge, reference, comparator, sleep, awake, celsius)
 

@@ -70,9 +70,9 @@ save i(vdd) i(v.xl0.vpin) i(v.xl1.vpin) i(v.xl2.vpin) i(v.xl3.vpin) v(SLEEP) v(B
 +    v(xdut.run) v(xdut.vseq) i(v.xl0.vdiode) i(v.xl1.vdiode) i(v.xl2.vdiode) i(v.xl3.vdiode)
 tran 10n 46.3u 0 $&tmax
 let isupply = -i(vdd) + i(v.xl0.vpin) + i(v.xl1.vpin) + i(v.xl2.vpin) + i(v.xl3.vpin)
-* The current still falls by about 2% in each 10 us here, so the window 20
-* to 30 us after the entry reads it a little high, and the window before it
-* is printed to show the trend.
+* The current still falls by 1 to 5% in each 10 us here, so the window 20
+* to 30 us after the entry reads it 2 to 11% above the one 50 us after, and
+* the window before it is printed to show the trend.
 meas tran isleep avg isupply from=36.3u to=46.3u
 meas tran isleep_before avg isupply from=26.3u to=36.3u
 meas tran idd_sleep avg i(vdd) from=36.3u to=46.3u

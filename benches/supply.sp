@@ -63,7 +63,8 @@ xl3 VCH IOUT3 channel_load
 .control
 save i(vdd) v(BGOOD)
 tran 10n 30u 0 $&tmax
-* The current holds within 0.01% from 15 us on, so it is averaged from 20 us.
+* At typical the current holds within 0.01% from 15 to 50 us, so it is
+* averaged from 20 us.
 meas tran idd avg i(vdd) from=20u to=30u
 meas tran bgood_end find v(BGOOD) at=30u
 let idd_ua = -idd * 1e6

@@ -163,4 +163,6 @@ SIGNOFF PASS and ref.toml SIGNOFF OPEN with only the reference's undrawn
 layout pending (its start-up fault caught). The longest single runs were
 func (about 600 s a corner), sleep (about 650 s) and supply (527 s), all
 with every core busy; design note 26 gives the time steps and windows that
-brought the run within the aim.
+brought the run within the aim. A second clean run on commit 473dfe2, after
+changes to comments and documents only, exited 0 after 1,616 s with the
+same verdicts and figures.

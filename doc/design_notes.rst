@@ -406,7 +406,10 @@ slow and fast alike, so the earlier window reads 2 to 11% high; the deck
 prints the window before it to show the trend. The supply bench's current
 held within 0.01% from 15 to 50 us, so it is averaged from 20 to 30 us and
 the deck ends at 30 us. Neither change moved the step, so the halving
-check below stands.
+check below stands. The first CI run with the configurations side by side
+failed the flow's three rows, because the parallel make passed its -j down
+to the OpenROAD flow's Makefile, which then raced on its own targets;
+flow/run.sh now clears the make flags it inherits.
 
 The table below gives the halving check, made once for each bench at
 typical with the step as written and halved (step_scale 1 and 0.5, schematic

@@ -37,32 +37,21 @@ ren2   ENS  EN2    1k
 ren3   EN3S EN3    1k
 
 * ---- reference ---------------------------------------------------------------
-* The project's own reference and start-up feed NG, so the input current is
-* the corner's own and follows any change of the reference, which a fixed
-* source would not. ab_mirror hangs on PB and NG as in the macro, for the
-* reference's load and the NG clamp at power-up. Its NC output only serves
-* as the value that the stack below must match.
-vib     IB NG 0
+* The project's own reference, start-up and mirror bias the core, so the input
+* current is the corner's own and follows any change of the reference, which a
+* fixed source would not. The mirror's follower drives NG from ND.
+vib     IB ND 0
 xref    VDD 0 REF_ON PB NB IB IBG
 +    TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 ab_ref
 xtrim VDD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 trim_pins
 xstart  VDD 0 REF_ON PB NB ZERO            ab_startup
-xmirror VDD 0 REF_ON PB NG NC_MACRO        ab_mirror
-
-* ---- NC stack ----------------------------------------------------------------
-* A copy of the reference current from PB into two diodes and a device with
-* its gate on NC. The wide middle diode gives the stack the macro's slope over
-* the corners, within 15 mV of its NC at tt, slow and fast.
-XMNP NC     PB     VDD    VDD sg13_lv_pmos w=7u    l=16u ng=1 m=1
-XMNA NC     NC     NC_MID 0   sg13_lv_nmos w=1.75u l=2u  ng=1 m=1
-XMNB NC_MID NC_MID NC_LOW 0   sg13_lv_nmos w=80u   l=1u  ng=1 m=1
-XMNC NC_LOW NC     0      0   sg13_lv_nmos w=0.5u  l=8u  ng=1 m=1
+xmirror VDD 0 REF_ON PB NG NC ND           ab_mirror
 
 * ---- core, dummy and channel loads -------------------------------------------
 * No estimated wire loads, because the extracted core brings its own. On the
 * schematic the figure therefore reads about 2% below the macro's enable
 * bench, whose 20 fF on each IOUT stands for that wiring.
-xdut   VDD 0 NG NC EN0 EN1 EN2 EN3 RUN DUM_ON IOUT0 IOUT1 IOUT2 IOUT3 DUM ab_core
+xdut   VDD 0 NG NC ND EN0 EN1 EN2 EN3 RUN DUM_ON IOUT0 IOUT1 IOUT2 IOUT3 DUM ab_core
 xdummy VDD 0 REF_ON NG DUM                 ab_dummy
 xl0 VCH IOUT0 channel_load
 xl1 VCH IOUT1 channel_load
@@ -76,14 +65,14 @@ xl3 VCH IOUT3 channel_load
 .csparam tmax = {step_scale * 20n}
 
 .control
-save v(EN0) v(EN1) v(EN2) v(EN3) v(RUN) v(NC) v(NC_MACRO) v(NG) v(IOUT3) i(vib)
+save v(EN0) v(EN1) v(EN2) v(EN3) v(RUN) v(NC) v(ND) v(NG) v(IOUT3) i(vib)
 +    i(v.xl0.vdiode) i(v.xl1.vdiode) i(v.xl2.vdiode) i(v.xl3.vdiode)
 tran 10n 140u 0 $&tmax
 
 * bias before the enable
 meas tran i_ref avg i(vib) from=55u to=60u
 meas tran v_nc avg v(NC) from=55u to=60u
-meas tran v_nc_macro avg v(NC_MACRO) from=55u to=60u
+meas tran v_nd avg v(ND) from=55u to=60u
 meas tran v_ng avg v(NG) from=55u to=60u
 meas tran v_idle3 avg v(IOUT3) from=55u to=60u
 let i_ref_ua = i_ref * 1e6

@@ -1,10 +1,11 @@
 annexbias model extraction: gate line charge
 * ------------------------------------------------------------------------------
-* model_charge.sp  charge on NG from zero to its working voltage
+* model_charge.sp  charge on the line from zero to its working voltage
 * ------------------------------------------------------------------------------
-* The model command defines v_ng. NG is ramped up and down at the
-* same rate, so the device currents cancel in the difference of the two
-* charges and half of it is the charge stored on the line.
+* The model command defines v_ng, the working voltage of ND, which the
+* follower turns into NG. ND is ramped up and down at the same rate, so the
+* device currents cancel in the difference of the two charges and half of it
+* is the charge that the reference must bring.
 
 .include ../spice/ab_core.spice
 .include trim_pins.spice
@@ -19,16 +20,16 @@ xref    VDD 0 ON PB NB IB IBG
 +    TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 ab_ref
 xtrim VDD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 trim_pins
 xstart  VDD 0 ON PB NB ZERO                       ab_startup
-xmirror VDD 0 ON PB NG NC                         ab_mirror
-xcore   VDD 0 NG NC ON ON ON ON ON ON
+xmirror VDD 0 ON PB NG NC ND                      ab_mirror
+xcore   VDD 0 NG NC ND ON ON ON ON ON ON
 +       VCH VCH VCH VCH DUM                       ab_core
 xdummy  VDD 0 ON NG DUM                           ab_dummy
 xbgood  VDD 0 ON ZERO NG NC IBG BG                ab_bgood
 
 * ---- forced line -------------------------------------------------------------
-* The reference copy IB runs into NG as in the macro, and the source takes it.
-vib    IB NG 0
-vforce NG 0 pwl(0 0 2u 0 7u {v_ng} 8u {v_ng} 13u 0 14u 0)
+* The reference copy IB runs into ND as in the macro, and the input leg takes it.
+vib    IB ND 0
+vforce ND 0 pwl(0 0 2u 0 7u {v_ng} 8u {v_ng} 13u 0 14u 0)
 
 .control
 tran 5n 14u 0 5n

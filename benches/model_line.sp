@@ -18,16 +18,18 @@ xref    VDD 0 ON PB NB IB IBGR
 +    TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 ab_ref
 xtrim VDD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 trim_pins
 xstart  VDD 0 ON PB NB ZERO                       ab_startup
-vib     IB  NG   0
+vib     IB  ND   0
 vibg    IBG IBGR 0
-xmirror VDD 0 ON PB NG NC                         ab_mirror
-xcore   VDD 0 NG NC ON ON ON ON ON ON
+xmirror VDD 0 ON PB NG NC ND                      ab_mirror
+xcore   VDD 0 NG NC ND ON ON ON ON ON ON
 +       IOUT0 IOUT1 IOUT2 IOUT3 DUM               ab_core
 xdummy  VDD 0 ON NG DUM                           ab_dummy
 xbgood  VDD 0 ON ZERO NG NC IBG BG                ab_bgood
 
-* ---- test current out of NG --------------------------------------------------
-itest NG TEST dc 0
+* ---- test current out of ND --------------------------------------------------
+* The follower drives NG, so the line's own state is ND, where the input
+* current is taken away; v_ng and v_75 are read there for the model's line.
+itest ND TEST dc 0
 vtest TEST 0 0
 
 * ---- three channel loads and one forced pin ----------------------------------
@@ -39,7 +41,7 @@ vpin IOUT3 0 {vdd/2}
 .control
 op
 let i_line = i(vib)
-let v_ng   = v(ng)
+let v_ng   = v(nd)
 let v_nc   = v(nc)
 let i_bg   = i(vibg)
 let v_ibg  = v(ibg)
@@ -60,7 +62,7 @@ let step = pull / 250
 dc itest $&pull 0 -$&step
 let i_device = i(vib) - i(vtest)
 let i_75 = 0.75 * op1.i_line
-meas dc v_75 find v(ng) when i_device=$&i_75
+meas dc v_75 find v(nd) when i_device=$&i_75
 meas dc i_trip find i_device when v(bg)=$&op1.half rise=1
 let f_bg = i_trip / op1.i_line
 echo "v_75 = $&v_75"

@@ -16,9 +16,9 @@ xref    VDD 0 REF_ON PB NB IB IBG
 +       TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5         ab_ref
 xtrim   VDD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5     trim_pins
 xstart  VDD 0 REF_ON PB NB ZERO                     ab_startup
-vib     IB  NG 0
-xmirror VDD 0 REF_ON PB NG NC                       ab_mirror
-xcore   VDD 0 NG NC 0 0 0 0 0 0 HOLD HOLD HOLD HOLD DUM ab_core
+vib     IB  ND 0
+xmirror VDD 0 REF_ON PB NG NC ND                    ab_mirror
+xcore   VDD 0 NG NC ND 0 0 0 0 0 0 HOLD HOLD HOLD HOLD DUM ab_core
 xdummy  VDD 0 REF_ON NG DUM                         ab_dummy
 xbgood  VDD 0 REF_ON ZERO NG NC IBG BG              ab_bgood
 vhold   HOLD 0 0.7

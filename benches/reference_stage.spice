@@ -14,9 +14,9 @@ xstart  VDD_START 0 REF_ON PB NB ZERO    ab_startup
 * ---- next stages -------------------------------------------------------------
 * IB feeds the mirror input through the probe, and IBG the comparator, which
 * flags the line. The steering cells are idle and their outputs held.
-vib      IB  NG 0
-xmirror  VDD 0 REF_ON PB NG NC                      ab_mirror
-xcore    VDD 0 NG NC 0 0 0 0 0 0 HOLD HOLD HOLD HOLD DUM ab_core
+vib      IB  ND 0
+xmirror  VDD 0 REF_ON PB NG NC ND                   ab_mirror
+xcore    VDD 0 NG NC ND 0 0 0 0 0 0 HOLD HOLD HOLD HOLD DUM ab_core
 xdummy   VDD 0 REF_ON NG DUM                        ab_dummy
 xbgood   VDD 0 REF_ON ZERO NG NC IBG BG             ab_bgood
 vhold    HOLD 0 0.7

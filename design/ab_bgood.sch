@@ -37,18 +37,18 @@ C {lab_pin.sym} 880 0 0 1 {name=l13 lab=IBG}
 C {lab_pin.sym} 920 0 0 0 {name=l14 lab=VDD}
 C {lab_pin.sym} 920 -30 0 0 {name=l15 lab=VDD}
 C {lab_pin.sym} 920 30 0 0 {name=l16 lab=N}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MRS1 l=15u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MRS1 l=10u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 0 0 1 {name=l17 lab=NG}
 C {lab_pin.sym} 1220 0 0 0 {name=l18 lab=VSS}
 C {lab_pin.sym} 1220 -30 0 0 {name=l19 lab=RX}
 C {lab_pin.sym} 1220 30 0 0 {name=l20 lab=VSS}
-T {two W = 2 um units like a drawn source, because one W = 4 um device carries 8 to 15% more at the line voltage (narrow-width effect)} 1140 60 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -260 0 0 {name=MRS2 l=15u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {two units and a cascode exactly like a drawn cell, so the replica carries a source's current} 1140 60 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -260 0 0 {name=MRS2 l=10u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 -260 0 1 {name=l65 lab=NG}
 C {lab_pin.sym} 1220 -260 0 0 {name=l66 lab=VSS}
 C {lab_pin.sym} 1220 -290 0 0 {name=l67 lab=RX}
 C {lab_pin.sym} 1220 -230 0 0 {name=l68 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=MRC l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=MRC l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 0 0 1 {name=l21 lab=NC}
 C {lab_pin.sym} 1520 0 0 0 {name=l22 lab=VSS}
 C {lab_pin.sym} 1520 -30 0 0 {name=l23 lab=N}

@@ -34,7 +34,7 @@ C {lab_pin.sym} 580 260 0 1 {name=l21 lab=REF_ON}
 C {lab_pin.sym} 620 260 0 0 {name=l22 lab=VSS}
 C {lab_pin.sym} 620 230 0 0 {name=l23 lab=REFB}
 C {lab_pin.sym} 620 290 0 0 {name=l24 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MBL l=15u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MBL l=10u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 0 0 1 {name=l5 lab=NG}
 C {lab_pin.sym} 320 0 0 0 {name=l6 lab=VSS}
 C {lab_pin.sym} 320 -30 0 0 {name=l7 lab=BX}

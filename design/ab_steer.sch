@@ -16,18 +16,24 @@ C {ipin.sym} -400 -150 0 0 {name=p6 lab=RUN}
 C {ipin.sym} -400 -120 0 0 {name=p7 lab=DUM_ON}
 C {iopin.sym} -400 -90 0 0 {name=p8 lab=OUT}
 C {iopin.sym} -400 -60 0 0 {name=p9 lab=DUM}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MS l=15u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MSA l=10u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 0 0 1 {name=l1 lab=NG}
 C {lab_pin.sym} 20 0 0 0 {name=l2 lab=VSS}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=XS}
 C {lab_pin.sym} 20 30 0 0 {name=l4 lab=VSS}
-T {60 um2 for matching, gm/I near 11} -60 60 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MC l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {two units as drawn, 120 um2 in all for matching} -60 60 0 0 0.18 0.18 {}
+T {W/L 1.2 keeps Vdsat under 0.16 V at fast} -60 80 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -260 0 0 {name=MSB l=10u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 -260 0 1 {name=l1b lab=NG}
+C {lab_pin.sym} 20 -260 0 0 {name=l2b lab=VSS}
+C {lab_pin.sym} 20 -290 0 0 {name=l3b lab=XS}
+C {lab_pin.sym} 20 -230 0 0 {name=l4b lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MC l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 0 0 1 {name=l5 lab=NC}
 C {lab_pin.sym} 320 0 0 0 {name=l6 lab=VSS}
 C {lab_pin.sym} 320 -30 0 0 {name=l7 lab=Y}
 C {lab_pin.sym} 320 30 0 0 {name=l8 lab=XS}
-T {cascode, Vgs small at 1 uA} 240 60 0 0 0.18 0.18 {}
+T {wide and short: Vdsat near 4 kT/q at 1 uA} 240 60 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MSO l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 0 0 1 {name=l9 lab=GOUT}
 C {lab_pin.sym} 620 0 0 0 {name=l10 lab=VSS}

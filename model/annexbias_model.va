@@ -14,7 +14,7 @@ module annexbias_model(VDD, VSS, EN0, EN1, EN2, EN3, IOUT0, IOUT1, IOUT2, IOUT3,
     electrical VDD, VSS, EN0, EN1, EN2, EN3, IOUT0, IOUT1, IOUT2, IOUT3;
     electrical REF_ON, DUM_ON, RUN, BG;
 
-    // start-up sense, reference state, gate line, comparator state
+    // start-up sense, reference state, line (ND), comparator state
     electrical sense, reference, ng, flag;
 
     // ---- extracted parameters ------------------------------------------------
@@ -22,9 +22,9 @@ module annexbias_model(VDD, VSS, EN0, EN1, EN2, EN3, IOUT0, IOUT1, IOUT2, IOUT3,
     (* units = "A"   *) parameter real iref    = 1.0e-6  from (0:inf);  // reference copy into the line
     (* units = "s"   *) parameter real t_start = 2.0e-6  from [0:inf);  // start-up dead time
     (* units = "s"   *) parameter real tau_ref = 0.2e-6  from (0:inf);  // reference rise
-    (* units = "F"   *) parameter real c_ng    = 2.5e-12 from (0:inf);  // gate line, zero to v_ng
-    (* units = ""    *) parameter real n_ng    = 1.4     from [1:inf);  // input device slope factor
-    (* units = "V"   *) parameter real v_ng    = 0.33    from (0:inf);  // gate line at iref
+    (* units = "F"   *) parameter real c_ng    = 2.5e-12 from (0:inf);  // line at ND, zero to v_ng
+    (* units = ""    *) parameter real n_ng    = 1.4     from [1:inf);  // slope factor of the line at ND
+    (* units = "V"   *) parameter real v_ng    = 0.33    from (0:inf);  // ND at iref
     (* units = ""    *) parameter real k_out   = 1.0     from (0:inf);  // output over line current
     (* units = "V"   *) parameter real v_knee  = 0.15    from (0:inf);  // output compliance knee
     (* units = ""    *) parameter real f_bg    = 0.75    from (0:1);    // bias-good threshold over iref

@@ -2,11 +2,15 @@
 * ab_core.spice  matched mirror input and four steering cells
 * ------------------------------------------------------------------------------
 
-.subckt ab_core VDD VSS NG NC EN0 EN1 EN2 EN3 RUN DUM_ON IOUT0 IOUT1 IOUT2 IOUT3 DUM
+.subckt ab_core VDD VSS NG NC ND EN0 EN1 EN2 EN3 RUN DUM_ON IOUT0 IOUT1 IOUT2 IOUT3 DUM
 
-* mirror input, same devices as each cell's source and cascode
-XMIN   XIN NG VSS VSS sg13_lv_nmos w=4u l=15u ng=1 m=1
-XMCIN  NG  NC XIN VSS sg13_lv_nmos w=4u l=2u  ng=1 m=1
+* mirror input, the same devices as a cell's source, cascode and output switch
+* The input current enters at ND, and ab_mirror's follower sets NG from it, so
+* the input source sits at the cells' Vds rather than at its own gate voltage.
+XMINA  XIN NG  VSS VSS sg13_lv_nmos w=6u   l=10u  ng=1 m=1
+XMINB  XIN NG  VSS VSS sg13_lv_nmos w=6u   l=10u  ng=1 m=1
+XMCIN  YIN NC  XIN VSS sg13_lv_nmos w=8u   l=2u   ng=1 m=1
+XMSIN  ND  VDD YIN VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 
 * steering cells
 xcell0 VDD VSS NG NC EN0 RUN DUM_ON IOUT0 DUM ab_steer

@@ -6,16 +6,17 @@
 .include annexbias_seq.spice
 
 * ---- analog macro ------------------------------------------------------------
-* The reference's IB branch feeds the mirror input on NG directly.
+* The reference's IB branch feeds the mirror input at ND, the input cascode's
+* drain, and ab_mirror's follower drives NG from it.
 
 .subckt annexbias_analog VDD VSS EN0 EN1 EN2 EN3 IOUT0 IOUT1 IOUT2 IOUT3
 + REF_ON DUM_ON RUN BG TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
 
-xref    VDD VSS REF_ON PB NB NG IBG
+xref    VDD VSS REF_ON PB NB ND IBG
 +       TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5  ab_ref
 xstart  VDD VSS REF_ON PB NB ZERO                   ab_startup
-xmirror VDD VSS REF_ON PB NG NC                     ab_mirror
-xcore   VDD VSS NG NC EN0 EN1 EN2 EN3 RUN DUM_ON
+xmirror VDD VSS REF_ON PB NG NC ND                  ab_mirror
+xcore   VDD VSS NG NC ND EN0 EN1 EN2 EN3 RUN DUM_ON
 +       IOUT0 IOUT1 IOUT2 IOUT3 DUM                 ab_core
 xdummy  VDD VSS REF_ON NG DUM                       ab_dummy
 xbgood  VDD VSS REF_ON ZERO NG NC IBG BG            ab_bgood

@@ -68,8 +68,8 @@ proc tie {kind x1 y1 x2 y2} {
 
 set small {gate_to_polycont 0.40 viasrc 0 viadrn 0 viagate 0}
 set devices [list \
-    unit  sg13_lv_nmos [list w 2 l 15] \
-    casc  sg13_lv_nmos [list w 4 l 2 topc 1 botc 0] \
+    unit  sg13_lv_nmos [list w 6 l 10] \
+    casc  sg13_lv_nmos [list w 8 l 2 topc 1 botc 0] \
     swout sg13_lv_nmos [list w 0.3 l 0.13 topc 1 botc 0 {*}$small] \
     swdum sg13_lv_nmos [list w 0.15 l 0.13 topc 1 botc 0 {*}$small] \
     nlog  sg13_lv_nmos [list w 0.15 l 0.13 topc 0 botc 1 {*}$small] \
@@ -143,22 +143,22 @@ proc py {t pin} { return [lindex [dict get $t $pin] 1] }
 load ab_core -force
 
 # ---- mirror array ------------------------------------------------------------
-# The input device and each source are two W = 2 um units, one in each row,
-# in the orders IN 0 1 2 3 and 3 2 1 0 IN, so every device is point-symmetric
+# The input and each source are two W = 6 um units, A in row A and B in row B,
+# in the orders IN 0 1 2 3 and 3 2 1 0 IN, so every pair is point-symmetric
 # about the array centre and a linear gradient in x or y cancels. A dummy
 # closes each row end so that the outer units see the same neighbours as the
 # inner ones. The units stand upright with their sources facing the shared
 # substrate tie between the rows and their drains at the outer edges.
 
-set pitch 3.4
-set rowA  17.28
+set pitch 7.4
+set rowA  12.28
 set rowB  0.0
 set columns 7
 set orderA {dummy IN 0 1 2 3 dummy}
 set orderB {dummy 3 2 1 0 IN dummy}
 proc colx {c} { global pitch; return [expr {$c * $pitch}] }
-set xl [expr {[colx 0] - 1.6}]
-set xr [expr {[colx 6] + 1.6}]
+set xl [expr {[colx 0] - 3.6}]
+set xr [expr {[colx 6] + 3.6}]
 
 for {set c 0} {$c < $columns} {incr c} {
     set unitA($c) [place unit 90  [colx $c] $rowA]
@@ -168,34 +168,40 @@ for {set c 0} {$c < $columns} {incr c} {
 # source bus and substrate tie between the rows; the bus keeps 0.2 um from
 # the ends of the gate contact strips
 set ymid [expr {($rowA + $rowB) / 2}]
-rect metal1 $xl [expr {$rowB + 7.64}] $xr [expr {$rowA - 7.64}]
+rect metal1 $xl [expr {$rowB + 5.14}] $xr [expr {$rowA - 5.14}]
 tie p $xl [expr {$ymid - 0.3}] $xr [expr {$ymid + 0.3}]
 
 # NG along each row on metal2 across the gate contact strips of the five
-# active units; the dummies stay off it
+# active units; the dummies stay off it. Metal3 joins the rows at both ends.
+set xng [expr {[colx 1] - 1.19}]
+set xj  [expr {[colx 5] + 1.19}]
 foreach y [list $rowA $rowB] {
-    hwire metal2 $y [expr {[colx 1] - 1.3}] [expr {[colx 5] + 1.3}]
+    hwire metal2 $y [expr {[colx 1] - 3.3}] [expr {[colx 5] + 3.3}]
+    via via2 $xng $y 0
+    via via2 $xj $y 0
 }
+vwire metal3 $xng $rowB $rowA
+vwire metal3 $xj $rowB $rowA
 
 # dummies: gate strips, drain and source on VSS
 foreach c {0 6} {
     foreach {row sign} [list $rowA 1 $rowB -1] {
-        set yend [expr {$row + $sign * 7.84}]
-        rect metal1 [expr {[colx $c] - 1.325}] [expr {$row + $sign * 7.40}] [expr {[colx $c] + 1.325}] $yend
+        set yend [expr {$row + $sign * 5.34}]
+        rect metal1 [expr {[colx $c] - 3.325}] [expr {$row + $sign * 4.90}] [expr {[colx $c] + 3.325}] $yend
         foreach side {-1 1} {
-            set xs [expr {[colx $c] + $side * 1.22}]
-            rect metal1 [expr {$xs - 0.105}] [expr {$row - $sign * 7.30}] [expr {$xs + 0.105}] [expr {$row - $sign * 7.70}]
+            set xs [expr {[colx $c] + $side * 3.22}]
+            rect metal1 [expr {$xs - 0.105}] [expr {$row - $sign * 4.80}] [expr {$xs + 0.105}] [expr {$row - $sign * 5.20}]
         }
     }
 }
 
-# ---- drains to the cascodes ----------------------------------------------------
-# Each row-B drain rises on metal3 over the array; the two halves of a device
+# ---- drains to the cascodes ---------------------------------------------------
+# Each row-B drain rises on metal3 over the array; the two units of a device
 # meet on a metal2 track above row A, and the row-A drain continues on metal3
 # to its cascode's source.
 
-set cascY 31.2
-set trackY {26.0 26.6 27.2 27.8 28.4}
+set cascY 25.7
+set trackY {18.5 19.1 19.7 20.3 20.9}
 set devicesInOrder {IN 0 1 2 3}
 for {set i 0} {$i < 5} {incr i} {
     set name [lindex $devicesInOrder $i]
@@ -231,34 +237,26 @@ foreach name $devicesInOrder {
     via via2 $xs $y 0
 }
 
-# NC bus 0.225 um above the cascode pads
-set ncY [expr {$cascY + 2.25}]
-hwire metal2 $ncY [expr {[colx 1] - 0.89}] [expr {[colx 5] + 0.89}]
-
-# the input cascode's drain is NG: down to both rows' gate strips
-set xng [px $casc(1) D]
-via via2 $xng [expr {$cascY - 1.0}] 0
-vwire metal3 $xng $rowB [expr {$cascY - 1.0}]
-via via2 $xng $rowA 0
-via via2 $xng $rowB 0
-set xj [expr {[colx 5] + 1.19}]
-vwire metal3 $xj $rowB $rowA
-via via2 $xj $rowA 0
-via via2 $xj $rowB 0
+# NC bus 0.225 um above the cascode pads. It reaches past the input
+# cascode's drain, so that its port via clears the riser to the input switch.
+set ncY [expr {$cascY + 4.25}]
+set ncX [expr {[colx 1] - 1.8}]
+hwire metal2 $ncY $ncX [expr {[colx 5] + 0.89}]
 
 # cascode dummies on VSS
-set shieldY [expr {$cascY + 2.9}]
+set shieldY [expr {$cascY + 4.9}]
 foreach c {0 6} {
-    rect metal1 [expr {[colx $c] - 1.34}] [expr {$cascY + 1.80}] [expr {[colx $c] + 1.34}] [expr {$cascY + 2.23}]
-    rect metal1 [expr {[colx $c] - 0.2}] [expr {$cascY + 2.0}] [expr {[colx $c] + 0.2}] $shieldY
+    rect metal1 [expr {[colx $c] - 1.34}] [expr {$cascY + 3.80}] [expr {[colx $c] + 1.34}] [expr {$cascY + 4.23}]
+    rect metal1 [expr {[colx $c] - 0.2}] [expr {$cascY + 4.0}] [expr {[colx $c] + 0.2}] $shieldY
 }
 
 # ---- shield ------------------------------------------------------------------
 # A VSS line on metal2 over a substrate tie keeps the switch drive lines off
 # NC, and ties the cascodes and switches to the substrate.
 
-set logicX0 -25.0
-set logicX1 [expr {$logicX0 + 4 * 17.6}]
+set slicePitch 17.6
+set logicX0 [expr {[colx 3] - 2 * $slicePitch}]
+set logicX1 [expr {$logicX0 + 4 * $slicePitch}]
 set ringX0 [expr {$logicX0 - 1.5}]
 set ringX1 [expr {$logicX1 + 1.5}]
 tie p [expr {$ringX0 + 0.6}] [expr {$shieldY - 0.3}] [expr {$ringX1 - 0.6}] [expr {$shieldY + 0.3}]
@@ -269,22 +267,28 @@ foreach x [list [expr {$ringX0 + 1.2}] [colx 0] [colx 6] [expr {$ringX1 - 1.2}]]
 
 # ---- switch pairs ------------------------------------------------------------
 # Each cell's pair sits above its cascode with the common sources inward:
-# output switch left, dummy switch right.
+# output switch left, dummy switch right. The input leg has only its replica
+# of the output switch, in the same place, so it sees a cell's drop.
 
-set switchY [expr {$cascY + 4.2}]
+set switchY [expr {$cascY + 6.2}]
 set driveY0 [expr {$switchY + 1.6}]
 set dumY [expr {$switchY + 1.0}]
-foreach cell {0 1 2 3} {
-    set c $sourceColumn($cell)
+foreach leg $devicesInOrder {
+    set c $sourceColumn($leg)
     set x [colx $c]
     set so [place swout 0 [expr {$x - 0.95}] $switchY]
-    set sd [place swdum h [expr {$x + 0.95}] $switchY]
-    set switch($cell,out) $so
-    set switch($cell,dum) $sd
+    set switch($leg,out) $so
+    if {$leg eq "IN"} {
+        set xe [expr {$x + 0.105}]
+    } else {
+        set sd [place swdum h [expr {$x + 0.95}] $switchY]
+        set switch($leg,dum) $sd
+        set xe [expr {[px $sd S] + 0.15}]
+    }
 
     # common source Y and its cascode drain
     set ys [py $so S]
-    rect metal1 [expr {[px $so S] - 0.15}] [expr {$ys - 0.105}] [expr {[px $sd S] + 0.15}] [expr {$ys + 0.105}]
+    rect metal1 [expr {[px $so S] - 0.15}] [expr {$ys - 0.105}] $xe [expr {$ys + 0.105}]
     stack13 $x $ys
     set xd [px $casc($c) D]
     set yturn [expr {$switchY - 0.85}]
@@ -296,12 +300,13 @@ foreach cell {0 1 2 3} {
     # output drain and dummy drain
     set xo [px $so D]
     stack13 $xo [py $so D]
-    set outX($cell) $xo
+    set outX($leg) $xo
+    if {$leg eq "IN"} continue
     set xdd [px $sd D]
     stack13 $xdd [py $sd D]
     vwire metal3 $xdd [py $sd D] $dumY
     via via3 $xdd $dumY 0
-    set dumX($cell) $xdd
+    set dumX($leg) $xdd
 }
 
 # DUM along the switches on metal4, out on metal3 at the right
@@ -320,7 +325,6 @@ vwire metal3 $dumPortX $dumY [expr {$dumY + 0.6}]
 # driver, then the gate for the dummy switch and its driver. The two delay
 # capacitors sit above the NMOS row on the nets they load.
 
-set slicePitch 17.6
 set logicY [expr {$switchY + 6.8}]
 set colPitch 1.26
 set yP  1.2
@@ -491,14 +495,22 @@ foreach entry $driveOrder {
     hwire metal1 $y $xs $xg
 }
 
-# outputs rise on metal3 over the logic to the top edge
-foreach cell {0 1 2 3} {
-    vwire metal3 $outX($cell) [py $switch($cell,out) D] $top
+# the input replica's gate up to the VDD rail
+set xg [px $switch(IN,out) G]
+set yg [py $switch(IN,out) G]
+rect metal1 [expr {$xg - 0.18}] [expr {$yg - 0.15}] [expr {$xg + 0.18}] [expr {$yg + 0.15}]
+via via1 $xg $yg 1 0.15
+vwire metal2 $xg $yg $logicY
+via via1 $xg $logicY 0
+
+# ND and the outputs rise on metal3 over the logic to the top edge
+foreach leg $devicesInOrder {
+    vwire metal3 $outX($leg) [py $switch($leg,out) D] $top
 }
 
 # ---- substrate ring and ports ------------------------------------------------
 
-set ringY0 [expr {$rowB - 9.4}]
+set ringY0 [expr {$rowB - 6.9}]
 set ringY1 [expr {$top - 1.2}]
 tie p $ringX0 $ringY0 [expr {$ringX0 + 0.6}] $ringY1
 tie p [expr {$ringX1 - 0.6}] $ringY0 $ringX1 $ringY1
@@ -509,14 +521,14 @@ rect metal1 [expr {$ringX1 - 0.5}] [expr {$ringY0 + 0.1}] [expr {$ringX1 - 0.1}]
 rect metal1 [expr {$ringX0 + 0.1}] [expr {$ringY0 + 0.1}] [expr {$ringX1 - 0.1}] [expr {$ringY0 + 0.5}]
 rect metal1 [expr {$ringX0 + 0.1}] [expr {$ringY1 - 0.5}] [expr {$ringX1 - 0.1}] [expr {$ringY1 - 0.1}]
 # the array's source bus reaches the ring on both sides
-rect metal1 [expr {$ringX0 + 0.1}] [expr {$rowB + 7.64}] $xl [expr {$rowA - 7.64}]
-rect metal1 $xr [expr {$rowB + 7.64}] [expr {$ringX1 - 0.1}] [expr {$rowA - 7.64}]
+rect metal1 [expr {$ringX0 + 0.1}] [expr {$rowB + 5.14}] $xl [expr {$rowA - 5.14}]
+rect metal1 $xr [expr {$rowB + 5.14}] [expr {$ringX1 - 0.1}] [expr {$rowA - 5.14}]
 
 # NG and NC leave on metal3 at the left edge
-set ngY [expr {$cascY - 1.8}]
+set ngY $rowA
 hwire metal3 $ngY $ringX0 $xng
-via via2 [colx 1] $ncY 0
-hwire metal3 $ncY $ringX0 [colx 1]
+via via2 $ncX $ncY 0
+hwire metal3 $ncY $ringX0 $ncX
 
 proc pin {name layer x y} {
     box $x $y $x $y
@@ -527,6 +539,7 @@ pin VDD    metal1 [expr {$railX0 + 0.5}] $logicY
 pin VSS    metal1 [expr {$ringX0 + 0.3}] [expr {($ringY0 + $ringY1) / 2}]
 pin NG     metal3 [expr {$ringX0 + 0.2}] $ngY
 pin NC     metal3 [expr {$ringX0 + 0.2}] $ncY
+pin ND     metal3 $outX(IN) [expr {$top - 0.2}]
 for {set k 0} {$k < 4} {incr k} {
     pin EN$k metal2 $enX($k) [expr {$top - 0.2}]
 }

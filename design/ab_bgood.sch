@@ -21,18 +21,18 @@ C {lab_pin.sym} 20 0 0 0 {name=l2 lab=VDD}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 30 0 0 {name=l4 lab=IBG}
 T {small units, so the threshold copy settles well ahead of NG} -60 60 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MPT1 l=2u w=1.04u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MPT1 l=2u w=1.03u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 0 0 1 {name=l5 lab=IBG}
 C {lab_pin.sym} 320 0 0 0 {name=l6 lab=VDD}
 C {lab_pin.sym} 320 -30 0 0 {name=l7 lab=VDD}
 C {lab_pin.sym} 320 30 0 0 {name=l8 lab=N}
-T {three units 4% wider than the IBG diode: the 0.25 IBG copy reads 1 to 2% low, and the trip lands at 0.76 to 0.79 of the line} 240 60 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MPT2 l=2u w=1.04u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {three units 3% wider than the IBG diode: the 0.25 IBG copy reads 1 to 2% low, and the trip lands at 0.76 to 0.79 of the line} 240 60 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MPT2 l=2u w=1.03u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 0 0 1 {name=l9 lab=IBG}
 C {lab_pin.sym} 620 0 0 0 {name=l10 lab=VDD}
 C {lab_pin.sym} 620 -30 0 0 {name=l11 lab=VDD}
 C {lab_pin.sym} 620 30 0 0 {name=l12 lab=N}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MPT3 l=2u w=1.04u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MPT3 l=2u w=1.03u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 880 0 0 1 {name=l13 lab=IBG}
 C {lab_pin.sym} 920 0 0 0 {name=l14 lab=VDD}
 C {lab_pin.sym} 920 -30 0 0 {name=l15 lab=VDD}
@@ -42,7 +42,7 @@ C {lab_pin.sym} 1180 0 0 1 {name=l17 lab=NG}
 C {lab_pin.sym} 1220 0 0 0 {name=l18 lab=VSS}
 C {lab_pin.sym} 1220 -30 0 0 {name=l19 lab=RX}
 C {lab_pin.sym} 1220 30 0 0 {name=l20 lab=VSS}
-T {two units and a cascode exactly like a drawn cell, so the replica carries a source's current} 1140 60 0 0 0.18 0.18 {}
+T {two units, a cascode and a switch exactly like a drawn cell, so the replica carries a source's current} 1140 60 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -260 0 0 {name=MRS2 l=10u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 -260 0 1 {name=l65 lab=NG}
 C {lab_pin.sym} 1220 -260 0 0 {name=l66 lab=VSS}
@@ -51,7 +51,7 @@ C {lab_pin.sym} 1220 -230 0 0 {name=l68 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=MRC l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 0 0 1 {name=l21 lab=NC}
 C {lab_pin.sym} 1520 0 0 0 {name=l22 lab=VSS}
-C {lab_pin.sym} 1520 -30 0 0 {name=l23 lab=N}
+C {lab_pin.sym} 1520 -30 0 0 {name=l23 lab=RY}
 C {lab_pin.sym} 1520 30 0 0 {name=l24 lab=RX}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=MPK1 l=0.25u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 260 0 1 {name=l25 lab=REF_ON}
@@ -104,3 +104,10 @@ C {lab_pin.sym} 880 520 0 1 {name=l61 lab=N2}
 C {lab_pin.sym} 920 520 0 0 {name=l62 lab=VSS}
 C {lab_pin.sym} 920 490 0 0 {name=l63 lab=BG}
 C {lab_pin.sym} 920 550 0 0 {name=l64 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -260 0 0 {name=MRW l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1480 -260 0 1 {name=l69 lab=REF_ON}
+C {lab_pin.sym} 1520 -260 0 0 {name=l70 lab=VSS}
+C {lab_pin.sym} 1520 -290 0 0 {name=l71 lab=N}
+C {lab_pin.sym} 1520 -230 0 0 {name=l72 lab=RY}
+T {opens the replica in sleep: with N clamped high the 12 um} 1440 -200 0 0 0.18 0.18 {}
+T {sources leak 23 nA through their cascode at fast} 1440 -180 0 0 0.18 0.18 {}

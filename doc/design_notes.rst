@@ -492,3 +492,40 @@ run times are from the same runs, with six to ten runs sharing the 8 cores.
      - 5.0151 uA
      - 1.8 uA
      - 101 s at half
+
+27 Core headroom at fast
+========================
+
+With the input leg biased through its own cascode, NG must exceed the input
+source's Vds plus the cascode's saturation voltage. At fast NG is only
+0.28 V with the 4 um by 15 um source, whose saturation voltage (PSP's vdss)
+is 0.20 V, and the cascode needs another 0.14 V, so no NC served both
+(margins -32 / -24 mV at 0.4 V on the extracted core, and still below zero
+at 0.7 V). The sources' margin can only come from a lower saturation
+voltage, and a lower one at the same area also lowers NG, so resizing alone
+cannot close the input leg. A plain diode-connected input avoids the
+cascode, but the 10 um long source changes its current by 2 to 4% over the
+0.15 V between its gate and the cells' Vds, which is the gain error.
+
+The input cascode's drain (ND) is now a node of its own, and an NMOS
+follower in ab_mirror (1.5 um by 10 um, loaded by one source's current)
+drives NG from it. NG may then sit below the sources' Vds, as it does at
+fast (0.16 V against 0.20 V). The input leg holds a copy of the output
+switch, so its cascode's drain follows the cells' drains as the switch
+saturates at slow, and the gain error stays under 0.3% (without it 0.5% at
+slow, because the 2 um cascode passes 9 mV of its drain's 0.37 V
+difference). The sources are two 6 um by 10 um units (vdss 0.15 V at
+fast), the cascodes 8 um by 2 um (0.13 V, near 4 kT/q), and the NC
+generator's rppd strips were shortened from 128.75 to 110 um. The bias-good
+replica and the dummy's bleed took the new sizes.
+
+The follower adds a second pole at NG, whose 5 to 8 pF against the
+follower's and its load's transconductance gave a phase margin near zero.
+Two 10 um by 12 um gate capacitors on ND (about 3.5 pF) make ND's the
+dominant pole. With 2.5 pF and half the load current the margin was 55
+degrees, and a wider follower lowered it to 59 because it raised the
+crossover more than NG's pole. The load current was doubled instead,
+which costs 0.5 uA. The margin is 75.5 to 76.2 degrees on the extracted core
+(mirror_loop bench at each corner, commit ccc2d08). The mismatch row at
+slow rose from about 0.55 to 0.75% sigma (30 samples, schematic core),
+because the wider sources run at a higher gm/I on twice the area.

@@ -217,18 +217,23 @@ marked pending is named in signoff/pending until it exists.
        DUM_ON and RUN edge while awake.
    * - C5
      - NC does not track the source's saturation voltage. The input cascode
-       sits at the triode edge at typical and in triode at fast.
+       sits at the triode edge at typical and in triode at fast, and at fast
+       the input leg cannot saturate at all: NG (0.297 V) is below the
+       input source's and cascode's saturation voltages together (0.351 V).
      - medium
-     - The NC generator is a cascode replica, a triode device and an rppd
-       drop in series, so NC rises at slow and falls at fast. The 50 mV goal
-       holds at slow only, because the 4 um by 15 um source and the 4 um by
-       2 um cascode need more than 0.3 V of saturation voltage at typical
-       and fast (design note 14).
-     - compliance prints source_margin and cascode_margin (the smallest
-       Vds - Vdsat over the input pair and the four cells at 0.4 V) at every
-       corner. On the extracted core (signoff sim at each corner, commit
-       1b89491) they are +18 / +28 mV at typical, +55 / +47 mV at slow and
-       -27 / -27 mV at fast, so the goal is still met at slow only.
+     - The input leg no longer biases itself through NG. ab_mirror's
+       follower drives NG from ND, the input cascode's drain, so NG may sit
+       below the sources' Vds. The sources are two 6 um by 10 um units
+       (Vdsat 0.15 V at fast), the cascodes 8 um by 2 um (near 4 kT/q), the
+       input leg holds a copy of the output switch, and the NC generator's
+       rppd drop was retuned. The follower loop is compensated by 3.5 pF of
+       gate capacitance on ND (design note 27).
+     - compliance prints every source and cascode margin, the input leg's
+       too, at 0.4 and 0.7 V, and the input-to-output gain error. On the
+       extracted core (signoff sim at each corner, commit ccc2d08) the
+       smallest margin is 74 mV at typical, 73 mV at slow and 54 mV at fast,
+       and the gain error at most 0.27%. The project row mirror_loop_phase
+       holds the loop's phase margin at 60 degrees or more (75.5 to 76.2).
    * - C6
      - func's NB threshold sat 26 mV under a healthy NB at fast, this table
        named the bias-good check at 90% where the code uses 80%, and the

@@ -15,8 +15,10 @@ current. A CTAT branch in the reference flattens its temperature slope, and
 a six-bit code on the TRIM pins, applied to the reference's two resistors
 together, trims the current to 1 uA once at test. The untrimmed centre code
 gives 1.00 uA at typical.
-A low-voltage cascode mirror distributes the current on one gate line, and
-four steering cells each hold an NMOS source that is always on while the
+A low-voltage cascode mirror distributes the current on one gate line, which
+a follower drives from the drain of the mirror input's cascode, so the input
+source sits at the same drain voltage as the output sources. Four steering
+cells each hold an NMOS source that is always on while the
 macro is awake. A differential switch steers each source to its output or to
 one shared PMOS dummy diode, so the gate line sees the same load whatever the
 enables do. A bias-good comparator watches a replica of the line, and a
@@ -447,16 +449,18 @@ limit. The remaining ten samples were not run to the end.
 
 ab_core, the mirror input with the four steering cells, is drawn by
 layout/ab_core.tcl in Magic from the kit's device generators and straight
-wires (`make layout`). It measures 73.6 um by 71.3 um (5245 um2). The input
-device and the four sources are each split into two W = 2 um units, one in
+wires (`make layout`). It measures 73.6 um by 65.3 um (4803 um2). The input
+device and the four sources are each two W = 6 um, L = 10 um units, one in
 each of two rows, in the orders IN 0 1 2 3 and 3 2 1 0 IN, so that every
 device is point-symmetric about the array's centre. A dummy unit on VSS
 closes each row end. The sources face a substrate tie between the rows and
-their drains face outwards. The cascodes sit in one row above the array in
-the same order, and each cell's switch pair sits above its cascode. A VSS
-line on Metal2 over a substrate tie separates NC from the switches and their
-drive lines. The four cells' drive logic and delay capacitors sit in one row
-of identical slices above the switches. NG and NC run on Metal2, and
+their drains face outwards. The cascodes (W = 8 um, L = 2 um) sit in one row
+above the array in the same order, and each cell's switch pair sits above
+its cascode. The input column holds a copy of the output switch with its
+gate on VDD, between the input cascode's drain and ND. A VSS line on Metal2
+over a substrate tie separates NC from the switches and their drive lines.
+The four cells' drive logic and delay capacitors sit in one row of
+identical slices above the switches. NG and NC run on Metal2, and ND,
 IOUT0 to IOUT3 and DUM leave on Metal3. A substrate ring surrounds the core,
 and every port is labelled on metal in the top cell.
 
@@ -465,11 +469,12 @@ and every port is labelled on metal in the top cell.
    ab_core as drawn (array at the bottom, drive logic at the top).
 
 The layout passes the kit's KLayout DRC deck with no error and matches the
-schematic in netgen. The extracted netlist keeps each W = 2 um unit as its
-own device, so a mismatch run draws each unit apart. Extraction is
-capacitance only. The table below gives the extracted capacitance of the
-core's main nets, from `signoff extract signoff/core.toml` on the committed
-layout.
+schematic in netgen (`signoff run signoff/core.toml`, 128 devices and 16
+ports). The schematic draws the same units as the layout, so the extracted
+netlist and the schematic hold the same devices, and a mismatch run draws
+each unit apart. Extraction is capacitance only. The table below gives the
+extracted capacitance of the core's main nets, from
+`signoff extract signoff/core.toml` on commit ccc2d08.
 
 .. list-table::
    :header-rows: 1
@@ -479,25 +484,23 @@ layout.
      - Extracted (fF)
      - Former estimate (fF)
    * - NG
-     - 74.8
+     - 92.4
      - 50
    * - NC
-     - 14.1
+     - 22.8
      - 30
+   * - ND
+     - 2.3
+     -
    * - DUM
-     - 2.5
+     - 3.4
      - 30
    * - IOUT0 to IOUT3
-     - 2.1 to 2.4
+     - 2.0 to 2.4
      - 20
    * - All wiring in the core
-     - 320
+     - 358
      -
-
-One W = 4 um device carries 8 to 15% more than two W = 2 um units at the same
-gate voltage, because the kit's model gives a narrow device less current per
-micrometre of width (the narrow-width effect). The input device is
-split in the same way as the sources, so the mirror ratio is kept.
 
 11 Typical curves
 =================

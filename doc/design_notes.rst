@@ -529,3 +529,16 @@ which costs 0.5 uA. The margin is 75.5 to 76.2 degrees on the extracted core
 (mirror_loop bench at each corner, commit ccc2d08). The mismatch row at
 slow rose from about 0.55 to 0.75% sigma (30 samples, schematic core),
 because the wider sources run at a higher gm/I on twice the area.
+
+The wider sources leak more. The bias-good replica's N is clamped to VDD in
+sleep, and its stack of an 8 um cascode and two 6 um sources, both gates at
+VSS, drew 23 nA at fast against 4.6 nA before, so the sleep bench read
+59.8 nA at fast (schematic core). The replica now holds a copy of the
+output switch with its gate on REF_ON, which makes it match a cell while
+awake and opens it in sleep (0.5 nA), and the sleep current at fast is back
+at 37.3 nA. With the new replica the trip moved to 0.786, 0.772 and 0.799
+of the line at typical, slow and fast, at the top of its window, so the
+three pull-up copies went from 1.04 to 1.03 um (0.780, 0.766, 0.793;
+make bias-good, schematic). The model's awake current is 6.30 uA at
+typical and 6.91 uA at fast (model bench, extracted core), 1.3 uA more than
+before, mostly the follower's load.

@@ -22,10 +22,10 @@ strips in both of the reference's resistors.
 ```
  +------------+ PB,NB +----------+  PB  +--------------+  NC   +--------------------+
  | ab_startup +------>| ab_ref   +----->| ab_mirror    +------>| ab_core            |
- | sleep sw.  |<------+ beta-mult|      | NC generator,|  NG   |  input diode on NG +--> IOUT0..3
- | level sense|  NB   | PTAT+CTAT|      | sleep clamps |<----->|  4 x ab_steer      |
+ | sleep sw.  |<------+ beta-mult|      | NC generator,| NG,ND |  input leg at ND   +--> IOUT0..3
+ | level sense|  NB   | PTAT+CTAT|      | NG follower  |<----->|  4 x ab_steer      |
  +-----+------+       +--+----+--+      +--------------+       +----+---------+-----+
-       |ZERO             |IBG |IB (into NG)                          ^         | DUM
+       |ZERO             |IBG |IB (into ND)                          ^         | DUM
        |                 |    +---------------------------------------+         v
  +-----v-----------------v---+                                        +--------------+
  | ab_bgood                  +--BG---------------+                    | ab_dummy     |

@@ -48,6 +48,87 @@ $(BUILD)/layout/ab_core.gds: layout/ab_core.tcl
 	    || { tail -20 magic.log; exit 1; }
 	@test -s $@ || { tail -20 $(@D)/magic.log; exit 1; }
 
+# ---- reference layout --------------------------------------------------------
+
+# Magic runs in a folder of its own, because the core's rule clears the .mag
+# files of build/layout. It writes the rppd strips without EXTBlock and with
+# slivers of pSD between neighbours, so a KLayout step covers every row of
+# strips with both layers, 0.18 um around the poly and the body (PolyRes).
+layout: $(BUILD)/layout/ab_ref.gds
+
+REF_MAGIC := $(BUILD)/layout/ab_ref
+
+define RPPD_COVER
+import sys
+import klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+top = layout.top_cell()
+margin = round(0.18 / layout.dbu)
+gap = round(0.16 / layout.dbu)
+body = db.Region(top.begin_shapes_rec(layout.layer(128, 0)))
+poly = db.Region(top.begin_shapes_rec(layout.layer(5, 0))) + body
+cover = poly.merged().interacting(body).sized(margin).sized(gap).sized(-gap)
+for layer in (111, 14):
+    top.shapes(layout.layer(layer, 0)).insert(cover)
+layout.write(sys.argv[2])
+endef
+export RPPD_COVER
+
+$(BUILD)/layout/ab_ref.gds: layout/ab_ref.tcl
+	@mkdir -p $(REF_MAGIC)
+	rm -f $(REF_MAGIC)/*.mag $(REF_MAGIC)/ab_ref.gds $@
+	cd $(REF_MAGIC) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > magic.log 2>&1 \
+	    || { tail -20 magic.log; exit 1; }
+	@test -s $(REF_MAGIC)/ab_ref.gds || { tail -20 $(REF_MAGIC)/magic.log; exit 1; }
+	$(PYTHON_EXE) -c "$$RPPD_COVER" $(REF_MAGIC)/ab_ref.gds $@
+
+# ---- reference parasitics ----------------------------------------------------
+
+# The netlist that every configuration simulates for ab_ref. It is the
+# extraction of signoff extract with each coupling capacitor under 1 fF, both
+# of whose nets are signals, moved to VSS at both ends. The strips of the
+# resistor array couple to their neighbours and to the tracks over them
+# through some 4,300 such capacitors, 10 to 1000 aF each, and with them in
+# place the reference's 151 us deck ran over 30 minutes; moved to VSS, the
+# same deck runs as fast as the schematic, every net keeps at least its own
+# capacitance and the 91 couplings of 1 fF and more stay as drawn.
+all: $(BUILD)/pex/ab_ref.spice
+
+$(BUILD)/pex/ab_ref.spice: $(BUILD)/layout/ab_ref.gds $(BUILD)/xschem/ab_ref.spice signoff/ref.toml
+	@mkdir -p $(@D)
+	signoff extract signoff/ref.toml ab_ref
+	awk 'function farads(v) { \
+	        if (v ~ /f$$/) return substr(v, 1, length(v) - 1) * 1e-15; \
+	        if (v ~ /a$$/) return substr(v, 1, length(v) - 1) * 1e-18; \
+	        if (v ~ /p$$/) return substr(v, 1, length(v) - 1) * 1e-12; \
+	        return v + 0 } \
+	    toupper(substr($$1, 1, 1)) == "C" && NF == 4 { capacitors++; \
+	        if ($$2 != "VSS" && $$3 != "VSS" && farads($$4) < 1e-15) { \
+	            print $$1 "a", $$2, "VSS", $$4; print $$1 "b", $$3, "VSS", $$4; moved++; next } } \
+	    { print } \
+	    END { if (capacitors == 0 || moved == 0) { \
+	        print "ab_ref parasitics: " capacitors + 0 " capacitors, " moved + 0 " moved" > "/dev/stderr"; exit 1 } }' \
+	    $(BUILD)/extracted/ab_ref.spice > $@.tmp || { rm -f $@.tmp; exit 1; }
+	mv $@.tmp $@
+
+# ---- open mirror loop --------------------------------------------------------
+
+# The mirror loop bench breaks the follower loop at the gate of MF, brought out
+# of a copy of ab_mirror as the extra port FG. The rule fails unless exactly
+# one terminal is renamed.
+all: $(BUILD)/loop/ab_mirror_open.spice
+
+$(BUILD)/loop/ab_mirror_open.spice: $(BUILD)/xschem/ab_mirror.spice
+	@mkdir -p $(@D)
+	awk 'toupper($$1) == ".SUBCKT" && $$2 == "ab_mirror" { $$2 = "ab_mirror_open"; $$0 = $$0 " FG"; headers++ } \
+	    toupper($$1) == "XMF" && $$3 == "ND" { $$3 = "FG"; changes++ } \
+	    { print } \
+	    END { if (headers != 1 || changes != 1) { \
+	        print "ab_mirror_open: " changes + 0 " gate changes, " headers + 0 " headers" > "/dev/stderr"; exit 1 } }' \
+	    $< > $@.tmp || { rm -f $@.tmp; exit 1; }
+	mv $@.tmp $@
+
 # ---- open reference loop -----------------------------------------------------
 
 # The loop bench breaks the reference at the gate of MP2, brought out of a copy
@@ -223,12 +304,14 @@ step-check: all
 
 # The datasheet's plots, made outside CI. The benches run one at a time, each at
 # one corner, and scripts/plots.py then writes doc/plot_*.png from their data.
-# The layout plot needs build/layout/ab_core.gds and the duty plot the CSV of
-# make model-duty; a missing input fails that plot after the others are made.
+# The layout plots need build/layout/ab_core.gds and ab_ref.gds and the duty
+# plot the CSV of make model-duty; a missing input fails that plot after the
+# others are made.
 PLOT_BUILD := $(BUILD)/plots
 PLOT_RUNS  := wake_tt enable_tt drift_tt drift_slow drift_fast \
               compliance_tt compliance_slow compliance_fast trim_tt trim_slow trim_fast
 PLOT_GDS   := $(BUILD)/layout/ab_core.gds
+PLOT_REF   := $(BUILD)/layout/ab_ref.gds
 PLOT_DUTY  := $(MODEL_BUILD)/duty/duty.csv
 
 .PHONY: plots
@@ -238,7 +321,7 @@ plots: all model-duty
 	    signoff sim signoff/annexbias.toml $${run%_*} --corner $${run##*_} --samples 0 \
 	        --out $(PLOT_BUILD)/$$run || exit 1; \
 	done
-	python3 scripts/plots.py --doc doc --layout $(PLOT_GDS) --duty $(PLOT_DUTY) \
+	python3 scripts/plots.py --doc doc --layout $(PLOT_GDS) --ref-layout $(PLOT_REF) --duty $(PLOT_DUTY) \
 	    $(PLOT_RUNS:%=$(PLOT_BUILD)/%)
 
 # ---- tests -------------------------------------------------------------------

@@ -34,6 +34,7 @@ CORNER_COLOURS = {"tt": "black", "slow": "tab:blue", "fast": "tab:red"}
 
 DUTY_HEADER = ["duty_pct", "wake_hz", "avg_supply_ua"]
 LAYOUT_CELL = "ab_core"
+REF_LAYOUT_CELL = "ab_ref"
 LAYER_PROPERTIES = Path("ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 
 # Wake and enable windows around the edge, in us, and the pin range of the
@@ -475,7 +476,7 @@ def one_run(runs, bench):
     return runs[0]
 
 
-def make_plots(folders, doc, layout=None, duty=None):
+def make_plots(folders, doc, layout=None, duty=None, ref_layout=None):
     runs = {bench: [] for bench in BENCHES}
     for folder in folders:
         for run in find_runs(folder):
@@ -503,6 +504,9 @@ def make_plots(folders, doc, layout=None, duty=None):
             [(run, trim_data(run)) for run in runs["trim"]], path)))
     if layout:
         jobs.append(("plot_layout.png", lambda path: plot_layout(read_layout(layout), path)))
+    if ref_layout:
+        jobs.append(("plot_ref_layout.png", lambda path: plot_layout(
+            read_layout(ref_layout, REF_LAYOUT_CELL), path)))
     if duty:
         jobs.append(("plot_duty.png", lambda path: plot_duty(read_duty(duty), path)))
     if not jobs:
@@ -526,10 +530,12 @@ def main():
     parser.add_argument("folders", nargs="*", help="signoff sim output folders")
     parser.add_argument("--doc", default=str(ROOT / "doc"), help="folder for the PNG files")
     parser.add_argument("--layout", help="GDS holding the cell ab_core")
+    parser.add_argument("--ref-layout", help="GDS holding the cell ab_ref")
     parser.add_argument("--duty", help="duty-cycle CSV from make model-duty")
     arguments = parser.parse_args()
     try:
-        failures = make_plots(arguments.folders, arguments.doc, arguments.layout, arguments.duty)
+        failures = make_plots(arguments.folders, arguments.doc, arguments.layout, arguments.duty,
+                              arguments.ref_layout)
     except waves.DataError as error:
         print(f"plots.py: {error}", file=sys.stderr)
         return 1

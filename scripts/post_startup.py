@@ -13,6 +13,10 @@ import waves
 
 BAND = 0.05
 
+# REF_ON's falling edge couples into IB through the drawn reference before it
+# crosses VDD/2, so each release is judged up to 20 ns ahead of the next edge.
+EDGE_GUARD = 20e-9
+
 
 def zero_rise(time, zero, node, event, end, threshold):
     # ZERO's last rise before the fall that ends the release, or before the
@@ -58,13 +62,14 @@ def measure(data, vdd, min_final=0.2e-6, figure="t_worst_us"):
         zero_rises.append(rise)
         n_lows.append(n_low)
 
-        final = waves.final_value(time, data["iref"], event, end)
+        stop = end - EDGE_GUARD
+        final = waves.final_value(time, data["iref"], event, stop)
         if final < min_final:
             started = 0
             times.append(end - event)
         else:
             times.append(waves.settling_time(
-                time, data["iref"], event, end, final, BAND * abs(final)))
+                time, data["iref"], event, stop, final, BAND * abs(final)))
 
     # Flag while the start-up sees zero current
     awake_at_zero = (data["zero"] > threshold) & (ref_on > threshold)

@@ -471,6 +471,14 @@ def test_command_makes_what_it_can_and_fails(tmp_path):
     assert not (doc / "plot_layout.png").exists()
 
 
+def test_command_draws_the_reference_layout(tmp_path):
+    doc = tmp_path / "doc"
+    result = command("--doc", doc, "--ref-layout", write_gds(tmp_path / "ref.gds", cell_name="ab_ref"))
+    assert result.returncode == 0, result.stderr
+    assert_png(doc / "plot_ref_layout.png")
+    assert not (doc / "plot_layout.png").exists()
+
+
 def test_command_with_nothing_fails(tmp_path):
     result = command("--doc", tmp_path)
     assert result.returncode != 0

@@ -75,6 +75,25 @@ def test_worst_in_either_order(releases, worst):
     assert result["bg_while_zero"] == pytest.approx(0.03)
 
 
+@pytest.mark.parametrize("spike", [3.0, 0.1])
+def test_spike_ahead_of_the_falling_edge_is_ignored(spike):
+    releases = {10e-6: (1e-6, 0.8e-6, IREF), 80e-6: (0.5e-6, 0.4e-6, IREF)}
+    data = startup_waves(releases, [10e-6, 60e-6, 80e-6])
+    coupled = (data["time"] > 60e-6 - 15e-9) & (data["time"] <= 60e-6)
+    data["iref"][coupled] = spike * IREF
+    result = post_startup.measure(data, VDD)
+    assert result["t_worst_us"] == pytest.approx(startup_time(1e-6, 0.8e-6), rel=1e-3)
+
+
+def test_late_step_inside_the_interval_counts():
+    releases = {10e-6: (1e-6, 0.8e-6, IREF), 80e-6: (0.5e-6, 0.4e-6, IREF)}
+    data = startup_waves(releases, [10e-6, 60e-6, 80e-6])
+    late = (data["time"] > 40e-6) & (data["time"] <= 40.5e-6)
+    data["iref"][late] = 2 * IREF
+    result = post_startup.measure(data, VDD)
+    assert result["t_worst_us"] == pytest.approx(30.5, abs=0.02)
+
+
 def test_high_at_first_sample_is_a_release():
     releases = {0.0: (0, 1.5e-6, IREF), 70e-6: (0.5e-6, 0.4e-6, IREF)}
     data = startup_waves(releases, [50e-6, 70e-6], start_high=True)

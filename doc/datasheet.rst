@@ -804,3 +804,56 @@ The least-current code at slow is the slowest enable, 0.921 us against the
 1 us limit, because the channel's node slews at the output current. The
 least current also starts slowest, 3.75 us at fast against the 10 us limit,
 and the reference started at every release of the six runs.
+
+14 Reference layout
+===================
+
+ab_ref is drawn by layout/ab_ref.tcl in Magic from the kit's device
+generators and straight wires (`make layout`). It measures 152.7 um by
+109.0 um (16646 um2). The resistor array fills the bottom of the cell, the
+pair M1 and M2 sits above it with the cascodes and the PMOS mirror over it,
+and the trim and sleep switches stand in a column at the array's right edge
+with their gate lines beside them.
+
+.. figure:: plot_ref_layout.png
+
+   ab_ref as drawn (resistor array at the bottom, switches at the right).
+
+The table below gives the matching that each group of devices is drawn for.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Devices
+     - Arrangement
+   * - M1, M2 (K = 8)
+     - 36 units of 2.5 um by 4 um, M1's four at the centre column of a
+       4 by 9 block, common-centroid, with a ring of dummy units on VSS; MG
+       takes the middle of the upper dummy row
+   * - MC1, MC2, MCT, MCG
+     - one row of 4 um (MCT 3.75 um) by 8 um units, MCG over MG
+   * - MP1, MP2, MP3
+     - six 8 um by 16 um units in one row, interdigitated as 1 2 3 3 2 1,
+       with a dummy on VDD at each end
+   * - R1, RC and their trim groups
+     - 489 equal rppd strips (0.5 um by 3.37 um) in four rows of the
+       triplet R1 RC RC, with 23 dummy strips on VSS; every piece of a row
+       (the fixed parts and each trim group) holds R1 and RC on the same
+       triplets, so a gradient moves both by the same ratio at every code
+
+The layout passes the kit's KLayout DRC deck with no error and matches the
+schematic in netgen (529 devices and 13 ports, `signoff run
+signoff/ref.toml`). Magic writes the rppd bodies without the EXTBlock layer
+and leaves slivers of pSD between strips 0.9 um apart, so a KLayout step of
+the Makefile covers every row of strips with both layers.
+
+Extraction is capacitance only. Magic finds 1389 fF of wiring, most of it
+between the strips, their heads and the tracks over them, spread over some
+4,300 couplings of 10 to 1000 aF. With those couplings in place the
+reference's 151 us deck ran for over 30 minutes, so the netlist that every
+configuration simulates moves each coupling under 1 fF to VSS at both of
+its nets. Every net keeps at least its own capacitance (1567 fF in all),
+and the 91 couplings of 1 fF and more, such as IB to PB (11.5 fF) and IB to
+IBG (10.4 fF), stay as drawn. signoff matches this netlist with the
+schematic and compares it with its own extraction.

@@ -542,3 +542,38 @@ three pull-up copies went from 1.04 to 1.03 um (0.780, 0.766, 0.793;
 make bias-good, schematic). The model's awake current is 6.30 uA at
 typical and 6.91 uA at fast (model bench, extracted core), 1.3 uA more than
 before, mostly the follower's load.
+
+28 Reference layout
+===================
+
+The first match found no rppd in the drawn reference. Magic writes a strip's
+body on PolyRes alone and the gate poly only at its heads, so an EXTBlock
+cover grown from the gate poly covered the heads, and the match read 1024
+short resistors. The cover now grows from the gate poly together with
+PolyRes and keeps the pieces that touch the body. At the 0.9 um strip pitch
+Magic also left 0.04 um gaps of pSD between neighbours, so the same KLayout
+step covers each row of strips with pSD. DRC then found via3 landings at the
+ends of metal3 tracks 0.5 um apart (M3.b), now served by the track end, an
+isolated metal3 landing under its minimum area (M3.d), and metal3 stubs too
+short for that area, which now take the lowest tracks of their row.
+
+With the layout clean and matched, the reference's deck (151 us, two
+releases) did not finish within signoff's 30 minutes at any corner on
+Magic's extraction. A 15 us slice at typical ran in 25 s without the
+capacitors and did not finish in 900 s with them. Dropping the couplings
+under 0.1 fF, or under 0.03 fF, restored the run time (64 and 75 s for the
+whole deck at fast, schematic core), while keeping those from 0.01 fF kept
+it slow, and KLU only cut the time by about five. The 4,300 couplings of 10
+to 1000 aF between the strips and the tracks over them make the circuit
+matrix dense. Moving the couplings under 1 fF to VSS at both nets (the
+Makefile's reference parasitics) gave 55 s at typical with every net's
+capacitance kept.
+
+On the drawn reference the start-up figure then read 50 us, the whole
+first interval, at typical and fast. REF_ON's falling edge at the end of
+the interval couples a spike of up to 3 uA into IB through the drawn
+wiring, which starts before REF_ON crosses VDD/2, so the last samples of the
+interval lay outside the 5% band. The start-up script now judges each
+release up to 20 ns ahead of the next edge of REF_ON. The figures are
+3.18, 3.06 and 3.26 us at typical, slow and fast (ref deck, extracted
+reference).

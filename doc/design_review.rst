@@ -296,7 +296,7 @@ marked pending is named in signoff/pending until it exists.
        and after 40 us of sleep.
      - signoff/ref.toml runs benches/ref.sp (releases after a 1 us ramp
        with REF_ON low and after 40 us of sleep, 151 us) on ab_ref alone at
-       every corner.
+       every corner, extracted from its layout since commit f85e36b.
    * - R4.1
      - VDD peaks at 209 uA (typical) and 344 uA (fast) within 2 ns of
        SLEEP's release, from the header charging VSEQ with no limit and the
@@ -357,8 +357,10 @@ marked pending is named in signoff/pending until it exists.
      - A fault on a drawn block patches the schematic and the layout script
        together, and its build remakes both.
      - Open until the leaves are drawn (signoff/pending: startup, mirror,
-       bgood, dummy and power). Today every faulted block is simulated
-       from its schematic, so the patched netlist is the one simulated.
+       bgood, dummy and power). The reference's fault (half_reference_resistor)
+       patches the schematic and layout/ab_ref.tcl together, and its build
+       remakes the extracted netlist. The start-up and dummy faults patch
+       schematics that are still simulated as schematics.
    * - DR23
      - func reads the bias-good replica as a device parameter of a schematic
        instance, which extraction renames, and compliance senses a

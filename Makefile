@@ -97,7 +97,7 @@ all: $(BUILD)/pex/ab_ref.spice
 
 $(BUILD)/pex/ab_ref.spice: $(BUILD)/layout/ab_ref.gds $(BUILD)/xschem/ab_ref.spice signoff/ref.toml
 	@mkdir -p $(@D)
-	signoff extract signoff/ref.toml ab_ref
+	signoff extract -D ref_extracted= signoff/ref.toml ab_ref
 	awk 'function farads(v) { \
 	        if (v ~ /f$$/) return substr(v, 1, length(v) - 1) * 1e-15; \
 	        if (v ~ /a$$/) return substr(v, 1, length(v) - 1) * 1e-18; \

@@ -85,14 +85,15 @@ $(BUILD)/layout/ab_ref.gds: layout/ab_ref.tcl
 
 # ---- reference parasitics ----------------------------------------------------
 
-# The netlist that every configuration simulates for ab_ref. It is the
-# extraction of signoff extract with each coupling capacitor under 1 fF, both
-# of whose nets are signals, moved to VSS at both ends. The strips of the
-# resistor array couple to their neighbours and to the tracks over them
-# through some 4,300 such capacitors, 10 to 1000 aF each, and with them in
-# place the reference's 151 us deck ran over 30 minutes; moved to VSS, the
-# same deck runs as fast as the schematic, every net keeps at least its own
-# capacitance and the 91 couplings of 1 fF and more stay as drawn.
+# The netlist that every configuration simulates for ab_ref, made from the
+# extraction of signoff extract. The strips of the resistor array couple to
+# their neighbours and to the tracks over them through some 4,300 capacitors
+# of 10 to 1000 aF, and with them the reference's 151 us deck ran over 30
+# minutes. Each coupling under 1 fF between two signal nets is therefore
+# moved to VSS at both nets, each net's capacitance to VSS is summed into
+# one capacitor, and the dummy devices, whose terminals all sit on one net,
+# are left out. Every net keeps at least its own capacitance, and the
+# couplings of 1 fF and more stay as drawn.
 all: $(BUILD)/pex/ab_ref.spice
 
 $(BUILD)/pex/ab_ref.spice: $(BUILD)/layout/ab_ref.gds $(BUILD)/xschem/ab_ref.spice signoff/ref.toml
@@ -103,12 +104,20 @@ $(BUILD)/pex/ab_ref.spice: $(BUILD)/layout/ab_ref.gds $(BUILD)/xschem/ab_ref.spi
 	        if (v ~ /a$$/) return substr(v, 1, length(v) - 1) * 1e-18; \
 	        if (v ~ /p$$/) return substr(v, 1, length(v) - 1) * 1e-12; \
 	        return v + 0 } \
-	    toupper(substr($$1, 1, 1)) == "C" && NF == 4 { capacitors++; \
-	        if ($$2 != "VSS" && $$3 != "VSS" && farads($$4) < 1e-15) { \
-	            print $$1 "a", $$2, "VSS", $$4; print $$1 "b", $$3, "VSS", $$4; moved++; next } } \
+	    function ground(net, c) { if (!(net in total)) order[++nets] = net; total[net] += c } \
+	    toupper(substr($$1, 1, 1)) == "X" { shorted = 1; \
+	        for (i = 3; i <= NF && $$i !~ /^(sg13_|rppd)/; i++) if ($$i != $$2) shorted = 0; \
+	        if (shorted) { dummies++; next } } \
+	    toupper(substr($$1, 1, 1)) == "C" && NF == 4 { capacitors++; c = farads($$4); \
+	        if ($$2 == "VSS") { ground($$3, c); next } \
+	        if ($$3 == "VSS") { ground($$2, c); next } \
+	        if (c < 1e-15) { ground($$2, c); ground($$3, c); moved++; next } } \
+	    toupper($$1) == ".ENDS" { for (k = 1; k <= nets; k++) \
+	        printf "Cg%d %s VSS %.6g\n", k, order[k], total[order[k]] } \
 	    { print } \
-	    END { if (capacitors == 0 || moved == 0) { \
-	        print "ab_ref parasitics: " capacitors + 0 " capacitors, " moved + 0 " moved" > "/dev/stderr"; exit 1 } }' \
+	    END { if (capacitors == 0 || moved == 0 || dummies == 0) { \
+	        print "ab_ref parasitics: " capacitors + 0 " capacitors, " moved + 0 " moved, " \
+	            dummies + 0 " dummies" > "/dev/stderr"; exit 1 } }' \
 	    $(BUILD)/extracted/ab_ref.spice > $@.tmp || { rm -f $@.tmp; exit 1; }
 	mv $@.tmp $@
 

@@ -853,7 +853,9 @@ between the strips, their heads and the tracks over them, spread over some
 4,300 couplings of 10 to 1000 aF. With those couplings in place the
 reference's 151 us deck ran for over 30 minutes, so the netlist that every
 configuration simulates moves each coupling under 1 fF to VSS at both of
-its nets. Every net keeps at least its own capacitance (1567 fF in all),
-and the 91 couplings of 1 fF and more, such as IB to PB (11.5 fF) and IB to
-IBG (10.4 fF), stay as drawn. signoff matches this netlist with the
+its nets and sums each net's capacitance to VSS into one capacitor. Every
+net keeps at least its own capacitance (1567 fF in all), and the 91
+couplings of 1 fF and more, such as IB to PB (11.5 fF) and IB to IBG
+(10.4 fF), stay as drawn. The 56 dummy devices, whose terminals all sit on
+one net, are left out of it. signoff matches this netlist with the
 schematic and compares it with its own extraction.

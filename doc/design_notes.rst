@@ -567,7 +567,21 @@ it slow, and KLU only cut the time by about five. The 4,300 couplings of 10
 to 1000 aF between the strips and the tracks over them make the circuit
 matrix dense. Moving the couplings under 1 fF to VSS at both nets (the
 Makefile's reference parasitics) gave 55 s at typical with every net's
-capacitance kept.
+capacitance kept. In the first CI run with the drawn reference the macro's
+runs still took about twice as long as on the schematic reference (the
+wake deck 163 s against 78 s at typical, on a loaded machine), and the rows
+alone took 1,836 s. Summing each net's capacitance to VSS into one
+capacitor (16,300 capacitors to 1,124) and leaving out the 56 dummy devices,
+whose terminals all sit on one net, brought the wake deck to 119 s with
+the same figures to 0.02%.
+
+The model bench stopped at typical and fast in that run. The rise fit of
+model_ref.sp took its 10% point 1.7 ns after REF_ON, on a 12% spike that the
+edge couples into IB through the drawn wiring, so the dead time came out
+negative (the sensitivity left open in note 24). The fit now takes the
+last crossing of each level. At fast the deck's first operating point
+found no pivot, because with REF_ON low the drawn resistor chain floats
+between open switches; a shunt of 1e15 ohm on every node gives it one.
 
 On the drawn reference the start-up figure then read 50 us, the whole
 first interval, at typical and fast. REF_ON's falling edge at the end of

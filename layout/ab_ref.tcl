@@ -67,7 +67,7 @@ set devices [list \
     strip   rppd         [list w 0.5 l $stripLength nx 1 guard 0 bar 0 vias 0] \
     core    sg13_lv_nmos [list nf 1 guard 0 w 2.5 l 4 topc 1 botc 1 {*}$bare] \
     casc    sg13_lv_nmos [list nf 1 guard 0 w 4 l 8 topc 1 botc 0 {*}$bare] \
-    cascT   sg13_lv_nmos [list nf 1 guard 0 w 3.75 l 8 topc 1 botc 0 {*}$bare] \
+    cascT   sg13_lv_nmos [list nf 1 guard 0 w 7.5 l 8 topc 1 botc 0 {*}$bare] \
     cascG   sg13_lv_nmos [list nf 1 guard 0 w 1 l 8 topc 1 botc 0 {*}$bare] \
     mirror  sg13_lv_pmos [list nf 1 guard 0 w 8 l 16 topc 1 botc 0 {*}$bare] \
     trim    sg13_lv_nmos [list nf 1 guard 0 w 4 l 0.13 {*}$switch] \
@@ -449,16 +449,18 @@ tie p [expr {$coreLeft - 0.4}] [expr {$tieTop - 0.3}] [expr {$coreRight + 0.4}] 
 
 # ---- cascodes ----------------------------------------------------------------
 # One row above the core, gates on a metal2 line at mid height. MCG stands
-# right over MG, so DG is one metal2 strap between them. Sources go down to
+# right over MG, so DG is one metal2 strap between them. MCT stays one
+# 7.5 um device as in the schematic: two 3.75 um halves carry a narrower
+# device's threshold, and the reference came out 3.4% low with them. Sources go down to
 # the metal3 tracks of the lower channel, drains up to the channel shared with
 # the mirror.
 
 set cascY [expr {$tieTop + 7.2}]
 set cascOrder {
     {dummy casc} {MCT cascT} {MC2 casc} {MC2 casc} {MC1 casc}
-    {MCG cascG} {MC2 casc} {MC2 casc} {MCT cascT} {dummy casc}
+    {MCG cascG} {MC2 casc} {MC2 casc} {dummy casc}
 }
-array set cascWidth {casc 4.0 cascT 3.75 cascG 1.0}
+array set cascWidth {casc 4.0 cascT 7.5 cascG 1.0}
 array set cascSource {MC2 D2 MC1 NB MCT CT MCG DG dummy VSS}
 array set cascDrain  {MC2 PB MC1 NC MCT PB MCG IBG dummy VSS}
 

@@ -128,14 +128,15 @@ that time has passed after its enable.
 =================
 
 The figures below were simulated by `signoff run` in the CI run of commit
-43bb7b9 (2026-12-21), at the centre trim code 000000. The steering core is
-simulated from its extracted layout (capacitance only) and every other
-block, the reference among them, from its schematic, so the supply, wake-up
-and enable rows are stated on the extracted core as the specification
-requires. The reference loop gain is a bench of the reference alone.
-Typical is tt, 1.2 V, 27 C. Slow is ss, 1.08 V, -20 C with rppd at its high
-corner. Fast is ff, 1.32 V, 85 C with rppd at its low corner. The sleep and
-supply currents include the synthesised sequencer on its switched supply.
+d64b378 (2026-12-21), at the centre trim code 000000. The steering core and
+the reference are simulated from their extracted layouts (capacitance only)
+and every other block from its schematic, so the supply, wake-up and enable
+rows are stated on the drawn core and reference as the specification
+requires. The reference loop gain is a bench of the reference's schematic
+alone. Typical is tt, 1.2 V, 27 C. Slow is ss, 1.08 V, -20 C with rppd at
+its high corner. Fast is ff, 1.32 V, 85 C with rppd at its low corner. The
+sleep and supply currents include the synthesised sequencer on its switched
+supply.
 
 .. list-table::
    :header-rows: 1
@@ -147,106 +148,154 @@ supply currents include the synthesised sequencer on its switched supply.
      - Fast
      - Limit
    * - Output current at 27 C (uA)
-     - 1.000
-     - 0.975
-     - 1.029
+     - 0.988
+     - 0.966
+     - 1.011
      - 0.6 to 1.6
    * - Output current from -20 to 85 C (uA)
-     - 0.997 to 1.000
-     - 0.971 to 0.975
-     - 1.023 to 1.037
+     - 0.985 to 0.988
+     - 0.962 to 0.966
+     - 1.008 to 1.011
      - 0.6 to 1.6
    * - Mismatch sigma against the mean of four (%)
-     - 0.40 to 0.55
+     - 0.55 to 0.72
      -
      -
      - at most 1
    * - Supply sensitivity, 1.08 to 1.32 V (%)
+     - 0.94
      - 1.01
-     - 1.03
-     - 0.97
+     - 0.89
      - at most 3
    * - Compliance change, 0.4 to 0.9 V (%)
-     -
-     - 0.073
-     -
+     - 0.303
+     - 0.106
+     - 0.468
      - at most 3
    * - Supply current, all channels on (uA)
-     - 4.99
+     - 6.30
      -
      -
      - at most 14
    * - Sleep current (nA)
-     - 2.09
-     - 0.256
-     - 37.2
+     - 2.25
+     - 0.350
+     - 38.6
      - at most 100
    * - Wake-up to 2% of final (us)
-     - 8.64
-     - 8.69
-     - 8.57
+     - 8.65
+     - 8.70
+     - 8.58
      - at most 20
    * - Peak supply current during wake-up (uA)
-     - 165
-     - 108
-     - 223
+     - 158
+     - 105
+     - 215
      - 50 (goal)
    * - Enable settling to 1% (us)
-     - 0.686
-     - 0.729
-     - 0.634
+     - 0.689
+     - 0.733
+     - 0.645
      - at most 1
    * - Enable settling to 1%, core alone (us)
-     - 0.696
-     - 0.749
-     - 0.642
+     - 0.702
+     - 0.754
+     - 0.651
      - at most 1
    * - Disturbance on the other channels (%)
-     - 0.046
-     - 0.066
-     - 0.050
+     - 0.027
+     - 0.027
+     - 0.030
      - at most 2
    * - Reference start-up to 95% (us)
+     - 3.10
      - 3.00
-     - 2.90
-     - 2.95
+     - 3.14
+     - at most 10
+   * - Reference start-up, reference alone (us)
+     - 3.08
+     - 2.98
+     - 3.13
      - at most 10
    * - Reference loop gain
      - 0.305
      - 0.252
      - 0.371
      - at most 0.9
+   * - Gate-line follower loop, phase margin (deg)
+     - 75.9
+     - 76.5
+     - 75.8
+     - at least 60
    * - Output slope, -20 to 85 C (%/C)
-     - 0.0029
-     - -0.0027
-     - 0.0121
+     - -0.0010
+     - -0.0020
+     - 0.0026
      - within 0.03
    * - Output drift, box method (%/C)
-     - 0.0032
+     - 0.0030
      -
      -
      - 0.3 (stretch)
 
-The peak supply current during wake-up is set by the RUN edge, where the
-four steering cells' delay capacitors switch together. The release itself
-now draws 49 uA (typical) to 80 uA (fast) through the current-limited
-header (wake bench, commit 8f34688). The core-alone row is ab_core's own
-configuration (benches/core.sp) in the same CI run: the macro's reference
-feeds its input, a kit-device stack biases NC, and one channel is enabled
-with the other three running. The sleep current is averaged 20 to 30 us
-after SLEEP rises from RUN. It still falls slowly there, from 2.26 nA in the
-10 us before (typical, same run) to 1.87 nA 50 to 60 us after the entry (the
-settling runs of design note 26), so the figure reads a little high.
+The compliance change at typical and fast is from `signoff sim` on the
+same commit, because CI runs that row at slow only. The peak supply current
+during wake-up is set by the RUN edge, where the four steering cells' delay
+capacitors switch together. The core-alone row
+is ab_core's own configuration (benches/core.sp) in the same CI run: the
+reference, start-up and mirror feed its input as in the macro, and one
+channel is enabled with the other three running. The reference-alone row is
+signoff/ref.toml, releases of REF_ON after a supply ramp and after 40 us of
+sleep. The sleep current is averaged 20 to 30 us after SLEEP rises from RUN.
+It still falls slowly there, from 2.38 nA in the 10 us before (typical,
+same run), so the figure reads a little high (design note 26). The outputs
+at the centre code are 1.2% below 1.00 uA at typical on the drawn reference
+(0.99 uA on its schematic), which the trim takes up.
 
 The Verilog-A model of the analog macro agrees with the transistors on
-wake-up time within 2.11% (typical), 3.04% (slow) and 0.76% (fast), and its
-awake supply current is 4.99, 4.79 and 5.69 uA. The saturation margins of
-the sources and cascodes at 0.4 V were measured at slow only in the CI run
-above, where the compliance bench runs: +34 mV (source) and +86 mV
-(cascode). On the extracted core before the trim (commit 1b89491) they were
-+18 / +28 mV at typical, +55 / +47 mV at slow and -27 / -27 mV at fast
-(design note 14). The change at slow since then was not investigated, and
-typical and fast were not remeasured.
+wake-up time within 2.12% (typical), 3.04% (slow) and 0.73% (fast), and its
+awake supply current is 6.30, 6.19 and 6.91 uA, about 1.2 uA more than
+before the follower on NG was added. The table below gives the saturation
+margin (Vds - Vdsat) of every source and cascode with the outputs at 0.4 and
+at 0.7 V, the smallest over the four cells and the input leg's own, with the
+gain from the input leg to the outputs (compliance bench, extracted core
+and reference; slow from the CI run above, typical and fast from
+`signoff sim` on the same commit).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+     - Target
+   * - Source margin at 0.4 V, cells / input (mV)
+     - 74 / 80
+     - 93 / 95
+     - 54 / 58
+     - at least 50
+   * - Cascode margin at 0.4 V, cells / input (mV)
+     - 77 / 278
+     - 73 / 137
+     - 57 / 201
+     - at least 50
+   * - Source margin at 0.7 V, cells / input (mV)
+     - 80 / 80
+     - 95 / 95
+     - 62 / 58
+     - at least 50
+   * - Cascode margin at 0.7 V, cells / input (mV)
+     - 284 / 278
+     - 132 / 137
+     - 338 / 201
+     - at least 50
+   * - Gain error, input leg to outputs, at 0.4 / 0.7 V (%)
+     - -0.27 / 0.01
+     - -0.10 / -0.01
+     - -0.20 / 0.16
+     - under 0.3 (goal)
 
 6 Block figures
 ===============

@@ -591,3 +591,13 @@ interval lay outside the 5% band. The start-up script now judges each
 release up to 20 ns ahead of the next edge of REF_ON. The figures are
 3.18, 3.06 and 3.26 us at typical, slow and fast (ref deck, extracted
 reference).
+
+The first CI run with the drawn reference met every row, but the outputs
+at the centre code were 0.954 uA at typical against 0.99 uA on the
+schematic. The layout drew MCT, the CTAT branch's follower, as two 3.75 um
+halves to fill the cascode row symmetrically, and netgen merges them into
+the schematic's 7.5 um device. A narrower device has a higher threshold in
+the kit's model, so the CTAT current fell (0.993 against 0.959 uA of
+reference current in an operating point of the schematic with MCT split).
+MCT is now one 7.5 um device, and the outputs are 0.988 uA at typical
+(iout bench, extracted reference and core).

@@ -54,40 +54,42 @@ tests in tests/.
 
 The table below holds every locked row of the specification with its figure
 at each corner, at the centre trim code 000000, followed by the project's
-own rows on the trim. The steering core ab_core is drawn (layout/ab_core.tcl),
-and every bench of the macro simulates its extracted netlist (capacitance
-only) with the other blocks, the reference among them, as schematic
-transistors. The model rows come from the Verilog-A model and the block
-simulations behind it, and the sequencer rows from the RTL and the OpenROAD
-flow. The figures were made by the CI run (`bash .ci/run` in a clean clone of commit 43bb7b9, 2026-12-21). The corners are tt (1.2 V,
+own rows. The steering core ab_core and the reference ab_ref are drawn
+(layout/ab_core.tcl, layout/ab_ref.tcl), and every bench of the macro
+simulates their extracted netlists (capacitance only) with the other blocks
+as schematic transistors. The model rows come from the Verilog-A model and
+the block simulations behind it, and the sequencer rows from the RTL and the
+OpenROAD flow. The figures were made by the CI run of commit d64b378
+(`bash .ci/run` in a clean clone, 2026-12-21). The corners are tt (1.2 V,
 27 C), slow (ss, 1.08 V, -20 C, rppd wcs) and fast (ff, 1.32 V, 85 C, rppd
 bcs).
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| supply current, all channels on | at most 14 uA | 4.99 uA | | | extracted core, synthesised sequencer |
-| sleep current | at most 100 nA | 2.09 nA | 0.256 nA | 37.2 nA | extracted core, synthesised sequencer |
-| wake-up to 2% | at most 20 us | 8.64 us | 8.69 us | 8.57 us | extracted core, sequencer |
-| enable settling to 1% | at most 1 us | 0.686 us | 0.729 us | 0.634 us | extracted core |
-| enable disturbance | at most 2% | 0.046% | 0.066% | 0.050% | extracted core |
-| mismatch sigma, outputs 0 to 3 | at most 1% | 0.49, 0.55, 0.40, 0.46% | | | extracted core, 30 fixed-seed samples |
-| lowest output, -20 / 27 / 85 C | at least 0.6 uA | 0.997 / 1.000 / 1.000 uA | 0.974 / 0.975 / 0.971 uA | 1.023 / 1.029 / 1.037 uA | extracted core |
-| highest output, -20 / 27 / 85 C | at most 1.6 uA | as above | as above | as above | extracted core |
-| line sensitivity, -20 / 85 C | at most 3% | 0.86 / 1.01% | 0.90 / 1.03% | 0.81 / 0.97% | extracted core |
-| compliance, 0.4 to 0.9 V | at most 3% | | 0.073% | | extracted core |
-| function, typical and every corner | 0 fails | 0 | 0 | 0 | extracted core, sequencer |
-| reference start-up to 95% | at most 10 us | 3.00 us | 2.90 us | 2.95 us | extracted core |
-| reference loop gain | at most 0.9 | 0.305 | 0.252 | 0.371 | schematic |
-| model against transistors, wake-up | at most 15% | 2.11% | 3.04% | 0.76% | model and extracted core |
+| supply current, all channels on | at most 14 uA | 6.30 uA | | | extracted core and reference, synthesised sequencer |
+| sleep current | at most 100 nA | 2.25 nA | 0.350 nA | 38.6 nA | extracted, synthesised sequencer |
+| wake-up to 2% | at most 20 us | 8.65 us | 8.70 us | 8.58 us | extracted, sequencer |
+| enable settling to 1% | at most 1 us | 0.689 us | 0.733 us | 0.645 us | extracted |
+| enable disturbance | at most 2% | 0.027% | 0.027% | 0.030% | extracted |
+| mismatch sigma, outputs 0 to 3 | at most 1% | 0.57, 0.55, 0.68, 0.72% | | | extracted, 30 fixed-seed samples |
+| lowest output, -20 / 27 / 85 C | at least 0.6 uA | 0.986 / 0.988 / 0.985 uA | 0.964 / 0.966 / 0.962 uA | 1.008 / 1.011 / 1.011 uA | extracted |
+| highest output, -20 / 27 / 85 C | at most 1.6 uA | as above | as above | as above | extracted |
+| line sensitivity, -20 / 85 C | at most 3% | 0.90 / 0.94% | 1.01 / 0.98% | 0.84 / 0.89% | extracted |
+| compliance, 0.4 to 0.9 V | at most 3% | | 0.106% | | extracted |
+| function, typical and every corner | 0 fails | 0 | 0 | 0 | extracted, sequencer |
+| reference start-up to 95% | at most 10 us | 3.10 us | 3.00 us | 3.14 us | extracted |
+| reference loop gain | at most 0.9 | 0.305 | 0.252 | 0.371 | schematic reference |
+| model against transistors, wake-up | at most 15% | 2.12% | 3.04% | 0.73% | model and extracted blocks |
 | sequencer bench failures | 0 | 0 | | | RTL in Icarus |
 | sequencer unknown outputs after reset | 0 | 0 | | | RTL in Icarus |
 | routed sequencer, violations | 0 | 0 | | | OpenROAD flow |
 | routed sequencer, setup slack (slow Liberty, 5% derate) | at least 0 ns | 99.6 ns | | | OpenROAD flow |
 | routed sequencer, hold slack (fast Liberty, 5% derate) | at least 0 ns | 0.115 ns | | | OpenROAD flow |
-| sleep current at typical (stretch) | at most 20 nA | 2.09 nA | | | extracted core, synthesised sequencer |
-| output drift (stretch) | at most 0.3 %/C | 0.0032 %/C | | | extracted core |
-| model's awake supply current (project) | at most 7.5 uA | 4.99 uA | 4.79 uA | 5.69 uA | model |
-| wake peak supply current (goal) | at most 50 uA | 165 uA | 108 uA | 223 uA | extracted core, sequencer; unmet |
+| sleep current at typical (stretch) | at most 20 nA | 2.25 nA | | | extracted, synthesised sequencer |
+| output drift (stretch) | at most 0.3 %/C | 0.0030 %/C | | | extracted |
+| gate-line follower loop, phase margin (project) | at least 60 deg | 75.9 deg | 76.5 deg | 75.8 deg | extracted |
+| model's awake supply current (project) | at most 7.5 uA | 6.30 uA | 6.19 uA | 6.91 uA | model |
+| wake peak supply current (goal) | at most 50 uA | 158 uA | 105 uA | 215 uA | extracted, sequencer; unmet |
 
 The trim rows are the project's own. The trim bench sweeps all 64 codes at
 27 C and 1.2 V with each corner's process and rppd models, takes the code
@@ -97,28 +99,27 @@ the same points finds the code.
 
 | trim row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| error at 27 C and 1.2 V | at most 1% | 0.03% | 0.18% | 0.39% |
-| error at the corner's temperature and supply | at most 3% (goal 2%) | 0.03% | 0.91% | 1.07% |
-| slope from -20 to 85 C, centre code | within 0.03 %/C | 0.0029 %/C | -0.0027 %/C | 0.0121 %/C |
-| smallest step | at least 0.2% | 0.715% | 0.711% | 0.721% |
-| largest step | at most 1.25% | 1.211% | 1.193% | 1.236% |
-| codes to the nearer end | at least 3 | 31 | 29 | 29 |
-| first code measured again | at most 0.01% | 0.00006% | 0.00003% | 0.00004% |
+| error at 27 C and 1.2 V | at most 1% | 0.25% | 0.27% | 0.38% |
+| error at the corner's temperature and supply | at most 3% (goal 2%) | 0.25% | 1.00% | 1.11% |
+| slope from -20 to 85 C, centre code | within 0.03 %/C | -0.0010 %/C | -0.0020 %/C | 0.0026 %/C |
+| smallest step | at least 0.2% | 0.728% | 0.717% | 0.739% |
+| largest step | at most 1.25% | 1.211% | 1.191% | 1.236% |
+| codes to the nearer end | at least 3 | 30 | 28 | 31 |
+| first code measured again | at most 0.01% | 0.00004% | 0.00003% | 0.00006% |
 | points with the reference stopped | 0 | 0 | 0 | 0 |
 | search error, 30 samples | at most 1% | 0.44% worst | | |
 
 The core's own configuration (signoff/core.toml) holds ab_core alone, and
-the reference's (signoff/ref.toml) holds ab_ref alone. In the same CI run
-the core's enable
-settling to 1% with the reference's own current was 0.696 / 0.749 /
-0.642 us (tt / slow / fast, extracted, limit 1 us), and the reference's
-start-up after a release was 2.98 / 2.89 / 2.95 us (schematic, limit 10 us).
-The reference is not drawn yet, so its row stands on signoff/pending until
-layout/ab_ref.tcl exists. signoff/pending also holds the RUN edge's supply
-current, a goal that needs the steering cells changed. The crossed corners,
-the mismatch runs at slow and fast and the enable over mismatch samples in
-the datasheet were run before the trim and before the core was drawn, and
-were not repeated.
+the reference's (signoff/ref.toml) holds ab_ref alone, each extracted. In
+the same CI run the core's enable settling to 1% with the reference's own
+current was 0.702 / 0.754 / 0.651 us (tt / slow / fast, limit 1 us), and the
+reference's start-up after a release was 3.08 / 2.98 / 3.13 us (limit
+10 us). The compliance bench prints every source and cascode margin at 0.4
+and 0.7 V and the gain from the input leg to the outputs; at slow, where CI
+runs it, the smallest margin is 73 mV and the gain error 0.10% (the other
+corners are in datasheet section 5). signoff/pending holds the five leaves
+that are not drawn yet and the RUN edge's supply current, a goal that needs
+the steering cells changed.
 
 ## Running it
 
@@ -144,7 +145,7 @@ code), `make bias-good` (the comparator's trip and the reference's wake),
 `make clk-range` (func at 0.5 and 2 MHz), `make powerup` (a supply ramp
 with SLEEP low) and `make step-check` (every transient bench at typical
 with its largest step halved) run the longer sweeps outside CI.
-`make layout` draws the core into build/layout, `make model-duty` runs the
+`make layout` draws the core and the reference into build/layout, `make model-duty` runs the
 model's duty-cycle record and `make plots` remakes the datasheet's plots.
 
 The project needs `signoff`, the project's sign-off tool, which is installed
@@ -152,17 +153,15 @@ on the machine and is not part of this repository. Only a last line of
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 on the pending list. No package was replaced by another.
 
-The CI run of commit 43bb7b9 (`bash .ci/run` in a clean clone beside the
+The CI run of commit d64b378 (`bash .ci/run` in a clean clone beside the
 shared lock, empty HOME, 8 cores, no other job on the machine) started at
-15:31 on 2026-12-21 and exited 0 after 1,533 s, within the 30-minute aim.
+20:47 on 2026-12-21 and exited 0 after 1,741 s, within the 30-minute aim.
 The packages were already installed on that machine, so the install step
-took a few seconds. The Python tests passed (310, 75 s). The three
-configurations ran side by side: annexbias.toml ended SIGNOFF PASS (its 34
-rows in 1,199 s, then its three planted faults caught in 240 s), core.toml
-SIGNOFF PASS and ref.toml SIGNOFF OPEN with only the reference's undrawn
-layout pending (its start-up fault caught). The longest single runs were
-func (about 600 s a corner), sleep (about 650 s) and supply (527 s), all
-with every core busy; design note 26 gives the time steps and windows that
-brought the run within the aim. A second clean run on commit 473dfe2, after
-changes to comments and documents only, exited 0 after 1,616 s with the
-same verdicts and figures.
+took a few seconds. The Python tests passed (314, 69 s). The three
+configurations ran side by side and each ended SIGNOFF PASS: annexbias.toml
+(35 rows in 1,336 s, then its three planted faults caught in 321 s),
+core.toml (its row and its layout fault) and ref.toml (its row, the
+start-up fault and the trim-group layout fault). The run before it, on
+commit ef38789, differed in its sources only in the reference's MCT drawn as two
+halves (design note 28) and exited 0 after 1,643 s with every configuration
+at SIGNOFF PASS.

@@ -230,10 +230,11 @@ marked pending is named in signoff/pending until it exists.
        gate capacitance on ND (design note 27).
      - compliance prints every source and cascode margin, the input leg's
        too, at 0.4 and 0.7 V, and the input-to-output gain error. On the
-       extracted core (signoff sim at each corner, commit ccc2d08) the
-       smallest margin is 74 mV at typical, 73 mV at slow and 54 mV at fast,
-       and the gain error at most 0.27%. The project row mirror_loop_phase
-       holds the loop's phase margin at 60 degrees or more (75.5 to 76.2).
+       extracted core and reference (CI run of commit d64b378 at slow,
+       signoff sim at typical and fast) the smallest margin is 74 mV at
+       typical, 73 mV at slow and 54 mV at fast, and the gain error at most
+       0.27%. The project row mirror_loop_phase holds the loop's phase
+       margin at 60 degrees or more (75.8 to 76.5 in that CI run).
    * - C6
      - func's NB threshold sat 26 mV under a healthy NB at fast, this table
        named the bias-good check at 90% where the code uses 80%, and the

@@ -359,7 +359,10 @@ The bias-good comparator and the reference's wake were measured by
 `make bias-good` (commit da2313b, extracted core). The table below gives the
 line current at which BG rises, as a fraction of the running line current,
 and the reference's current peak after a release with the start-up's
-sense device at a copy of M1.
+sense device at a copy of M1. The trip was measured again on commit d64b378
+(`signoff sim sweeps/bgood.toml trip`, extracted core and reference), after
+the replica took the new source, cascode and switch and its pull-ups 1.03 um
+(design note 27); the other rows were not rerun.
 
 .. list-table::
    :header-rows: 1
@@ -371,9 +374,9 @@ sense device at a copy of M1.
      - Fast
      - Target
    * - Bias-good trip, fraction of the line current
-     - 0.777
-     - 0.763
-     - 0.785
+     - 0.780
+     - 0.766
+     - 0.793
      - 0.75 to 0.8
    * - Reference peak after a release, over its final current
      - 1.50
@@ -460,8 +463,14 @@ crossings, because it takes 15 to 20 minutes a corner.
 ===========================
 
 The mismatch run was repeated at slow and at fast with the same 30 fixed
-seeds (`make mismatch-corners`, outside CI, schematic). The table below gives
-the sigma of each output against the mean of the four.
+seeds (`make mismatch-corners`, outside CI, commit d64b378, extracted core
+and reference). The table below gives the sigma of each output against the
+mean of the four. At slow, sample 14 stopped in its operating point (gmin
+and source stepping failed, then the transient operating point with a time
+step too small), so the row was not measured there by signoff, and the
+figures are the sample sigma of the other 29; the failed sample was not
+investigated. The wider, shorter sources of design note 27 run at a higher
+gm/I, so the sigma rose from 0.41 to 0.63% (slow) before the change.
 
 .. list-table::
    :header-rows: 1
@@ -472,16 +481,16 @@ the sigma of each output against the mean of the four.
      - Output 1 (%)
      - Output 2 (%)
      - Output 3 (%)
-   * - Slow
-     - 0.58
-     - 0.63
-     - 0.52
-     - 0.41
+   * - Slow (29 samples)
+     - 0.67
+     - 0.64
+     - 0.79
+     - 0.85
    * - Fast
-     - 0.43
-     - 0.47
-     - 0.38
-     - 0.31
+     - 0.48
+     - 0.46
+     - 0.57
+     - 0.61
 
 9 Enable over mismatch samples at slow
 ======================================

@@ -601,3 +601,16 @@ the kit's model, so the CTAT current fell (0.993 against 0.959 uA of
 reference current in an operating point of the schematic with MCT split).
 MCT is now one 7.5 um device, and the outputs are 0.988 uA at typical
 (iout bench, extracted reference and core).
+
+29 Sign-off time with the drawn reference
+=========================================
+
+The first CI run with the drawn reference (commit d7b0b50, the extraction
+with its small couplings moved to VSS as two capacitors each) failed the
+model bench (note 28) and ended about 39 minutes after it started, with the
+macro's rows alone at 1,836 s. The longest runs were func (about 850 s a corner), sleep (about
+780 s), model (550 to 700 s), enable (about 620 s) and supply (624 s), all
+with every core busy. After the capacitors were summed a net and the
+dummies left out, the CI runs of ef38789 and d64b378 took 1,643 and 1,741 s
+(rows 1,292 and 1,336 s, faults 268 and 321 s), within the 30-minute aim
+and above the 20-minute goal.

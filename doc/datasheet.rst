@@ -402,14 +402,13 @@ nominal corners only.
 =================
 
 Each block's shortest bench was run once at the crossings that the
-specification's ranges allow (`make crossed`, outside CI, schematic). The
-runs of sections 7 to 9 were made before the core was drawn, with its
-estimated wire loads, and were not repeated on the extracted core. The
-locked corners are unchanged. Every row was met at every crossing. The
-crossings are ss at 85 C with 1.08 V and with 1.32 V, ff at -20 C and at
-85 C with 1.08 V, ss with rppd at its low corner (1.08 V, -20 C) and ff with
-rppd at its high corner (1.32 V, 85 C). The table below gives the worst value
-over the six crossings.
+specification's ranges allow (`signoff sim sweeps/crossed.toml` with the
+benches of `make crossed`, outside CI, commit d64b378, extracted core and
+reference). The locked corners are unchanged. Every row was met at every
+crossing. The crossings are ss at 85 C with 1.08 V and with 1.32 V, ff at
+-20 C and at 85 C with 1.08 V, ss with rppd at its low corner (1.08 V,
+-20 C) and ff with rppd at its high corner (1.32 V, 85 C). The table below
+gives the worst value over the six crossings.
 
 .. list-table::
    :header-rows: 1
@@ -420,44 +419,46 @@ over the six crossings.
      - Where
      - Limit
    * - Wake-up to 2% (us)
-     - 8.69
+     - 9.73
      - ss, 1.08 V, 85 C
      - at most 20
    * - Enable settling to 1% (us)
-     - 0.748
+     - 0.783
      - ss, 1.08 V, 85 C
      - at most 1
    * - Disturbance on the other channels (%)
-     - 0.023
-     - ss, 1.08 V, 85 C
+     - 0.030
+     - ff, rppd high
      - at most 2
    * - Lowest output (uA)
-     - 0.869
+     - 0.803
      - ff, rppd high, 85 C
      - at least 0.6
    * - Highest output (uA)
-     - 1.503
-     - ss, rppd low, -20 C
+     - 1.206
+     - ss, rppd low, 85 C
      - at most 1.6
    * - Compliance change, 0.4 to 0.9 V (%)
-     - 0.91
+     - 0.50
      - ff, rppd high
      - at most 3
    * - Reference start-up to 95% (us)
-     - 4.83
+     - 3.87
      - ff, rppd high
      - at most 10
    * - Reference loop gain
-     - 0.444
+     - 0.373
      - ff, 1.08 V, 85 C
      - at most 0.9
 
-At every crossing ZERO was already high at each release (t_zero_us = 0) and
-the comparator node N stayed at VDD until the reference ran. The saturation
-margins at 0.4 V were negative at the two fast crossings (-29 / -33 mV at ff,
-1.08 V, 85 C and -25 / -45 mV at ff with rppd high, source / cascode), as at
-the fast corner (design note 14). ab_power's own bench was not run at the
-crossings, because it takes 15 to 20 minutes a corner.
+The saturation margins at 0.4 V fall short of the 50 mV target at the two
+hot slow crossings, where the cascodes keep 19 mV (ss, 1.08 V, 85 C) and
+31 mV (ss, 1.32 V, 85 C); at 0.7 V every margin is at least 53 mV. At the
+other crossings the smallest margin at 0.4 V is 50 mV (ff with rppd high)
+to 68 mV. The gain error from the input leg to the outputs is 0.36% at ss,
+1.32 V, 85 C, above the 0.3% goal, and 0.09 to 0.22% elsewhere. The
+RUN-edge peak supply current spans 90 to 213 uA. ab_power's own bench was
+not rerun at the crossings, because it takes 15 to 20 minutes a corner.
 
 8 Mismatch at slow and fast
 ===========================
@@ -497,10 +498,11 @@ gm/I, so the sigma rose from 0.41 to 0.63% (slow) before the change.
 
 The enable bench was run at slow over fixed-seed mismatch samples
 (`make enable-samples`, outside CI, schematic), because the reference's own
-mismatch moves every output together. Twenty of the 30 samples had finished
-when this record was written. Their settling to 1% ranged from 0.634 to
-0.652 us against 0.643 us for the nominal part, and none missed the 1 us
-limit. The remaining ten samples were not run to the end.
+mismatch moves every output together. That record predates the trim, the
+drawn blocks and the core's new sizes, and was not repeated on them.
+Twenty of the 30 samples had finished when it was written. Their settling
+to 1% ranged from 0.634 to 0.652 us against 0.643 us for the nominal part,
+and none missed the 1 us limit.
 
 10 Core layout
 ==============
@@ -754,9 +756,9 @@ with about eight.
 
 
 The table below gives the trimmed accuracy at the sign-off corners from the
-trim bench in the CI run of commit 43bb7b9 (schematic reference, extracted
-core). The code is found at 27 C and 1.2 V with the corner's process and
-rppd models and then held at the corner's own temperature and supply.
+trim bench in the CI run of commit d64b378 (extracted core and reference).
+The code is found at 27 C and 1.2 V with the corner's process and rppd
+models and then held at the corner's own temperature and supply.
 
 .. list-table::
    :header-rows: 1
@@ -768,29 +770,29 @@ rppd models and then held at the corner's own temperature and supply.
      - Fast
      - Limit
    * - Code found, step count
+     - +1
+     - +3
      - 0
-     - +2
-     - -3
      -
    * - Error at 27 C and 1.2 V (%)
-     - 0.03
-     - 0.18
-     - 0.39
+     - 0.25
+     - 0.27
+     - 0.38
      - at most 1
    * - Error at the corner's own temperature and supply (%)
-     - 0.03
-     - 0.91
-     - 1.07
+     - 0.25
+     - 1.00
+     - 1.11
      - at most 3 (goal 2)
    * - Smallest and largest step (%)
-     - 0.715 to 1.211
-     - 0.711 to 1.193
-     - 0.721 to 1.236
+     - 0.728 to 1.211
+     - 0.717 to 1.191
+     - 0.739 to 1.236
      - 0.2 to 1.25
    * - Codes to the nearer end
+     - 30
+     - 28
      - 31
-     - 29
-     - 29
      - at least 3
 
 In the same run a binary search over the swept points, as a test program
@@ -800,9 +802,11 @@ typical with an error of at most 0.44% at 27 C and 1.2 V.
 A trimmed part can sit at either end of the code, so func, wake and enable
 were run at the pin codes 100000 (least current) and 011111 (most) at every
 corner (`make trim-ends`, commit 1b5a1da, schematic reference, extracted
-core). The start-up bench was run at the same six points later, with its
-40 ns largest step (`signoff sim sweeps/trim_ends.toml startup`, commit
-689cc2f, schematic reference). The table below gives their figures.
+core before its new sizes). The wake and start-up benches were run again
+at the same six points on the drawn core and reference (`signoff sim
+sweeps/trim_ends.toml wake startup`, commit d64b378); func and enable were
+not rerun there for lack of time. The table below gives the figures, the
+wake-up and start-up rows from d64b378 and the others from 1b5a1da.
 
 .. list-table::
    :header-rows: 1
@@ -824,11 +828,11 @@ core). The start-up bench was run at the same six points later, with its
      - 0
    * - Wake-up to 2% (us)
      - 8.79
-     - 8.51
-     - 8.87
+     - 8.49
+     - 8.86
      - 8.55
      - 8.70
-     - 8.45
+     - 8.44
    * - Comparator flag after release (us)
      - 1.33
      - 1.34
@@ -851,16 +855,16 @@ core). The start-up bench was run at the same six points later, with its
      - 0.058
      - 0.039
    * - Reference start-up to 95% (us)
-     - 3.55
-     - 2.18
-     - 3.36
-     - 2.21
-     - 3.75
-     - 1.17
+     - 3.63
+     - 2.33
+     - 3.44
+     - 2.35
+     - 3.88
+     - 1.77
 
 The least-current code at slow is the slowest enable, 0.921 us against the
 1 us limit, because the channel's node slews at the output current. The
-least current also starts slowest, 3.75 us at fast against the 10 us limit,
+least current also starts slowest, 3.88 us at fast against the 10 us limit,
 and the reference started at every release of the six runs.
 
 14 Reference layout

@@ -119,7 +119,11 @@ and 0.7 V and the gain from the input leg to the outputs; at slow, where CI
 runs it, the smallest margin is 73 mV and the gain error 0.10% (the other
 corners are in datasheet section 5). signoff/pending holds the five leaves
 that are not drawn yet and the RUN edge's supply current, a goal that needs
-the steering cells changed.
+the steering cells changed. The crossed corners, the mismatch runs at slow
+and fast, the comparator's trip and the wake and start-up at both ends of
+the trim code were run again on the drawn blocks (datasheet sections 6, 7,
+8 and 13); the enable over mismatch samples, func and enable at the trim
+ends and ab_power's bench at the crossings were not.
 
 ## Running it
 

@@ -496,13 +496,12 @@ gm/I, so the sigma rose from 0.41 to 0.63% (slow) before the change.
 9 Enable over mismatch samples at slow
 ======================================
 
-The enable bench was run at slow over fixed-seed mismatch samples
-(`make enable-samples`, outside CI, schematic), because the reference's own
-mismatch moves every output together. That record predates the trim, the
-drawn blocks and the core's new sizes, and was not repeated on them.
-Twenty of the 30 samples had finished when it was written. Their settling
-to 1% ranged from 0.634 to 0.652 us against 0.643 us for the nominal part,
-and none missed the 1 us limit.
+The enable bench was run at slow over fixed-seed mismatch samples, because
+the reference's own mismatch moves every output together. On the drawn core
+and reference (`signoff sim sweeps/enable_samples.toml enable --samples 8`,
+commit d64b378) the first 8 of the 30 samples of `make enable-samples`
+settled to 1% in 0.729 to 0.749 us against 0.733 us for the nominal part,
+and none missed the 1 us limit; the other 22 were not run for lack of time.
 
 10 Core layout
 ==============

@@ -122,8 +122,9 @@ that are not drawn yet and the RUN edge's supply current, a goal that needs
 the steering cells changed. The crossed corners, the mismatch runs at slow
 and fast, the comparator's trip and the wake and start-up at both ends of
 the trim code were run again on the drawn blocks (datasheet sections 6, 7,
-8 and 13); the enable over mismatch samples, func and enable at the trim
-ends and ab_power's bench at the crossings were not.
+8 and 13), and the enable over 8 of its 30 mismatch samples (section 9);
+the other 22 samples, func and enable at the trim ends and ab_power's bench
+at the crossings were not.
 
 ## Running it
 

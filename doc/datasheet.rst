@@ -118,11 +118,16 @@ rises within the first period (1.52 us at slow). func passed at 0.5 and
 2 MHz at every corner (`make clk-range`, commit da2313b, extracted core):
 wake-up 19.995 us at 0.5 MHz and 5.20 to 5.50 us at 2 MHz, where the mean
 output is within 0.83% of final when BGOOD rises. Each output drives a channel whose input is a
-diode-connected PMOS from the channel's own supply (1.2 V in the benches).
+diode-connected PMOS (sg13_lv, W = 2 um, L = 1 um, with 1 pF on the node, in
+the benches) from the channel's own supply (1.2 V in the benches).
 EN0 to EN3 act at once while the macro runs and are ignored otherwise. An
 output enabled while BGOOD is high settles to 1% within the enable time of
 section 5 and does not move BGOOD, so a channel should not be sampled until
 that time has passed after its enable.
+The enable settling of section 5 holds for that load. A diode with a larger
+source-gate voltage settles more slowly, because the idle output rests near
+the channel supply and its 1 pF slews at the output current. A W = 1 um,
+L = 4 um diode misses the 1 us limit.
 
 5 Characteristics
 =================
@@ -162,7 +167,8 @@ supply.
      -
      -
      - at most 1
-   * - Supply sensitivity, 1.08 to 1.32 V (%)
+   * - Supply sensitivity, largest deviation from the value at 1.2 V, over
+       1.08 to 1.32 V (%)
      - 0.94
      - 1.01
      - 0.89
@@ -202,7 +208,7 @@ supply.
      - 0.754
      - 0.651
      - at most 1
-   * - Disturbance on the other channels (%)
+   * - Disturbance on the other channels, EN3 switched alone (%)
      - 0.027
      - 0.027
      - 0.030
@@ -237,6 +243,10 @@ supply.
      -
      -
      - 0.3 (stretch)
+
+Only EN3 was switched alone. The core's wiring couples the delay nodes of
+cells 1 and 2 onto IOUT0 and IOUT3, so switching EN1 or EN2 disturbs those
+outputs more than this figure.
 
 The compliance change at typical and fast is from `signoff sim` on the
 same commit, because CI runs that row at slow only. The peak supply current
@@ -426,7 +436,7 @@ gives the worst value over the six crossings.
      - 0.783
      - ss, 1.08 V, 85 C
      - at most 1
-   * - Disturbance on the other channels (%)
+   * - Disturbance on the other channels, EN3 switched alone (%)
      - 0.030
      - ff, rppd high
      - at most 2
@@ -846,7 +856,7 @@ wake-up and start-up rows from d64b378 and the others from 1b5a1da.
      - 0.590
      - 0.783
      - 0.505
-   * - Disturbance on the other channels (%)
+   * - Disturbance on the other channels, EN3 switched alone (%)
      - 0.050
      - 0.053
      - 0.060

@@ -402,3 +402,9 @@ marked pending is named in signoff/pending until it exists.
        awake drops RUN with DUM_ON high against its own goal row.
      - Open (signoff/pending: run_edge_current). The wake bench prints the
        rising edge's peak at every corner against wake_peak_current.
+   * - DR27
+     - Documents: the disturbance rows hold for EN3 alone, the line rows are
+       the largest deviation from 1.2 V, and the channel diode was unnamed.
+     - low
+     - README and datasheet sections 4, 5, 7 and 13 say so.
+     - Closed; documents only.

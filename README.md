@@ -70,11 +70,11 @@ bcs).
 | sleep current | at most 100 nA | 2.25 nA | 0.350 nA | 38.6 nA | extracted, synthesised sequencer |
 | wake-up to 2% | at most 20 us | 8.65 us | 8.70 us | 8.58 us | extracted, sequencer |
 | enable settling to 1% | at most 1 us | 0.689 us | 0.733 us | 0.645 us | extracted |
-| enable disturbance | at most 2% | 0.027% | 0.027% | 0.030% | extracted |
+| enable disturbance, EN3 switched alone | at most 2% | 0.027% | 0.027% | 0.030% | extracted |
 | mismatch sigma, outputs 0 to 3 | at most 1% | 0.57, 0.55, 0.68, 0.72% | | | extracted, 30 fixed-seed samples |
 | lowest output, -20 / 27 / 85 C | at least 0.6 uA | 0.986 / 0.988 / 0.985 uA | 0.964 / 0.966 / 0.962 uA | 1.008 / 1.011 / 1.011 uA | extracted |
 | highest output, -20 / 27 / 85 C | at most 1.6 uA | as above | as above | as above | extracted |
-| line sensitivity, -20 / 85 C | at most 3% | 0.90 / 0.94% | 1.01 / 0.98% | 0.84 / 0.89% | extracted |
+| line sensitivity, largest deviation from the value at 1.2 V, over 1.08 to 1.32 V, -20 / 85 C | at most 3% | 0.90 / 0.94% | 1.01 / 0.98% | 0.84 / 0.89% | extracted |
 | compliance, 0.4 to 0.9 V | at most 3% | | 0.106% | | extracted |
 | function, typical and every corner | 0 fails | 0 | 0 | 0 | extracted, sequencer |
 | reference start-up to 95% | at most 10 us | 3.10 us | 3.00 us | 3.14 us | extracted |

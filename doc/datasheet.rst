@@ -884,7 +884,10 @@ generators and straight wires (`make layout`). It measures 152.7 um by
 109.0 um (16646 um2). The resistor array fills the bottom of the cell, the
 pair M1 and M2 sits above it with the cascodes and the PMOS mirror over it,
 and the trim and sleep switches stand in a column at the array's right edge
-with their gate lines beside them.
+with their gate lines beside them. Substrate ties run below, through the
+centre line of and above the pair's array, and a ring of ties surrounds the
+cell, so that no part of an NMOS active lies more than 20 um from a tie
+(rule LU.b of the kit's design rules).
 
 .. figure:: plot_ref_layout.png
 

@@ -614,3 +614,18 @@ with every core busy. After the capacitors were summed a net and the
 dummies left out, the CI runs of ef38789 and d64b378 took 1,643 and 1,741 s
 (rows 1,292 and 1,336 s, faults 268 and 321 s), within the 30-minute aim
 and above the 20-minute goal.
+
+30 Substrate ties of the reference's pair
+=========================================
+
+Rule LU.b of the kit's design rules asks that every part of an N+ active in
+the p-well lie within 20 um of a substrate tie. The pair's array of ab_ref
+is 44.4 um high between its lower and upper ties, so 22 strips of active in
+its two middle rows, 2.5 um by 0.44 um each, lay up to 20.4 um from either
+tie. The kit's KLayout deck, which the sign-off runs, flags an active only
+when no part of it lies within 20 um of a tie, so it passed the layout. A
+third tie now runs in the channel on the array's centre line, between rows
+2 and 3, joined to the side straps, and the farthest NMOS active of ab_ref
+lies within 14.5 um of a tie. The tie is on the array's axis of symmetry, so
+the common centroid is kept; the extracted wiring rose from 1567.5 to
+1568.3 fF (signoff run signoff/ref.toml --only pex).

@@ -408,3 +408,12 @@ marked pending is named in signoff/pending until it exists.
      - low
      - README and datasheet sections 4, 5, 7 and 13 say so.
      - Closed; documents only.
+   * - DR28
+     - The two middle rows of ab_ref's pair array lay up to 20.4 um from a
+       substrate tie, against the 20 um of rule LU.b; the kit's deck judges
+       each active as a whole and passed them.
+     - medium
+     - A third substrate tie on the array's centre line (design note 30).
+     - The rule as written (N+ active in the p-well less the substrate ties
+       grown by 20 um, with KLayout's Python module, outside CI): no part
+       left in ab_ref or ab_core, 22 before. signoff's drc and lvs pass.

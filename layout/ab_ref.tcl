@@ -447,6 +447,12 @@ via via2 $xmg [coreTrack [expr {$rTop - 1}] NB] 0 0
 tie p [expr {$coreLeft - 0.4}] [expr {$tieBottom - 0.3}] [expr {$coreRight + 0.4}] [expr {$tieBottom + 0.3}]
 tie p [expr {$coreLeft - 0.4}] [expr {$tieTop - 0.3}] [expr {$coreRight + 0.4}] [expr {$tieTop + 0.3}]
 
+# a third tie in the channel at the array's centre line, between rows 2 and 3,
+# so no part of the middle rows lies more than 20 um from a tie (LU.b); its
+# metal1 meets the side straps
+set tieMid [expr {($tieBottom + $tieTop) / 2}]
+tie p [expr {$coreLeft - 0.4}] [expr {$tieMid - 0.3}] [expr {$coreRight + 0.4}] [expr {$tieMid + 0.3}]
+
 # ---- cascodes ----------------------------------------------------------------
 # One row above the core, gates on a metal2 line at mid height. MCG stands
 # right over MG, so DG is one metal2 strap between them. MCT stays one

@@ -626,6 +626,8 @@ tie. The kit's KLayout deck, which the sign-off runs, flags an active only
 when no part of it lies within 20 um of a tie, so it passed the layout. A
 third tie now runs in the channel on the array's centre line, between rows
 2 and 3, joined to the side straps, and the farthest NMOS active of ab_ref
-lies within 14.5 um of a tie. The tie is on the array's axis of symmetry, so
-the common centroid is kept; the extracted wiring rose from 1567.5 to
-1568.3 fF (signoff run signoff/ref.toml --only pex).
+lies within 14.5 um of a tie (the rule as written, computed with KLayout's
+Python module on the GDS of `make layout`, outside CI). The tie is on the
+array's axis of symmetry, so the common centroid is kept; the extracted
+wiring rose from 1567.5 to 1568.3 fF (signoff run signoff/ref.toml --only
+pex).

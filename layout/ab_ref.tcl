@@ -444,14 +444,13 @@ via via1 $xmg $ym 0.3 0.4
 vwire metal2 $xmg $ym [coreTrack [expr {$rTop - 1}] NB]
 via via2 $xmg [coreTrack [expr {$rTop - 1}] NB] 0 0
 
-tie p [expr {$coreLeft - 0.4}] [expr {$tieBottom - 0.3}] [expr {$coreRight + 0.4}] [expr {$tieBottom + 0.3}]
-tie p [expr {$coreLeft - 0.4}] [expr {$tieTop - 0.3}] [expr {$coreRight + 0.4}] [expr {$tieTop + 0.3}]
-
-# a third tie in the channel at the array's centre line, between rows 2 and 3,
-# so no part of the middle rows lies more than 20 um from a tie (LU.b); its
-# metal1 meets the side straps
+# ties below and above the array, and a third in the channel on its centre
+# line, between rows 2 and 3, so no part of the middle rows lies more than
+# 20 um from a tie (LU.b); each tie's metal1 meets the side straps
 set tieMid [expr {($tieBottom + $tieTop) / 2}]
-tie p [expr {$coreLeft - 0.4}] [expr {$tieMid - 0.3}] [expr {$coreRight + 0.4}] [expr {$tieMid + 0.3}]
+foreach y [list $tieBottom $tieMid $tieTop] {
+    tie p [expr {$coreLeft - 0.4}] [expr {$y - 0.3}] [expr {$coreRight + 0.4}] [expr {$y + 0.3}]
+}
 
 # ---- cascodes ----------------------------------------------------------------
 # One row above the core, gates on a metal2 line at mid height. MCG stands

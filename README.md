@@ -158,15 +158,15 @@ on the machine and is not part of this repository. Only a last line of
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 on the pending list. No package was replaced by another.
 
-The CI run of commit d64b378 (`bash .ci/run` in a clean clone beside the
-shared lock, empty HOME, 8 cores, no other job on the machine) started at
-20:47 on 2026-12-21 and exited 0 after 1,741 s, within the 30-minute aim.
+The latest CI run, of commit 703bf40 (`bash .ci/run` in a clean clone beside
+the shared lock, empty HOME, 8 cores, no other job on the machine), started
+at 04:44 on 2026-12-24 and exited 0 after 818 s, within the 30-minute aim.
 The packages were already installed on that machine, so the install step
-took a few seconds. The Python tests passed (314, 69 s). The three
+took a few seconds. The Python tests passed (314, 42 s). The three
 configurations ran side by side and each ended SIGNOFF PASS: annexbias.toml
-(35 rows in 1,336 s, then its three planted faults caught in 321 s),
+(35 rows in 642 s, then its three planted faults caught in 125 s),
 core.toml (its row and its layout fault) and ref.toml (its row, the
-start-up fault and the trim-group layout fault). The run before it, on
-commit ef38789, differed in its sources only in the reference's MCT drawn as two
-halves (design note 28) and exited 0 after 1,643 s with every configuration
-at SIGNOFF PASS.
+start-up fault and the trim-group layout fault). Against commit d64b378,
+whose CI run made the figures above and exited 0 after 1,741 s, its sources
+differ in ab_ref's third substrate tie (design note 30), one row of
+signoff/pending and the documents.
